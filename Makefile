@@ -1,0 +1,75 @@
+# Apamir: micropower current-sense amplifier, gain 20 V/V, on IHP SG13G2.
+#
+#   make test                       pytest, then `signoff run` whole on each configuration
+#                                   in signoff/ (not the *.limits.toml it includes); fails
+#                                   unless every verdict is SIGNOFF PASS or SIGNOFF OPEN
+#   make pytest                     the tests of the Python measurements
+#   make function                   the whole amplifier's transient at the typical corner
+#   make sim BENCH=name CORNER=tt   one bench at one corner
+#   make venv                       build/venv with numpy, scipy, pytest and matplotlib
+#
+# The benches' post scripts run as `python3 -m apamir.post ...`; build/venv/bin
+# comes first on PATH so that they find the venv's python3.
+
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+.ONESHELL:
+.DELETE_ON_ERROR:
+
+VENV := build/venv
+PYTHON_PACKAGES := numpy scipy pytest matplotlib
+CONFIG := signoff/apamir.toml
+CONFIGS = $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+BENCH ?=
+CORNER ?= tt
+
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PYTHONDONTWRITEBYTECODE := 1
+
+.PHONY: test pytest function sim venv clean
+
+test: pytest
+	@if [ -z "$(CONFIGS)" ]; then
+	  echo "make test: signoff/ holds no configuration besides limits files: nothing was signed off" >&2
+	  exit 1
+	fi
+	mkdir -p build
+	failed=""
+	for config in $(CONFIGS); do
+	  name=$$(basename "$$config" .toml)
+	  log=build/signoff-$$name.log
+	  echo "== signoff run $$config (log in $$log)"
+	  status=0
+	  signoff run "$$config" 2>&1 | tee "$$log" || status=$$?
+	  verdict=$$(grep -v '^[[:space:]]*$$' "$$log" | tail -n 1 || true)
+	  case "$$verdict" in
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ "$$status" -eq 0 ] || failed="$$failed $$config(exit $$status)" ;;
+	    *) failed="$$failed $$config($${verdict:-no verdict})" ;;
+	  esac
+	done
+	if [ -n "$$failed" ]; then
+	  echo "make test: not signed off:$$failed" >&2
+	  exit 1
+	fi
+	echo "make test: every configuration passed or is open"
+
+pytest: venv
+	python3 -m pytest -q -p no:cacheprovider tests
+
+function: venv
+	signoff sim $(CONFIG) function --corner tt
+
+sim: venv
+	@if [ -z "$(BENCH)" ]; then echo "usage: make sim BENCH=name [CORNER=tt]" >&2; exit 2; fi
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet $(PYTHON_PACKAGES)
+	touch $@
+
+clean:
+	rm -rf build
