@@ -258,3 +258,18 @@ def settle_error_pct(time, out, en, out_final, ref_final, vdd, after=200e-6):
         raise MeasureError(f"EN rises at {t_en * 1e6:.4g} us; {t_eval * 1e6:.4g} us lies beyond the record, "
                            f"which ends at {time[-1] * 1e6:.4g} us")
     return float(100 * abs(np.interp(t_eval, time, out) - out_final) / signal)
+
+
+# --------------------------------------------------------------------------
+# Gain over the input range
+
+def worst_gain(gains, target=20.0):
+    """The gain of the list that lies farthest from target (the first one on a tie)."""
+    gains = np.atleast_1d(np.asarray(gains, dtype=float))
+    if gains.ndim != 1 or len(gains) == 0:
+        raise MeasureError("no gain values")
+    if not np.all(np.isfinite(gains)):
+        raise MeasureError(f"non-finite gain at point {int(np.argmin(np.isfinite(gains)))}")
+    if not np.isfinite(target) or target <= 0:
+        raise MeasureError(f"target {target}: not a gain")
+    return float(gains[int(np.argmax(np.abs(gains - target)))])

@@ -7,6 +7,9 @@
         reads DIR/enable.txt: time, v(out), v(en)
               DIR/final.txt:  the .op with EN high, v(out), v(ref), v(en)
         prints settle_err_pct, t_en_us
+    python3 -m apamir.post gain [--dir DIR]
+        reads DIR/gains.txt: one row of gain_* columns (the gain at each input point)
+        prints gain_worst, the one farthest from 20 V/V
 
 DIR defaults to $SIGNOFF_DIR, V to $SIGNOFF_VDD, S to 200e-6 (Apamir
 specification, section 8). Figures go to stdout as `name = number` and only
@@ -87,11 +90,27 @@ def settle(args):
     return {"settle_err_pct": error, "t_en_us": measure.enable_time(time, en, vdd) * 1e6}
 
 
+def gain(args):
+    path = _folder(args) / "gains.txt"
+    _, record = measure.read_wrdata(path)
+    columns = [name for name in record if name.startswith("gain_")]
+    if not columns:
+        raise MeasureError(f"{path}: no gain_* column (columns: {', '.join(record) or 'none'})")
+    values = []
+    for name in columns:
+        column = record[name]
+        if len(column) != 1:
+            raise MeasureError(f"{path}: {name} has {len(column)} rows, expected one")
+        values.append(float(np.real(column[0])))
+    return {"gain_worst": measure.worst_gain(values)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m apamir.post", description=__doc__.split("\n")[0])
     commands = parser.add_subparsers(dest="command", required=True)
     for name, function, text in (("loop", loop, "phase margin, crossover and open-loop gain from loop.txt"),
-                                 ("settle", settle, "settling error after enable from enable.txt and final.txt")):
+                                 ("settle", settle, "settling error after enable from enable.txt and final.txt"),
+                                 ("gain", gain, "the gain farthest from 20 V/V from gains.txt")):
         command = commands.add_parser(name, help=text)
         command.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
         command.set_defaults(function=function)

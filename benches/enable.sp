@@ -12,12 +12,14 @@ Apamir enable bench: settling after enable
 * VSENSE 20 mV at common mode 0.1 V, so final - REF is 0.4 V.
 * window_us is the time QSET is high after EN's rise through VDD/2, the
 * integral of QSET over VDD, so a window that never opens reads 0 rather
-* than failing a measure. At the window's end (EN's rise plus window_us,
-* where QSET falls) qn_set_mv = |V(QN) - V(VQN)| and qp_set_mv = |V(QP) -
-* V(VQP)|; at the end of the run qn_hold_mv and qp_hold_mv (review findings
-* R3 and R11). iref_min_v and iref_max_v are
-* the IREF pin's extremes in shutdown, with the sink off (review finding
-* R14).
+* than failing a measure. 1 us before the window's end (EN's rise plus
+* window_us, where QSET falls; the switches' charge injection at that edge
+* is the hold's to correct, and is judged at the end) qn_set_mv =
+* |V(QN) - V(VQN)| and qp_set_mv = |V(QP) - V(VQP)|; at the end of the run
+* qn_hold_mv and qp_hold_mv (review findings R3 and R11). iref_min_v and
+* iref_max_v are the IREF pin's extremes over the whole run: in shutdown with
+* the sink off, at enable (where QP's rise pushes PB up through CQP) and
+* running (review finding R14).
 * Sources as in every Apamir bench: shunt 5 ohm on INP and INN, REF 0.2 V
 * through 1 kohm, EN and the test pins through 1 kohm with 100 ns edges, the
 * IREF sink following EN with a 1 us edge and 100 Mohm beside it, ITEST into
@@ -46,6 +48,15 @@ ritest itest itests 1k
 cout out 0 20p
 xdut vdd 0 inp inn ref out iref en tm_ofs tm_itail itest apamir
 
+* Start-up hints for the .op (the state long after enable at tt), released
+* once the solution converges: a DC solve of a circuit with a latch and
+* quasi-floating gates may otherwise settle in a dead or half-on state.
+.nodeset v(iref)=0.805 v(xdut.xamp.qp)=0.703 v(xdut.xamp.qn)=0.5
+.nodeset v(xdut.xamp.xbias.vqp)=0.703 v(xdut.xamp.xbias.vqn)=0.5
+.nodeset v(xdut.xamp.on)={vdd} v(xdut.xamp.enb)=0 v(xdut.xamp.tdone)={vdd}
+.nodeset v(xdut.xamp.qset)=0 v(xdut.xamp.tempty)=0
+.nodeset v(xdut.xamp.xctrl.xlat.qint)={vdd} v(xdut.xamp.xctrl.xlat.qint_b)=0
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -61,7 +72,7 @@ print ref_final
 wrdata final.txt v(out) v(ref) v(en)
 let half = en_op/2
 set half_v = "$&half"
-tran 0.1u 230u
+tran 0.1u 230u 0 20n
 wrdata enable.txt v(out) v(en) v(ref)
 meas tran t_en when v(en)=$half_v rise=1
 meas tran qset_int integ v(xdut.xamp.qset) from=$&t_en to=230u
@@ -69,12 +80,13 @@ let window_us = 1e6*qset_int/(2*$half_v)
 let t_qoff = t_en + qset_int/(2*$half_v)
 let dqn = v(xdut.xamp.qn) - v(xdut.xamp.xbias.vqn)
 let dqp = v(xdut.xamp.qp) - v(xdut.xamp.xbias.vqp)
-meas tran qn_set find dqn at=$&t_qoff
-meas tran qp_set find dqp at=$&t_qoff
+let t_set = t_qoff - 1u
+meas tran qn_set find dqn at=$&t_set
+meas tran qp_set find dqp at=$&t_set
 meas tran qn_end find dqn at=230u
 meas tran qp_end find dqp at=230u
-meas tran iref_min_v min v(iref) from=0 to=10u
-meas tran iref_max_v max v(iref) from=0 to=10u
+meas tran iref_min_v min v(iref) from=0 to=230u
+meas tran iref_max_v max v(iref) from=0 to=230u
 let qn_set_mv = 1000*abs(qn_set)
 let qp_set_mv = 1000*abs(qp_set)
 let qn_hold_mv = 1000*abs(qn_end)

@@ -1,6 +1,7 @@
 Apamir enpulse bench: a short EN-low pulse in normal operation
 * Measures what one short EN-low pulse does to a running amplifier, for the
-* project's rows on EN pulses of 0.1-2 us (review finding R13): any pulse
+* project's rows on EN pulses of 5 ns to 2 us (review finding R13 and the
+* second review's case 2): any pulse
 * that reaches the logic must empty the timer and give a full set window,
 * and the output must settle as after an enable. The run starts in normal
 * mode from the .op (EN's DC value and its pulse both start at VDD); EN
@@ -43,7 +44,16 @@ ritest itest itests 1k
 cout out 0 20p
 xdut vdd 0 inp inn ref out iref en tm_ofs tm_itail itest apamir
 
-.tran 0.1u {235u + wpulse}
+.tran 0.1u {235u + wpulse} 0 20n
+
+* Start-up hints for the .op (the state long after enable at tt), released
+* once the solution converges: a DC solve of a circuit with a latch and
+* quasi-floating gates may otherwise settle in a dead or half-on state.
+.nodeset v(iref)=0.805 v(xdut.xamp.qp)=0.703 v(xdut.xamp.qn)=0.5
+.nodeset v(xdut.xamp.xbias.vqp)=0.703 v(xdut.xamp.xbias.vqn)=0.5
+.nodeset v(xdut.xamp.on)={vdd} v(xdut.xamp.enb)=0 v(xdut.xamp.tdone)={vdd}
+.nodeset v(xdut.xamp.qset)=0 v(xdut.xamp.tempty)=0
+.nodeset v(xdut.xamp.xctrl.xlat.qint)={vdd} v(xdut.xamp.xctrl.xlat.qint_b)=0
 
 .control
 set num_threads=1

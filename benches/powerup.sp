@@ -5,7 +5,8 @@ Apamir powerup bench: start-up from 0 V with EN tied high
 * the IREF sink turns on there with its 1 us edge, as it follows EN in every
 * bench. The set window must still tie every quasi-floating gate to its
 * level: qfg_set_mv is the larger of |V(QN) - V(VQN)| and |V(QP) - V(VQP)|
-* at the window's end. window_us is the time QSET is high after EN's
+* 1 us before the window's end (the switches' charge injection as QSET
+* falls is the hold's to correct). window_us is the time QSET is high after EN's
 * crossing of VDD/2: the integral of QSET over VDD (VDD counted from VDD/2
 * up, as it is from that crossing on), so a window that never opens reads
 * 0 rather than failing a measure; the window ends at the crossing plus
@@ -41,6 +42,15 @@ ritest itest itests 1k
 cout out 0 20p
 xdut vdd 0 inp inn ref out iref en tm_ofs tm_itail itest apamir
 
+* Start-up hints for the .op (the state long after enable at tt), released
+* once the solution converges: a DC solve of a circuit with a latch and
+* quasi-floating gates may otherwise settle in a dead or half-on state.
+.nodeset v(iref)=0.805 v(xdut.xamp.qp)=0.703 v(xdut.xamp.qn)=0.5
+.nodeset v(xdut.xamp.xbias.vqp)=0.703 v(xdut.xamp.xbias.vqn)=0.5
+.nodeset v(xdut.xamp.on)={vdd} v(xdut.xamp.enb)=0 v(xdut.xamp.tdone)={vdd}
+.nodeset v(xdut.xamp.qset)=0 v(xdut.xamp.tempty)=0
+.nodeset v(xdut.xamp.xctrl.xlat.qint)={vdd} v(xdut.xamp.xctrl.xlat.qint_b)=0
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -56,7 +66,7 @@ print ref_final
 wrdata final.txt v(out) v(ref) v(en)
 let half = en_op/2
 set half_v = "$&half"
-tran 0.1u 230u
+tran 0.1u 230u 0 20n
 wrdata enable.txt v(out) v(en) v(ref)
 meas tran t_en when v(en)=$half_v rise=1
 let vdd_floor = (v(vdd) + $half_v + abs(v(vdd) - $half_v))/2
@@ -66,8 +76,9 @@ let window_us = 1e6*qset_int
 let t_qoff = t_en + qset_int
 let dqn = abs(v(xdut.xamp.qn) - v(xdut.xamp.xbias.vqn))
 let dqp = abs(v(xdut.xamp.qp) - v(xdut.xamp.xbias.vqp))
-meas tran qn_set find dqn at=$&t_qoff
-meas tran qp_set find dqp at=$&t_qoff
+let t_set = t_qoff - 1u
+meas tran qn_set find dqn at=$&t_set
+meas tran qp_set find dqp at=$&t_set
 let qfg_set_mv = 1000*(qn_set + qp_set + abs(qn_set - qp_set))/2
 print qfg_set_mv
 print window_us

@@ -15,15 +15,18 @@
 * diode's upper device off at enable, with no current to build the levels from.)
 *
 * VQN: the level that puts the load's midpoints XA, XB at the saturation edge of the lower stacks:
-*   VQN = V(XQ) + VGS of MR6 (a replica of the load's upper stack M6, W/2 at 0.25 uA: the same density).
+*   VQN = V(XQ) + VGS of MR6 (a replica of the load's upper stack M6, W/4 at 0.25 uA: twice its current
+*   density, so M6's VGS falls short of MR6's by about n UT ln 2 and XA, XB sit some 20-25 mV above the
+*   lower stack's saturation edge rather than on it: headroom row, review findings R1 and R2).
 *   XQ is the midpoint of a self-cascode replica of the lower stack: BR (16 segments W=2.5 L=1.5, the M5
 *   segment type at about the M5 current density with 0.3 uA) under TR (4 segments W=10 L=1.5, forty
 *   times its W/L, carrying 0.05 uA): the wide top device pushes BR to the edge of saturation, so
 *   V(XQ) follows the lower stack's saturation voltage over process and temperature (0.19-0.24 V).
 * VQP: the level that leaves the pMOS lower devices (W=10 L=10 units on PB) a saturation margin:
 *   VQP = VDD - V(margin) - VSG of MUP (a replica of the upper unit W=2 L=0.3 at 0.25 uA). The margin
-*   comes from a weak-inversion self-cascode MP1/MP2 (W/L ratio 8, current ratio 6): UT ln(1 + 8*6),
-*   about 3.9 UT (0.085 V at -20 C, 0.12 V at 85 C).
+*   comes from a weak-inversion self-cascode MP1/MP2 (W/L ratio 24, current ratio 6): UT ln(1 + 24*6),
+*   about 5 UT (0.108 V at -20 C, 0.155 V at 85 C): above the lower devices' weak-inversion VDsat of
+*   about 3.9 UT (with the ratio 8 first drawn, they sat 2-5 mV above it).
 *
 * Ports: VDD, VSS; PB, QP: pMOS bias lines; ON: high while running; ENB: shutdown; QSET, QSETB: set
 *        window; QN: the load's QFG node; VQN, VQP: levels (out, for probing); TDONE, TEMPTY: timer.
@@ -43,10 +46,10 @@ XLDU ND QP XLD VDD sg13_lv_pmos w=0.4u l=0.3u
 XLTL XLT PB VDD VDD sg13_lv_pmos w=0.8u l=10u
 XLTU CT QP XLT VDD sg13_lv_pmos w=0.16u l=0.3u
 * ---- VQN generator ----
-* MR6: replica of the load's upper stack (3 segments W=4 L=0.5 at 0.5 uA), here W=2 at 0.25 uA
-XMR6A VQN VQN MR6_1 VSS sg13_lv_nmos w=2u l=0.5u
-XMR6B MR6_1 VQN MR6_2 VSS sg13_lv_nmos w=2u l=0.5u
-XMR6C MR6_2 VQN XQ VSS sg13_lv_nmos w=2u l=0.5u
+* MR6: replica of the load's upper stack (3 segments W=4 L=0.5 at 0.5 uA), here W=1 at 0.25 uA
+XMR6A VQN VQN MR6_1 VSS sg13_lv_nmos w=1u l=0.5u
+XMR6B MR6_1 VQN MR6_2 VSS sg13_lv_nmos w=1u l=0.5u
+XMR6C MR6_2 VQN XQ VSS sg13_lv_nmos w=1u l=0.5u
 * TR: wide top of the self-cascode replica (gate = drain = GR)
 XTR1 GR GR TR_1 VSS sg13_lv_nmos w=10u l=1.5u
 XTR2 TR_1 GR TR_2 VSS sg13_lv_nmos w=10u l=1.5u
@@ -70,9 +73,9 @@ XBR14 BR_13 GR BR_14 VSS sg13_lv_nmos w=2.5u l=1.5u
 XBR15 BR_14 GR BR_15 VSS sg13_lv_nmos w=2.5u l=1.5u
 XBR16 BR_15 GR VSS VSS sg13_lv_nmos w=2.5u l=1.5u
 * ---- VQP generator ----
-* MP1/MP2: weak-inversion self-cascode, margin VDD - V(XPR) = UT ln(1 + (W/L ratio 8)(I ratio 6))
+* MP1/MP2: weak-inversion self-cascode, margin VDD - V(XPR) = UT ln(1 + (W/L ratio 24)(I ratio 6))
 XMP1 XPR GP VDD VDD sg13_lv_pmos w=4u l=2u
-XMP2 GP GP XPR VDD sg13_lv_pmos w=4u l=2u m=8
+XMP2 GP GP XPR VDD sg13_lv_pmos w=4u l=2u m=24
 * MUP: replica of the upper unit (W=2 L=0.3 at 0.25 uA), gate = drain = VQP
 XMUP VQP VQP XPR VDD sg13_lv_pmos w=2u l=0.3u
 * sinks from the nMOS mirror ND (diode W=1 L=10 at 0.05 uA): 0.25 uA from VQP, 0.05 uA from GP
@@ -101,8 +104,19 @@ XSGN2 SGN QSETB HN VSS sg13_lv_nmos w=0.5u l=0.13u
 XSNP QN SGN VQN VQN sg13_lv_pmos w=0.5u l=1u
 XSNN VQN QSET QN VSS sg13_lv_nmos w=1u l=2u
 * QP: the same on VQP (VQP 0.5-0.9 V; nMOS VGS - VT about 0.2 V at ss_cold)
-XSPP QP SGP VQP VQP sg13_lv_pmos w=0.5u l=1u
-XSPN VQP QSET QP VSS sg13_lv_nmos w=1u l=2u
+XSPP QPS SGP VQP VQP sg13_lv_pmos w=0.5u l=1u
+XSPN VQP QSET QPS VSS sg13_lv_nmos w=1u l=2u
+* RQP: about 1 Mohm (rhigh 0.5 x 360 um) between the set switches and QP. With QP's 3.3 pF it slows
+* QP's rise at enable to tau 3.5 us (window 40 us or more: > 10 tau), so CQP's push on PB stays under
+* the IREF sink's 1 uA and the IREF pin stays within the rails (review finding R14). The hold's
+* 0.5 nA drops 0.5 mV across it.
+XRQP QPS QP VSS rhigh w=0.5u l=360u
+* ---- start-up clamp: VQN to GR ----
+* At enable GR charges from only 0.05 uA into about 0.9 pF of TR and BR gates, while VQN's 0.25 uA
+* meets only MR6: without the clamp VQN (and QN through the set switches) ran to VDD for 3 us and
+* drove the load's stacks hard on. The short nMOS diode (highest VT of the lv nMOS) dumps VQN's
+* excess into GR; in operation it sees VQN - GR of about 0.14 V, far below its threshold.
+XCLA VQN VQN GR VSS sg13_lv_nmos w=0.5u l=0.13u
 * ---- shutdown: levels to VSS ----
 XSDQ VQN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XSDP VQP ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -117,4 +131,5 @@ CW5 ND VSS 5f
 CW6 SGN VSS 3f
 CW7 SGP VSS 3f
 CW8 CT VSS 5f
+CW9 QPS VSS 2f
 .ends apamir_qset

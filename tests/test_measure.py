@@ -553,3 +553,74 @@ def test_post_needs_a_run_folder(tmp_path):
 def test_post_bad_command():
     done = run_post("phase", None)
     assert done.returncode == 2 and done.stdout == ""
+
+
+# --------------------------------------------------------------------------
+# worst gain over the input range, and the post that prints it
+
+@pytest.mark.parametrize("gains, worst", [
+    ([19.9, 20.05, 19.6, 20.1], 19.6),      # low one farthest
+    ([19.9, 20.45, 19.6, 20.1], 20.45),     # high one farthest
+    ([20.45, 19.9, 20.1, 19.6], 20.45),     # the same values in the other order
+    ([19.6, 20.1, 19.9, 20.45], 20.45),
+    ([19.0, 21.0], 19.0),                   # a tie keeps the first
+    ([21.0, 19.0], 21.0),
+    ([10.0], 10.0),                         # half the gain is not averaged away
+])
+def test_worst_gain(gains, worst):
+    assert measure.worst_gain(gains) == worst
+
+
+@pytest.mark.parametrize("gains", [[], [19.9, float("nan")], [20.0, float("inf")]])
+def test_worst_gain_refuses(gains):
+    with pytest.raises(MeasureError):
+        measure.worst_gain(gains)
+
+
+def gains_file(path, values):
+    names = [f"gain_{k}" for k in ("m5", "5", "15", "25", "35")][:len(values)]
+    write_wrdata(path / "gains.txt", "row", [1.0], [(name, [value]) for name, value in zip(names, values)])
+
+
+def test_post_gain(tmp_path):
+    gains_file(tmp_path, [19.95, 19.98, 20.31, 19.99, 20.0])
+    done = run_post("gain", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == {"gain_worst": pytest.approx(20.31)}
+    gains_file(tmp_path, [19.95, 9.99, 20.01, 19.99, 20.0])
+    assert figures(run_post("gain", tmp_path).stdout) == {"gain_worst": pytest.approx(9.99)}
+
+
+def test_post_gain_of_ngspice_file(tmp_path):
+    # the file as the gain bench's wrdata writes it: the new plot's first vector is its scale
+    (tmp_path / "gains.txt").write_text(" row             gain_m5         gain_5         \n"
+                                        " 1.00000000e+00  1.99000000e+01  2.01500000e+01 \n")
+    done = run_post("gain", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == {"gain_worst": pytest.approx(20.15)}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing", "no such file"),
+    ("no_gain_column", "no gain_* column"),
+    ("two_rows", "expected one"),
+    ("garbled", "not a number"),
+    ("nan", "gain_5 is nan"),
+])
+def test_post_gain_fails(tmp_path, case, message):
+    gains_file(tmp_path, [19.95, 19.98, 20.0])
+    path = tmp_path / "gains.txt"
+    if case == "missing":
+        path.unlink()
+    elif case == "no_gain_column":
+        path.write_text(path.read_text().replace("gain_", "gn_"))
+    elif case == "two_rows":
+        write_wrdata(path, "row", [1.0, 2.0], [("gain_m5", [19.9, 20.0])])
+    elif case == "garbled":
+        path.write_text(path.read_text().replace("1.998", "l.998"))
+    elif case == "nan":
+        path.write_text(path.read_text().replace("1.99800000e+01", "nan"))
+    done = run_post("gain", tmp_path)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert message in done.stderr
