@@ -7,6 +7,8 @@
 #   make function                   the whole amplifier's transient at the typical corner
 #   make sim BENCH=name CORNER=tt   one bench at one corner
 #   make venv                       build/venv with numpy, scipy, pytest and matplotlib
+#   make nodeset                    regenerate benches/apamir_nodeset.inc from bench gain at tt
+#   make plots                      the datasheet's plots (docs/img) from the last whole run
 #
 # The benches' post scripts run as `python3 -m apamir.post ...`; build/venv/bin
 # comes first on PATH so that they find the venv's python3.
@@ -26,7 +28,7 @@ CORNER ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: test pytest function sim venv clean
+.PHONY: test pytest function sim venv clean nodeset plots
 
 test: pytest
 	@if [ -z "$(CONFIGS)" ]; then
@@ -58,6 +60,14 @@ pytest: venv
 
 function: venv
 	signoff sim $(CONFIG) function --corner tt
+
+nodeset: venv
+	signoff sim $(CONFIG) gain --corner tt --at vcm=0 --samples 0
+	python3 -m apamir.nodeset build/signoff/apamir.sim.gain/spec/gain/tt_vcm_0/opstate.txt > build/apamir_nodeset.inc
+	mv build/apamir_nodeset.inc benches/apamir_nodeset.inc
+
+plots: venv
+	python3 -m apamir.plots --spec build/signoff/apamir/spec --out docs/img
 
 sim: venv
 	@if [ -z "$(BENCH)" ]; then echo "usage: make sim BENCH=name [CORNER=tt]" >&2; exit 2; fi

@@ -48,11 +48,12 @@ ritest itest itests 1k
 cout out 0 20p
 xdut vdd 0 inp inn ref out iref en tm_ofs tm_itail itest apamir
 
-* Start-up hints for the .op (the state long after enable at tt), released
+* Start-up hints for the .op (the state long after enable at tt, the pMOS
+* levels taken from VDD so that they serve every supply), released
 * once the solution converges: a DC solve of a circuit with a latch and
 * quasi-floating gates may otherwise settle in a dead or half-on state.
-.nodeset v(iref)=0.805 v(xdut.xamp.qp)=0.703 v(xdut.xamp.qn)=0.5
-.nodeset v(xdut.xamp.xbias.vqp)=0.703 v(xdut.xamp.xbias.vqn)=0.5
+.nodeset v(iref)={vdd-0.395} v(xdut.xamp.qp)={vdd-0.497} v(xdut.xamp.qn)=0.5
+.nodeset v(xdut.xamp.xbias.vqp)={vdd-0.497} v(xdut.xamp.xbias.vqn)=0.5
 .nodeset v(xdut.xamp.on)={vdd} v(xdut.xamp.enb)=0 v(xdut.xamp.tdone)={vdd}
 .nodeset v(xdut.xamp.qset)=0 v(xdut.xamp.tempty)=0
 .nodeset v(xdut.xamp.xctrl.xlat.qint)={vdd} v(xdut.xamp.xctrl.xlat.qint_b)=0
@@ -74,6 +75,8 @@ let half = en_op/2
 set half_v = "$&half"
 tran 0.1u 230u 0 20n
 wrdata enable.txt v(out) v(en) v(ref)
+* qfg.txt: each quasi-floating node beside its level, and QSET (the datasheet's plot)
+wrdata qfg.txt v(xdut.xamp.qn) v(xdut.xamp.xbias.vqn) v(xdut.xamp.qp) v(xdut.xamp.xbias.vqp) v(xdut.xamp.qset)
 meas tran t_en when v(en)=$half_v rise=1
 meas tran qset_int integ v(xdut.xamp.qset) from=$&t_en to=230u
 let window_us = 1e6*qset_int/(2*$half_v)

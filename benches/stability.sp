@@ -48,14 +48,15 @@ vi divt out dc 0 ac 1
 ii 0 divt dc 0 ac 0
 xdut vdd 0 inp inn ref out divt iref en tm_ofs tm_itail itest apamir_amp
 
-* Start-up hints for the .op (the state long after enable at tt), released
+* Start-up hints for the .op (the state long after enable at tt, the pMOS
+* levels taken from VDD so that they serve every supply), released
 * once the solution converges: a DC solve of a circuit with a latch and
 * quasi-floating gates may otherwise settle in a dead or half-on state.
-.nodeset v(iref)=0.805 v(xdut.xamp.qp)=0.703 v(xdut.xamp.qn)=0.5
-.nodeset v(xdut.xamp.xbias.vqp)=0.703 v(xdut.xamp.xbias.vqn)=0.5
-.nodeset v(xdut.xamp.on)={vdd} v(xdut.xamp.enb)=0 v(xdut.xamp.tdone)={vdd}
-.nodeset v(xdut.xamp.qset)=0 v(xdut.xamp.tempty)=0
-.nodeset v(xdut.xamp.xctrl.xlat.qint)={vdd} v(xdut.xamp.xctrl.xlat.qint_b)=0
+.nodeset v(iref)={vdd-0.395} v(xdut.qp)={vdd-0.497} v(xdut.qn)=0.5
+.nodeset v(xdut.xbias.vqp)={vdd-0.497} v(xdut.xbias.vqn)=0.5
+.nodeset v(xdut.on)={vdd} v(xdut.enb)=0 v(xdut.tdone)={vdd}
+.nodeset v(xdut.qset)=0 v(xdut.tempty)=0
+.nodeset v(xdut.xctrl.xlat.qint)={vdd} v(xdut.xctrl.xlat.qint_b)=0
 
 .control
 set num_threads=1

@@ -1,0 +1,86 @@
+# Apamir design failures
+
+Each failure met while building the first cut, with its cause and its fix. Figures are from the
+schematic (every block on transistors, estimated wire loads), from the run named beside them:
+`signoff sim signoff/apamir.toml BENCH --corner C` while designing, or the whole
+`signoff run signoff/apamir.toml`.
+
+## 1. VQN ran to VDD for 3 us at enable
+
+- Seen: bench enable at tt, before the fix. VQN, the nMOS level, rose to VDD for about 3 us
+  after EN; the set switches passed it to QN, and the load's mirror was cut off until it fell back.
+- Cause: the VQN branch is fed from PB/QP, which start at VDD in shutdown; until the bias settles,
+  the replica that sets VQN has no current to pull it down, and nothing bounds it.
+- Fix: a diode-connected clamp nMOS on VQN, gate and drain on VQN (XCLA in apamir_qset). It
+  conducts only above about one VGS, far above the level, and carries nothing once VQN settles.
+
+## 2. The IREF pin and QP overshot at enable
+
+- Seen: bench enable; the IREF pin peaked above the highest supply at ff_hot (row iref_pin_high,
+  review finding R14).
+- Cause: the set switches drove QP straight from the level generator; QP rose faster than PB and
+  pulled the bias diode's gate past its level while the 1 uA sink was still ramping.
+- Fix: the switches now drive QPS, and XRQP, a rhigh of about 1 Mohm, links QPS to QP: the QP
+  node rises with a time constant of microseconds, behind PB. IREF peaks at 1.21 V at tt and
+  1.354 V at ff_hot (limit 1.37 V), from the whole run (row iref_pin_high).
+
+## 3. Transients stopped with "Timestep too small"
+
+- Seen: function and enable at hot corners, and enpulse at ss_cold with a 25 ns EN-low pulse:
+  ngspice gave up with "Timestep too small", naming node inp (the first node in its list,
+  not the cause).
+- Cause: the kit's PSP103 gate-tunnelling current. In a copy of the models outside the project,
+  with the gate current switched off (swigate = 0), every run converged; the kit itself is not
+  changed here. The gate current makes the quasi-floating nodes stiff during fast edges.
+- Fix: a step ceiling on every transient (20 ns; 10 ns in the enpulse deck, whose EN-low pulses
+  are as short as 5 ns). With 20 ns, the 25 ns pulse at ss_cold still failed at 32.2 us; with
+  10 ns it ran (settling error 0.0034 %, window 58.5 us), and so did Gear integration with 20 ns.
+
+## 4. The set level was read at the wrong instant
+
+- Seen: rows qfg_set and qfg_set_p read a few mV where the waveform showed the node on its level.
+- Cause: the decks read QN and QP at the instant QSET fell, when the switches' charge injection
+  had just landed on the node.
+- Fix: the decks read 1 us before the end of the set window (benches enable and powerup).
+
+## 5. DC solutions in half-on states
+
+- Seen: the gain bench's .dc sweep, and single .op runs under mismatch, gave states with the
+  control latch half on (ON 0.63 V, TEMPTY 0.56 V, timer cap 0.16 V at sf_hot), the bias held
+  off by the shutdown pull-up, and OUT at REF: gain 0, VDD current 54 uA.
+- Cause: the control latch, the timer's Schmitt trigger and the shutdown pull-ups form a loop with
+  more than one DC solution. The transient start-up never passes through the half-on one, but
+  gmin and source stepping can land on it.
+- Fix: one .op a point, each started from .nodeset hints of the running state (the levels, the
+  control nodes, the latch's inner nodes), with the pMOS levels taken from VDD. Under mismatch a
+  few samples still fail to converge or land in such a state: see signoff/pending, row
+  gain_mismatch.
+
+## 6. The load's stacks sat at their saturation edge
+
+- Seen: bench headroom at tt, margin -0.16 mV: the load's M5 stacks sat at their saturation
+  edge and the lower pMOS units on PB a few mV above it.
+- Cause: the VQN level generator's replica (MR6) was as wide as the mirror's upper device, so
+  XA and XB sat one VDsat above VSS with no margin; the pMOS level VQP's margin, UT ln(1 + m N),
+  was about 3 UT with MP2 at m = 8.
+- Fix: MR6 W 2 -> 1 um (XA, XB about 25 mV higher) and MP2 m 8 -> 24 (VQP margin about 5 UT).
+  The margin is +29.1 mV at tt (bench headroom). It is still missed at ff_hot and ss_cold (see
+  item 8).
+
+## 7. The REF current at full scale missed 0.35 uA at ff_hot
+
+- Seen: whole run, row ref_current: 0.353 uA at ff_hot (limit 0.35 uA).
+- Cause: the divider's comment had the REF current at 0.23 uA; in fact 0.7 V over the 2.0 Mohm
+  that the L = 330 um string keeps at bcs and 85 C is 0.35 uA.
+- Fix: rhigh units L 330 -> 350 um (3.2 Mohm typical, about 2.1 Mohm at bcs and 85 C).
+
+## 8. Open: the hot and cold corners of the input stage
+
+- Seen: whole run. At ff_hot, common mode 0, pair 1 runs in triode (VDS 0.159 V against VDsat
+  0.193 V, headroom -33.9 mV), and the gain falls to 18.15 V/V; function misses at ff_hot
+  (2.087 % of span) from a systematic offset of about 15 mV at OUT. At ss_cold, INP 0.335 V,
+  tail 1's upper device is 7.3 mV into triode (review finding R2).
+- Cause: the pair's source follows its VSG, which falls when hot and fast and rises when cold
+  and slow, while the midpoints XA, XB and the tail's self-cascode need a fixed share of the
+  supply.
+- Fix: not yet; these rows are listed in signoff/pending with their figures.
