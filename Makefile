@@ -9,6 +9,7 @@
 #   make venv                       build/venv with numpy, scipy, pytest and matplotlib
 #   make nodeset                    regenerate benches/apamir_nodeset.inc from bench gain at tt
 #   make plots                      the datasheet's plots (docs/img) from the last whole run
+#   make table                      the README's table of results from the last whole run
 #
 # The benches' post scripts run as `python3 -m apamir.post ...`; build/venv/bin
 # comes first on PATH so that they find the venv's python3.
@@ -28,7 +29,7 @@ CORNER ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: test pytest function sim venv clean nodeset plots
+.PHONY: test pytest function sim venv clean nodeset plots table
 
 test: pytest
 	@if [ -z "$(CONFIGS)" ]; then
@@ -68,6 +69,9 @@ nodeset: venv
 
 plots: venv
 	python3 -m apamir.plots --spec build/signoff/apamir/spec --out docs/img
+
+table: venv
+	python3 -m apamir.table --run build/signoff/apamir --readme README.md
 
 sim: venv
 	@if [ -z "$(BENCH)" ]; then echo "usage: make sim BENCH=name [CORNER=tt]" >&2; exit 2; fi

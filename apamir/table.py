@@ -1,0 +1,168 @@
+"""The README's table of results, from the last whole sign-off run.
+
+    python3 -m apamir.table [--run DIR] [--readme README.md] [--pending signoff/pending]
+
+reads DIR/spec/table.md (default DIR build/signoff/apamir: the table that
+`signoff run signoff/apamir.toml` leaves, one line a row, keyed by the
+row's `about` text), the configuration's rows (signoff/apamir.toml and the
+limits file it includes, for each row's name and its `about`) and the
+pending list, and writes the table between the README's lines
+`<!-- results: begin -->` and `<!-- results: end -->`, with the run's date.
+
+Columns: row (its name in the configuration), limit, worst value with its
+unit, where (corner and point), state: met, missed and pending (the row is
+in signoff/pending), missed (a stretch row, which gates nothing), measured
+(a stretch row with no limit), or not measured, and the netlist the figure comes from (signoff's words: "on the
+schematic"). Nothing is recomputed here: every figure is signoff's.
+
+A missing file, a table line that does not parse, or a row of the table
+that no configuration row's `about` names, stops the script with exit status
+1, and the README is left as it was.
+"""
+
+import argparse
+import datetime
+import sys
+import tomllib
+from pathlib import Path
+
+BEGIN = "<!-- results: begin -->"
+END = "<!-- results: end -->"
+
+
+class TableError(ValueError):
+    """Input from which no table can be written."""
+
+
+def config_rows(config):
+    """[(name, about, stretch)] of the configuration and the files it includes, in order."""
+    path = Path(config)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{path}: {error}") from None
+    rows = []
+    include = data.get("include")
+    for name in [include] if isinstance(include, str) else (include or []):
+        rows += config_rows(name)
+    for spec in data.get("spec", []):
+        rows.append((spec["name"], spec.get("about", ""), bool(spec.get("stretch", False))))
+    return rows
+
+
+def pending_rows(path):
+    """{row name: reason} of the pending list's keys NAME:spec:ROW."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise TableError(f"{path}: {error}") from None
+    rows = {}
+    for line in text.splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec":
+            rows[parts[2]] = reason.strip()
+    return rows
+
+
+def _cells(line):
+    # split on | not preceded by a backslash (table.md escapes | inside a cell)
+    cells, cell, escaped = [], "", False
+    for char in line.strip()[1:-1]:
+        if char == "|" and not escaped:
+            cells.append(cell.strip())
+            cell = ""
+        else:
+            cell += char
+        escaped = char == "\\"
+    cells.append(cell.strip())
+    return [c.replace("\\|", "|") for c in cells]
+
+
+def read_table(path):
+    """[{column: cell}] from signoff's spec/table.md."""
+    try:
+        lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise TableError(f"{path}: {error}") from None
+    if len(lines) < 3 or not lines[0].startswith("|"):
+        raise TableError(f"{path}: not a table with a header and at least one row")
+    header = _cells(lines[0])
+    need = {"Row", "Limit", "Worst", "Unit", "Where", "Status"}
+    if not need <= set(header):
+        raise TableError(f"{path}: the header lacks {', '.join(sorted(need - set(header)))}")
+    rows = []
+    for number, line in enumerate(lines[2:], 3):
+        cells = _cells(line)
+        if len(cells) != len(header):
+            raise TableError(f"{path}, line {number}: {len(cells)} cells under a header of {len(header)}")
+        rows.append(dict(zip(header, cells)))
+    return rows
+
+
+def state(status, name, stretch, pending):
+    status = status.lower()
+    if status.startswith("met"):
+        return "met"
+    if status.startswith("measured"):
+        return "measured (stretch row, no limit)"
+    if "not measured" in status or "no value" in status:
+        return "not measured, pending" if name in pending else "not measured"
+    if stretch:
+        return "missed (stretch row, gates nothing)"
+    return "missed, pending" if name in pending else "missed"
+
+
+def render(table, rows, pending, date):
+    by_about = {}
+    for name, about, stretch in rows:
+        by_about.setdefault(about, (name, stretch))
+    out = [f"From the whole run `signoff run signoff/apamir.toml` of {date}; every figure is signoff's,",
+           "from the schematic (every analog block on transistors, estimated wire loads). Written by",
+           "`python3 -m apamir.table` (make table).", "",
+           "| row | limit | worst | where | state | from |", "|---|---|---|---|---|---|"]
+    for line in table:
+        about = line["Row"]
+        if about not in by_about:
+            raise TableError(f"no row of the configuration has the about text {about!r}")
+        name, stretch = by_about[about]
+        status = line["Status"]
+        netlist = "schematic" if "schematic" in status.lower() else (status.split(" on the ")[-1] if " on the " in status else "-")
+        worst = f"{line['Worst']} {line['Unit']}".strip() if line["Worst"] not in ("", "-") else "-"
+        out.append(f"| {name} | {line['Limit']} | {worst} | {line['Where'] or '-'} | "
+                   f"{state(status, name, stretch, pending)} | {netlist} |")
+    return "\n".join(out)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m apamir.table", description=__doc__.splitlines()[0])
+    parser.add_argument("--run", default="build/signoff/apamir")
+    parser.add_argument("--config", default="signoff/apamir.toml")
+    parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--pending", default="signoff/pending")
+    args = parser.parse_args(argv)
+    try:
+        table_path = Path(args.run) / "spec" / "table.md"
+        table = read_table(table_path)
+        date = datetime.date.fromtimestamp(table_path.stat().st_mtime).isoformat()
+        text = render(table, config_rows(args.config), pending_rows(args.pending), date)
+        readme = Path(args.readme)
+        try:
+            body = readme.read_text()
+        except OSError as error:
+            raise TableError(f"{readme}: {error}") from None
+        if body.count(BEGIN) != 1 or body.count(END) != 1 or body.index(BEGIN) > body.index(END):
+            raise TableError(f"{readme}: needs one line {BEGIN} and, after it, one line {END}")
+        head, rest = body.split(BEGIN)
+        _, tail = rest.split(END)
+        readme.write_text(f"{head}{BEGIN}\n{text}\n{END}{tail}")
+    except TableError as error:
+        print(f"apamir.table: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

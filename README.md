@@ -1,0 +1,149 @@
+# Apamir
+
+Apamir is a micropower current-sense amplifier IP with a fixed gain of 20 V/V, for the charger
+and fuel-gauge path of a power-management chip on IHP SG13G2 (Apamir specification, section 1).
+It amplifies the drop across a low-side shunt, VSENSE = INP - INN from -5 to +35 mV at an input
+common mode of 0 to 0.3 V, as OUT = REF + 20 VSENSE: 0.1 to 0.9 V about a 0.2 V reference, into
+20 pF. It runs from 1.08 to 1.32 V over -20 to 85 C and draws about 6.3 uA (limit 12 uA).
+
+Its mark is the quasi-floating-gate self-cascode (QFG-SC) mirror (Apamir specification,
+section 2): the upper device of each self-cascode takes its gate through a cap_cmim and a cut-off
+pMOS, which lowers its effective threshold, so that both devices saturate: near-cascode output
+resistance at self-cascode headroom. Every tail, fold source and the input stage's load are
+QFG-SC mirrors; their quasi-floating nodes (QP for the pMOS, QN for the nMOS load) are set to
+their levels in a timed window at enable and held by a biased set device after it.
+
+State: first cut. Every block is on transistors (hand-written SPICE, sg13_lv devices, rhigh,
+cap_cmim, the control in the kit's sg13g2 standard cells at transistor level) and the whole
+amplifier does its job at the typical corner. Not built yet: the Verilog-A model, the logic's
+bench and flow, the drawn and extracted input stage, and the datasheet; rows missed at the hot
+and cold corners are listed in signoff/pending (below).
+
+## Block diagram
+
+```
+          TM_OFS TM_ITAIL EN                       VDD
+             |      |      |                        |
+           +---------------------+   QSET, ENB    +-------------------------------+
+           | ctrl (kit cells)    |--------------->| bias: pMOS QFG-SC diode PB/QP |<-- IREF (1 uA sink,
+           +---------------------+<---- TDONE ----| qset: VQN, VQP, hold bias,    |    on with EN)
+              | tg controls       --- TEMPTY ---  | set drivers, timer            |
+              v                                   +-------------------------------+
+ INP --[tg n]--+ G1P                                 PB, QP | QN | VQN
+ INN --[tg t]--+         +------------------------------------------------------+
+ INN --[tg d]--- G1N --->| front                                                 |  ICOPY
+ REF ------------------->|  dda: tails T1 T2 and copy on PB/QP; pair 1 G1P,G1N; |--[tg i]--> ITEST
+ FB  ------------------->|       pair 2 FB,REF; drains into XA, XB              |
+  ^                      |  load: pMOS fold sources on PB/QP into A, B;         |
+  |                      |        nMOS QFG-SC mirror, lower gates A, QFG QN,    |
+  |                      |        midpoints XA, XB take the pair currents       |
+  |                      +------------------------------------------------------+
+  |                                                         | B
+  |                                               +---------v-----------+
+  +--[div: rhigh, 19 units DIVT-FB, 1 unit FB-REF]<-DIVT | out: class-A, Cc+Rz |--> OUT (20 pF)
+                                                  +---------------------+
+```
+
+| file (ip/) | block |
+|---|---|
+| apamir.spice | top: VDD VSS INP INN REF OUT IREF EN TM_OFS TM_ITAIL ITEST (apamir_amp with DIVT on OUT) |
+| apamir_amp.spice | the same with the divider's top DIVT apart, for the loop benches |
+| apamir_bias.spice, apamir_qset.spice, apamir_timer.spice | bias diode PB/QP; levels VQN, VQP, hold bias, set switches; set timer |
+| apamir_front.spice = apamir_dda.spice + apamir_load.spice | the two pMOS pairs and tails; the folded QFG-SC load |
+| apamir_out.spice | class-A output stage, Miller Cc with Rz |
+| apamir_div.spice | rhigh divider, 20 equal units |
+| apamir_tg.spice | transmission gate (test switches) |
+| apamir_ctrl.spice (from rtl/apamir_ctrl.sv) | enable latch, set window, test-mode controls, in sg13g2 cells |
+
+Ports, as the blocks see them: IREF takes a 1 uA sink that is on while EN is high (the chip's
+reference); EN low is shutdown, with OUT held at REF through the divider; TM_OFS high puts INN on
+both gates of pair 1 (OUT = REF + 20 Vos); TM_ITAIL high routes a 1:1 copy of tail 1 to ITEST.
+
+## Results
+
+Each row of the specification (Apamir specification, section 8, as locked in
+signoff/apamir.limits.toml) and of the project's own (signoff/apamir.toml, for the design
+review's findings: docs/review.md), at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C),
+ff_hot (1.32 V, 85 C) and sf_hot (1.08 V, 85 C), with fixed-seed mismatch where a row asks.
+
+<!-- results: begin -->
+From the whole run `signoff run signoff/apamir.toml` of 2026-12-25; every figure is signoff's,
+from the schematic (every analog block on transistors, estimated wire loads). Written by
+`python3 -m apamir.table` (make table).
+
+| row | limit | worst | where | state | from |
+|---|---|---|---|---|---|
+| function_tt | at most 2 | 0.16478 % of span | tt | met | schematic |
+| function | at most 2 | 2.0836 % of span | ff_hot | missed, pending | schematic |
+| gain | at least 19.7, at most 20.3 | 18.156 V/V | ff_hot vcm=0 | missed, pending | schematic |
+| aol | at least 70 | 76.341 dB | ff_hot | met | schematic |
+| offset | at least -6, at most 6 | 5.1349 mV | tt vcm=0, 3sigma of 30 samples | met | schematic |
+| phase_margin | at least 50 | 69.635 deg | ss_cold vsense=0.035 | met | schematic |
+| enable_settling | at most 1 | 0.0040964 % | ss_cold | met | schematic |
+| offset_testmode | at most 1 | 0.0037895 mV | ff_hot | met | schematic |
+| supply_current | at most 12 | 6.3277 uA | tt | met | schematic |
+| model_gain | at most 0.5 | - | - | not measured, pending | - |
+| noise | at most 150 | 410.26 nV/rtHz | sf_hot | missed (stretch row, gates nothing) | schematic |
+| cmrr | at least 80 | 48.759 dB | ff_hot | missed (stretch row, gates nothing) | schematic |
+| tail_copy | no limit | 0.99998 A/A | tt | missed (stretch row, gates nothing) | schematic |
+| logic_bench | at most 0 | - | - | not measured, pending | - |
+| logic_slack | at least 0 | - | - | not measured, pending | - |
+| logic_routed | at most 0 | - | - | not measured, pending | - |
+| gain_mismatch | at least 19.7, at most 20.3 | - | - | not measured, pending | - |
+| ref_current | at most 0.35 | 0.33285 uA | ff_hot | met | schematic |
+| headroom | at least 0 | -33.918 mV | ff_hot | missed, pending | schematic |
+| hold_balance | at most 10 | 0.35008 mV | sf_hot | met | schematic |
+| qfg_set | at most 10 | 0.0043571 mV | ff_hot | met | schematic |
+| qfg_set_p | at most 10 | 0.10323 mV | ss_cold | met | schematic |
+| qfg_held | at most 10 | 0.045315 mV | ss_cold | met | schematic |
+| qfg_held_p | at most 10 | 0.34827 mV | sf_hot | met | schematic |
+| set_window | at least 40, at most 90 | 47.995 us | ff_hot | met | schematic |
+| iref_pin_low | at least -0.05 | 0.616 V | ss_cold | met | schematic |
+| iref_pin_high | at most 1.37 | 1.3538 V | ff_hot | met | schematic |
+| powerup_set | at most 10 | 0.003685 mV | ss_cold | met | schematic |
+| enpulse_settling | at most 1 | 0.0040811 % | ss_cold wpulse=2e-06 | met | schematic |
+| enpulse_window | at least 40 | 58.385 us | ss_cold wpulse=5e-09 | met | schematic |
+| tail_copy_5pct | at least 0.95, at most 1.05 | 0.99992 A/A | sf_hot | met | schematic |
+<!-- results: end -->
+
+Plots from the same run (`make plots`, by `python3 -m apamir.plots`), all from the schematic at
+tt: the enable transient (docs/img/enable.png), the quasi-floating nodes against their levels
+through the set window and after it (docs/img/qfg.png), and the loop gain at VSENSE 0
+(docs/img/loop.png).
+
+![enable](docs/img/enable.png)
+![qfg](docs/img/qfg.png)
+![loop](docs/img/loop.png)
+
+## Use
+
+Two commands do all the set-up and checking on a fresh machine (Debian with the IHP SG13G2 kit
+under PDK_ROOT, ngspice and signoff installed):
+
+    make function     # the main job: the whole amplifier's transient at tt, with its figures
+    .ci/run           # installs what it uses, then the tests: make test
+
+`make test` runs the Python measurements' tests (pytest), then `signoff run` whole on each
+configuration in signoff/, and fails unless each ends SIGNOFF PASS or SIGNOFF OPEN. Other
+targets: `make sim BENCH=name CORNER=tt` (one bench at one corner), `make pytest`,
+`make nodeset` (the DC benches' start-up hints), `make plots`, `make table` (the table above).
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`);
+it runs the benches in benches/ at every corner and holds each figure to its row. Only a last
+line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+signoff/pending, the list of rows not met and parts not built, with the reason for each; CI
+prints it in every run.
+
+## Layout of the repository
+
+- ip/: the subcircuits, one block a file, each size with its reason beside the device.
+- rtl/: the control logic in SystemVerilog.
+- benches/: plain ngspice decks, one a bench; apamir_nodeset.inc is generated (make nodeset).
+- apamir/: measurements that a deck cannot make (phase margin, loop gain from the Tian probe,
+  settling after enable, the worst gain point), the plot and table writers; tests in tests/.
+- signoff/: the locked limits, the configuration, the pending list.
+- tests/faults/: planted faults, each a patch that a [[fault]] applies to a copy.
+- docs/: the review table (review.md), the design failures with their causes and fixes
+  (failures.md), the plots (img/).
