@@ -80,12 +80,12 @@ from the schematic (every analog block on transistors, estimated wire loads). Wr
 | offset | at least -6, at most 6 | 5.1349 mV | tt vcm=0, 3sigma of 30 samples | met | schematic |
 | phase_margin | at least 50 | 69.635 deg | ss_cold vsense=0.035 | met | schematic |
 | enable_settling | at most 1 | 0.0040964 % | ss_cold | met | schematic |
-| offset_testmode | at most 1 | 0.0037895 mV | ff_hot | met | schematic |
+| offset_testmode | at most 1 | 0.023 mV | ff_hot | met | schematic |
 | supply_current | at most 12 | 6.3277 uA | tt | met | schematic |
 | model_gain | at most 0.5 | - | - | not measured, pending | - |
 | noise | at most 150 | 410.26 nV/rtHz | sf_hot | missed (stretch row, gates nothing) | schematic |
 | cmrr | at least 80 | 48.759 dB | ff_hot | missed (stretch row, gates nothing) | schematic |
-| tail_copy | no limit | 0.99998 A/A | tt | missed (stretch row, gates nothing) | schematic |
+| tail_copy | no limit | 0.99998 A/A | tt | measured (stretch row, no limit) | schematic |
 | logic_bench | at most 0 | - | - | not measured, pending | - |
 | logic_slack | at least 0 | - | - | not measured, pending | - |
 | logic_routed | at most 0 | - | - | not measured, pending | - |
