@@ -64,7 +64,7 @@ function: venv
 
 nodeset: venv
 	signoff sim $(CONFIG) gain --corner tt --at vcm=0 --samples 0
-	python3 -m apamir.nodeset build/signoff/apamir.sim.gain/spec/gain/tt_vcm_0/opstate.txt > build/apamir_nodeset.inc
+	python3 -m apamir.nodeset build/signoff/apamir.sim.gain/spec/gain/tt_vcm_0.0/opstate.txt > build/apamir_nodeset.inc
 	mv build/apamir_nodeset.inc benches/apamir_nodeset.inc
 
 plots: venv
