@@ -83,4 +83,15 @@ schematic (every block on transistors, estimated wire loads), from the run named
 - Cause: the pair's source follows its VSG, which falls when hot and fast and rises when cold
   and slow, while the midpoints XA, XB and the tail's self-cascode need a fixed share of the
   supply.
-- Fix: not yet; these rows are listed in signoff/pending with their figures.
+- Attempt 1 (not landed): pairs W 5 -> 7 um; fold sources 0.5 -> 0.25 uA; the load's lower stacks
+  M5 from 16 segments W=5 L=1.5 to 120 segments W=32 L=0.15 (saturation voltage 0.13-0.17 V
+  against 0.21-0.245 V), with the VQN level's replicas in apamir_qset following them. One bench at
+  one corner at a time (`signoff sim`) it met headroom at all four corners (10.2 mV at sf_hot to
+  16.7 mV at tt), gain at ff_hot (19.70 V/V) and function at ff_hot (1.62 %), and kept aol,
+  phase margin, enable and supply at tt. In the whole run, though, ss_cold fell apart: the
+  function, powerup and enpulse transients stopped with "Timestep too small", .op runs of the
+  gain, stability and itail benches found no solution, offset_testmode read 790 mV, and the run
+  took 32 minutes against 10. The 240 short segments add many stiff nodes beside the
+  quasi-floating ones (item 3). Not landed; the design stays as above.
+- Fix: not yet (one attempt recorded); these rows are listed in signoff/pending with their
+  figures.
