@@ -1,8 +1,9 @@
 # Apamir: micropower current-sense amplifier, gain 20 V/V, on IHP SG13G2.
 #
 #   make test                       pytest, then `signoff run` whole on each configuration
-#                                   in signoff/ (not the *.limits.toml it includes); fails
-#                                   unless every verdict is SIGNOFF PASS or SIGNOFF OPEN
+#                                   in signoff/ (not the *.limits.toml it includes), then
+#                                   prints signoff/pending; fails unless every verdict is
+#                                   SIGNOFF PASS or SIGNOFF OPEN
 #   make pytest                     the tests of the Python measurements
 #   make function                   the whole amplifier's transient at the typical corner
 #   make sim BENCH=name CORNER=tt   one bench at one corner
@@ -50,6 +51,8 @@ test: pytest
 	    *) failed="$$failed $$config($${verdict:-no verdict})" ;;
 	  esac
 	done
+	echo "== signoff/pending: the rows not met and the parts not built, with their reasons"
+	cat signoff/pending
 	if [ -n "$$failed" ]; then
 	  echo "make test: not signed off:$$failed" >&2
 	  exit 1
