@@ -83,15 +83,31 @@ schematic (every block on transistors, estimated wire loads), from the run named
 - Cause: the pair's source follows its VSG, which falls when hot and fast and rises when cold
   and slow, while the midpoints XA, XB and the tail's self-cascode need a fixed share of the
   supply.
-- Attempt 1 (not landed): pairs W 5 -> 7 um; fold sources 0.5 -> 0.25 uA; the load's lower stacks
-  M5 from 16 segments W=5 L=1.5 to 120 segments W=32 L=0.15 (saturation voltage 0.13-0.17 V
-  against 0.21-0.245 V), with the VQN level's replicas in apamir_qset following them. One bench at
-  one corner at a time (`signoff sim`) it met headroom at all four corners (10.2 mV at sf_hot to
-  16.7 mV at tt), gain at ff_hot (19.70 V/V) and function at ff_hot (1.62 %), and kept aol,
-  phase margin, enable and supply at tt. In the whole run, though, ss_cold fell apart: the
-  function, powerup and enpulse transients stopped with "Timestep too small", .op runs of the
-  gain, stability and itail benches found no solution, offset_testmode read 790 mV, and the run
-  took 32 minutes against 10. The 240 short segments add many stiff nodes beside the
-  quasi-floating ones (item 3). Not landed; the design stays as above.
-- Fix: not yet (one attempt recorded); these rows are listed in signoff/pending with their
+- Attempts (not landed), each run one bench at one corner (`signoff sim`), then the first in the
+  whole run:
+  1. Pairs W 5 -> 7 um; fold sources 0.5 -> 0.25 uA; the load's lower stacks M5 from 16
+     segments W=5 L=1.5 to 100 segments W=16 L=0.2, with the VQN level's replicas in apamir_qset
+     following them. Headroom 12.6 mV (ff_hot) to 20.0 mV; gain at ff_hot, common mode 0, 19.54
+     V/V, still a miss: headroom >= 0 is not enough, pair 1 only 13 mV above VDsat has about
+     2.3 % less gm than pair 2, and the gain follows gm1/gm2.
+  2. M5 as 120 segments W=32 L=0.15 (VDsat at ff_hot 0.166 V against 0.179 V; XA 0.192 -> 0.171
+     V). Headroom 4.6 mV (ff_hot) to 13.1 mV (ss_cold), met at every corner; gain at ff_hot 19.700
+     V/V, on the limit; function at ff_hot 1.62 %; offset 4.67 mV at tt; aol, phase margin,
+     enable, hold and supply (5.84 uA) met at tt. In the whole run ss_cold fell apart: the
+     function, powerup and enpulse transients stopped with "Timestep too small", .op runs of the
+     gain, stability and itail benches found no solution, offset_testmode read 790 mV, and the
+     run took 32 minutes against 10.
+  3. M5 as 80 segments W=20 L=0.2, to cut the stack's nodes by a third: ss_cold failed as before,
+     headroom at ff_hot fell to 2.4 mV and function at ff_hot rose to 2.19 %.
+- What the attempts showed of the ss_cold failures: the node count is not the cause. Every .op
+  away from tt, the landed design's included, fails Newton from the start-up hints (taken at tt)
+  and is rescued by source stepping, which lands in the running state or not depending on the
+  netlist; each of attempt 3's changes alone passes, all three together fail. With the control
+  latch replaced by its running-state levels, in a copy of the gain deck kept outside the
+  project, every .op converged directly at every corner. The transient stops fall at the timer's
+  Schmitt trigger and latch flips; with reltol = 1e-4 they ran (function at ss_cold 0.035 %), but
+  not with Gear or a 10 ns step ceiling. The next step is in apamir_ctrl and apamir_timer or the
+  benches' tolerances, before the input stage's sizes are taken up again. The ff_hot gain of
+  attempt 2 has no margin; the output stage's loop gain at OUT 0.1 V (64 dB) is the other term.
+- Fix: not yet (three attempts recorded); these rows are listed in signoff/pending with their
   figures.
