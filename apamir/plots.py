@@ -38,6 +38,13 @@ def _figure(plt, size=(6.0, 3.4)):
     return fig, ax
 
 
+def _twin_legend(ax, other, loc):
+    """One legend for the lines of ax and of its twin axis other."""
+    lines, labels = ax.get_legend_handles_labels()
+    more, more_labels = other.get_legend_handles_labels()
+    ax.legend(lines + more, labels + more_labels, fontsize=8, loc=loc)
+
+
 def enable_plot(plt, spec, out):
     path = _find(spec, "enable", "tt", "enable.txt")
     t, v = measure.read_wrdata(path, scale="time")
@@ -70,9 +77,7 @@ def qfg_plot(plt, spec, out):
     top.plot(1e6 * t, qset, color="grey", lw=0.8, ls=":", label="QSET")
     top.set_ylabel("QSET [V]")
     ax.set_title("Quasi-floating gates against their levels (bench enable, tt, schematic)", fontsize=10)
-    lines = ax.get_legend_handles_labels()
-    more = top.get_legend_handles_labels()
-    ax.legend(lines[0] + more[0], lines[1] + more[1], fontsize=8, loc="lower right")
+    _twin_legend(ax, top, "lower right")
     fig.tight_layout()
     fig.savefig(out / "qfg.png")
     plt.close(fig)
@@ -91,9 +96,7 @@ def loop_plot(plt, spec, out):
     phase.semilogx(f, np.degrees(np.unwrap(np.angle(T))), color="C1", lw=1, label="phase [deg]")
     phase.set_ylabel("phase of T [deg]")
     ax.set_title("Loop gain at VSENSE 0 (bench stability, tt, schematic)", fontsize=10)
-    lines = ax.get_legend_handles_labels()
-    more = phase.get_legend_handles_labels()
-    ax.legend(lines[0] + more[0], lines[1] + more[1], fontsize=8, loc="lower left")
+    _twin_legend(ax, phase, "lower left")
     fig.tight_layout()
     fig.savefig(out / "loop.png")
     plt.close(fig)

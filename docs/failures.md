@@ -111,3 +111,16 @@ schematic (every block on transistors, estimated wire loads), from the run named
   attempt 2 has no margin; the output stage's loop gain at OUT 0.1 V (64 dB) is the other term.
 - Fix: not yet (three attempts recorded); these rows are listed in signoff/pending with their
   figures.
+
+## 9. A planted fault slipped through the testmode bench
+
+- Seen: whole run, fault tg_t_control_swapped (tg t's control and complement swapped): the row
+  offset_testmode still passed at tt, ff_hot and sf_hot, and at ss_cold the faulted .op found no
+  solution, so no item went from pass to fail.
+- Cause: with the fault, pair 1's gate G1P has both of its switches off in offset mode and
+  floats. The bench's offset-mode readings were .op runs, which give a floating node whatever its
+  gate leakage sets (near INN), or no solution at all.
+- Fix: the offset-mode readings are now taken from transients entered from normal mode, as a
+  tester does (bench testmode): a floating gate keeps the charge it held, and OUT shows it. The
+  fault now reads 272 to 990 mV off at every corner and is caught; the design reads at most
+  0.023 mV (whole run).
