@@ -15,7 +15,7 @@ own source nodes, and the nodes that follow the input common mode
 with no VDD, or one with no node of the amplifier stops the script with
 exit status 1 and nothing is written.
 
-Why (docs/failures.md, item 5): the control latch, the timer's Schmitt
+Why (doc/failures.md, item 5): the control latch, the timer's Schmitt
 trigger and the shutdown pull-ups have more than one DC solution; with hints
 on a few nodes only, Newton fails from the start, and gmin or source
 stepping may land on a half-on state. With every node hinted, Newton

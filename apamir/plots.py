@@ -7,7 +7,7 @@ reads, under DIR (default build/signoff/apamir/spec, the folders that
     enable/tt/enable.txt             time, v(out), v(en), v(ref)   (bench enable)
     enable/tt/qfg.txt                time, QN, VQN, QP, VQP, QSET  (bench enable)
     stability/tt_vsense_0/loop.txt   frequency, tloop, beta      (bench stability)
-and writes docs/img/enable.png, docs/img/qfg.png and docs/img/loop.png (small
+and writes doc/img/enable.png, doc/img/qfg.png and doc/img/loop.png (small
 PNGs, committed with this generator). Each plot's title names its bench and
 corner; every figure in them is from the schematic.
 
@@ -105,7 +105,7 @@ def loop_plot(plt, spec, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m apamir.plots", description=__doc__.splitlines()[0])
     parser.add_argument("--spec", default="build/signoff/apamir/spec")
-    parser.add_argument("--out", default="docs/img")
+    parser.add_argument("--out", default="doc/img")
     args = parser.parse_args(argv)
     import matplotlib
     matplotlib.use("Agg")
