@@ -1,35 +1,247 @@
-Apamir: cases of the second design review
-==========================================
+Apamir design review
+====================
 
-The second review of the plan raised two cases, found by reading the plan and the
-specification. Each is entered here because it held for the plan as written. What the design
-does about each, and the run that shows it, is in the project's review table (docs/review.md,
-section "Second review of the plan"); the figures below are from the schematic, in the whole
-run ``signoff run signoff/apamir.toml`` named there.
+The plan was reviewed before any circuit was drawn (findings R1 to R15), read again for its
+budgets and enable sequence (cases 1 and 2), reviewed on the first cut (R16 to R21), and
+reviewed once more on the direction taken for the corners (R22 to R26). Every finding came with
+a failing case worked through the plan or the circuit. The table keeps each one with its
+severity, what the design does about it, and the row, bench, test or make target that covers it.
 
-Case 1: the gain budget
------------------------
+Severity is graded as follows:
 
-The plan's terms for gain error (loop gain at the hot corners, the divider's ratio, three
-sigma of the tails' and the divider's mismatch) add up to more than the 1.5 % that the gain
-row allows (Apamir specification, sections 8 and 12), and the budget leaves out the input
-offset. At VSENSE -5 mV, twenty times the offset moves OUT toward the low end of the output
-stage, where its loop gain is lowest, and the plan's own row for gain under mismatch drew its
-samples at the typical corner only.
+- high: a row of the specification fails in the case, or a bench passes a part that fails.
+- medium: a budget or margin is short, or a case lies outside what the rows reach.
+- low: the files say something other than the circuit does.
 
-Held: the row gain_mismatch now runs at tt, ff_hot and sf_hot, common mode 0 and 0.3 V, and
-its figure is each sample's worst point (bench gain, post ``python3 -m apamir.post gain``).
-It misses at tt (3 sigma 19.56 V/V, limit 19.7) and stays on the pending list until the budget
-is split again with the corners.
+Rows are named as in signoff/apamir.toml and the limits file it includes, and tests as in
+tests/. The state column gives the figure from the first cut's whole run
+(``signoff run signoff/apamir.toml``, corners tt, ss_cold, ff_hot and sf_hot, on the
+schematic), the run behind the README's table. R21's figure is from ``make crossings``.
 
-Case 2: short EN-low pulses
----------------------------
+We are redesigning the input stage for R16 to R26. The pairs go to weak inversion (about
+W100 L10), the load's lower devices become moderate-inversion stacks of minimum-length
+segments, XA and XB sit at 0.17 to 0.20 V hot, the tails grow to about 1000 um2 each, node B
+gets more first-stage gain, and the offset budget is about 3 mV. Those rows are marked "to be
+measured" until the redesign has run. The redesign moves the figures of R1, R2, R4, R9, R10
+and R15 as well, so they are measured again with it.
 
-The plan empties the set timer's capacitor within 50 ns of EN falling. An EN-low pulse
-shorter than that still disturbs every quasi-floating node through shutdown, but may leave
-charge on the timer, so that no full set window follows.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 18 18
 
-Held for the plan; handled by the design: the control latch holds the part in shutdown (and
-the timer in discharge) from any EN low until the timer reads empty, and only then can a new
-window start. The rows enpulse_settling and enpulse_window run EN-low pulses of 5 ns to 2 us at
-ss_cold, and are met.
+   * - #
+     - failing case
+     - severity
+     - fix, or why none
+     - covered by
+     - state
+   * - R1
+     - Pair 1 at INN 0 V drained into the load's diode node, with VSD near zero, so it ran in
+       triode and the first stage lost its gain (worst at sf_hot).
+     - high
+     - Folded load. The pairs drain into the nMOS mirror's midpoints XA and XB, and two 0.5 uA
+       pMOS QFG-SC fold sources feed A and B.
+     - rows headroom (point cm0), gain at vcm 0
+     - missed at ff_hot (headroom -33.9 mV, gain 18.16 V/V), pending; see R16
+   * - R2
+     - At INP 0.335 V, ss_cold, 1.08 V, the QFG-SC tail needs its margin plus 4 UT, which
+       leaves too little room for the pair's VSG.
+     - high
+     - The top check uses INP 0.335 V and the tail's real need. The VQP margin is PTAT, so the
+       tail needs less when cold.
+     - row headroom (point top) at ss_cold
+     - missed at ss_cold (-7.3 mV, tail 1), pending; see R21
+   * - R3
+     - In the set window at ss_cold, VQP lies below the set pMOS's threshold, so QP stalls.
+       Power-up from 0 V cannot charge QP at all.
+     - high
+     - An nMOS closes beside each set pMOS during the window only.
+     - rows qfg_set, qfg_set_p (bench enable), powerup_set (bench powerup, ss_cold)
+     - met (qfg_set_p 0.103 mV, powerup_set 0.0037 mV)
+   * - R4
+     - Node B carried two input drains besides the load, so aol at ff_hot was about 65 dB.
+     - high
+     - With the fold, R_B is the fold source in parallel with the cascoded mirror output.
+     - row aol at ff_hot
+     - met (76.3 dB at ff_hot)
+   * - R5
+     - At bcs and 85 C the rhigh divider falls to about 1.31 Mohm, which overloads the
+       output stage and draws 0.53 uA from REF.
+     - medium
+     - Twenty rhigh units W=3 L=350 um, 3.2 Mohm typical and about 2.1 Mohm at bcs and 85 C.
+     - rows ref_current, aol, supply_current
+     - met (ref_current 0.333 uA at ff_hot)
+   * - R6
+     - The planned aol bench lifted the divider off OUT and read about 5 dB high, so it would
+       pass a failing part.
+     - high
+     - A two-injection loop probe sits between OUT and DIVT, and aol is T over beta from the
+       same run.
+     - bench aol; tests test_tian_gives_true_loop_gain, test_aol_db_at_lowest_frequency,
+       test_post_loop_on_ngspice
+     - shown (tests pass, aol at every corner)
+   * - R7
+     - Both testmode readings were taken at zero input, so a TM_OFS that switched nothing, or
+       shorted the shunt, would pass.
+     - high
+     - Offset-mode readings at VSENSE -5 and +35 mV, common mode 0 and 0.3 V, taken from
+       transients entered from normal mode.
+     - row offset_testmode; faults tg_n_always_on, tg_t_control_swapped
+     - met (0.023 mV); both faults caught
+   * - R8
+     - The enable bench's .op solved the shutdown state, so the final value was REF and the
+       row divided by about zero.
+     - high
+     - EN has DC value VDD and a pulse from 0. The .op solves the running state and the
+       transient starts in shutdown.
+     - row enable_settling; test test_post_settle_fails
+     - met (0.0041 % at ss_cold)
+   * - R9
+     - Tail and divider mismatch alone gave 1.7 % at 3 sigma, so 2 to 4 % of parts missed
+       19.7 to 20.3 V/V.
+     - high
+     - Common-centroid tails of unit instances, a 1050 um2 divider unit, and a mismatch row of
+       the project's own.
+     - row gain_mismatch (30 samples, tt, ff_hot, sf_hot)
+     - missed at tt (19.56 V/V), pending; see R25 and R26
+   * - R10
+     - A long-L common source in moderate inversion had low gm and a large gate on B, giving
+       PM 45 to 55 deg at full scale on ff_hot and triode at OUT 0.1 V.
+     - high
+     - The common source is a stack of eight W=2 L=0.15 um segments in weak to moderate
+       inversion, with Cc 2 pF and Rz 25 kohm.
+     - row phase_margin at VSENSE -5, 0 and 35 mV; row gain at -5 mV
+     - met (phase_margin 69.6 deg at ss_cold)
+   * - R11
+     - At -20 C the cut-off set pMOS leaks far less than the gate tunnelling draws, so QN sinks
+       with no restoring force.
+     - high
+     - Each set pMOS is biased at the edge of conduction by a replica, so it conducts about
+       0.5 nA either way.
+     - rows hold_balance, qfg_held, qfg_held_p
+     - met (hold_balance 0.35 mV at sf_hot)
+   * - R12
+     - L = 16 um load devices lay outside the models' 0.13 to 10 um range.
+     - medium
+     - Every L is 10 um or less. Longer devices are series stacks.
+     - every bench run (signoff counts parameter-limit warnings against the run)
+     - shown (no such warning in the whole run)
+   * - R13
+     - An EN-low pulse shorter than the timer cap's discharge gave no new set window, so the
+       mirrors ran starved for seconds at -20 C.
+     - medium
+     - A strong nMOS empties the timer cap within 50 ns, and the Schmitt output is reset in
+       shutdown.
+     - rows enpulse_settling, enpulse_window (5 ns to 2 us, ss_cold)
+     - met (window 58.4 us or more, error 0.0041 %)
+   * - R14
+     - With the IREF path open in shutdown, the bench's constant sink drove the pin to -100 V.
+     - medium
+     - The chip's sink is on with EN only. Every bench gates it with a 1 us edge and keeps
+       100 Mohm beside it.
+     - rows iref_pin_low, iref_pin_high (bench enable)
+     - met (0.616 V to 1.354 V)
+   * - R15
+     - The second-pole budget left out node B's capacitance and the common source's real gm.
+     - medium
+     - Budgets recomputed with the fold and the new common source.
+     - rows phase_margin, enable_settling
+     - met (as R10 and R8)
+   * - case 1
+     - The gain-error terms add up to more than 1.5 %, and the offset at VSENSE -5 mV moves
+       OUT toward the output stage's low end. The mismatch row drew samples at tt only.
+     - high
+     - gain_mismatch runs at tt, ff_hot and sf_hot. The budget is split again in R25 and R26.
+     - row gain_mismatch
+     - missed at tt (19.56 V/V), pending; see R25 and R26
+   * - case 2
+     - An EN-low pulse shorter than the timer's 50 ns discharge might start no new set window.
+     - medium
+     - The control latch holds shutdown from any EN low until the timer reads empty.
+     - rows enpulse_settling, enpulse_window
+     - met (as R13)
+   * - R16
+     - The DDA's gain is 20 gm1/gm2, and loop gain does not correct it. At ff_hot and sf_hot,
+       common mode 0, pair 1 sits below VDsat and the gain is 18.16 V/V. At +4.6 mV of
+       headroom it was still only 19.700 V/V.
+     - high
+     - Pair 1 several UT clear of VDsat at common mode 0 at every corner, with matched tails.
+       Planned through R22 and R23.
+     - rows gain (vcm 0, every corner), headroom, gain_mismatch
+     - to be measured
+   * - R17
+     - Offset sigma is 1.58 mV at tt (5.13 mV at 3 sigma), and a -3 sigma part takes OUT near
+       0 V at VSENSE -5 mV.
+     - high
+     - Offset brought to about 3 mV at 3 sigma (R24). The swing near VSS is taken up in R25.
+     - row offset at every corner; row gain_mismatch
+     - to be measured
+   * - R18
+     - DC benches started from hints taken at tt. Away from tt the .op fell back to source
+       stepping and could land in the latch's half-on state (14 of 60 sf_hot samples).
+     - high
+     - Hints valid at every corner and sample, with the logic and latch nodes at their rail
+       levels, and no fallback.
+     - the whole run, every sample measured and no fallback note; make nodeset; tests in
+       test_nodeset.py
+     - to be measured. make crossings found no .op at ss_cold_high and a half-on state at
+       ss_cold_fast_rc
+   * - R19
+     - The offset row was locked at tt only.
+     - medium
+     - The lock holds offset at all four corners.
+     - row offset
+     - to be measured at the four corners
+   * - R20
+     - apamir_dda's comment gave the pairs as W=8 L=8. The devices are W=5 L=10.
+     - low
+     - Comments follow the devices, with a size's reason beside its device. Done for the
+       blocks not being redesigned.
+     - reading the block files
+     - apamir_dda and apamir_load to be read again with the redesign
+   * - R21
+     - At ss, 85 C, 1.08 V, INP 0.335 V, tail 1's upper device reads VDS 0.077 V against VDsat
+       0.132 V. The four corners miss this crossing.
+     - high
+     - The pairs' VSG kept inside the window that both ends allow, with XA and XB lower.
+       The case is kept as a row.
+     - headroom at ss_hot_low (make crossings, doc/crossings.rst); a row of its own with the
+       redesign
+     - missed today (-54.6 mV at ss_hot_low); to be measured
+   * - R22
+     - Weak-inversion lower devices leave node A no room when hot. At ff, 85 C, 1.5 uA, the
+       room for XA is -176 mV with W50 L1.5 x7.
+     - high
+     - Moderate-inversion lower stacks of minimum-length segments. XA held at 0.17 to 0.20 V
+       at ff_hot, so the VQN level's errors must shrink to fit.
+     - row headroom at every corner; make crossings
+     - to be measured
+   * - R23
+     - Moderate-inversion W5 L10 pairs need a VSG of at least 0.47 V for gm1/gm2 within 0.3 %
+       at ff, 85 C, while the tail allows at most 0.48 V at ss, 85 C, 1.08 V.
+     - high
+     - Weak-inversion pairs (about W100 L10), where gm hardly depends on VDS.
+     - row gain at vcm 0, every corner
+     - to be measured
+   * - R24
+     - With weak-inversion lower devices, their mismatch reaches the input at about 2.9 mV
+       sigma against about 0.95 mV allowed.
+     - high
+     - Weak-inversion pairs over lower stacks of about 400 um2, and larger upper devices.
+     - row offset at every corner
+     - to be measured
+   * - R25
+     - A part with -3 mV offset at VSENSE -5 mV puts OUT at 0.04 V, where the output stage
+       gains about 2. With a first-stage gain of about 470 the gain reads 19.46 V/V.
+     - high
+     - First-stage gain raised to about 2500 at ff_hot (for example regulated cascodes at B).
+     - row gain_mismatch at ff_hot, -5 mV; row aol
+     - to be measured
+   * - R26
+     - The gain budget at ff_hot, common mode 0, -5 mV adds to 1.6 % against 1.5 %. The W100
+       L10 pairs put a pole near 230 kHz on FB.
+     - high
+     - Tails of about 1000 um2 each and the first-stage gain of R25 bring it to about 1.0 %.
+       The phase margin is checked with the larger pairs.
+     - rows gain_mismatch, phase_margin; make crossings
+     - to be measured
