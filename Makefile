@@ -1,19 +1,5 @@
-# Apamir: micropower current-sense amplifier, gain 20 V/V, on IHP SG13G2.
-#
-#   make test                       pytest, then `signoff run` whole on each configuration
-#                                   in signoff/ (not the *.limits.toml it includes), then
-#                                   prints signoff/pending; fails unless every verdict is
-#                                   SIGNOFF PASS or SIGNOFF OPEN
-#   make pytest                     the tests of the Python measurements
-#   make function                   the whole amplifier's transient at the typical corner
-#   make sim BENCH=name CORNER=tt   one bench at one corner
-#   make venv                       build/venv with numpy, scipy, pytest and matplotlib
-#   make nodeset                    regenerate benches/apamir_nodeset.inc from bench gain at tt
-#   make plots                      the datasheet's plots (docs/img) from the last whole run
-#   make table                      the README's table of results from the last whole run
-#
-# The benches' post scripts run as `python3 -m apamir.post ...`; build/venv/bin
-# comes first on PATH so that they find the venv's python3.
+# Benches' post scripts run as python3 -m apamir.post, from build/venv, which
+# comes first on PATH.
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -23,6 +9,10 @@ SHELL := /bin/bash
 VENV := build/venv
 PYTHON_PACKAGES := numpy scipy pytest matplotlib
 CONFIG := signoff/apamir.toml
+CROSSINGS := crossings/apamir_crossings.toml
+CROSSING_BENCHES := headroom gain stability enable
+JOBS ?= 2
+.DEFAULT_GOAL := test
 CONFIGS = $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 BENCH ?=
 CORNER ?= tt
@@ -30,7 +20,18 @@ CORNER ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: test pytest function sim venv clean nodeset plots table
+.PHONY: help test pytest function sim venv clean nodeset plots table crossings
+
+help:
+	@echo "make test                      pytest, then signoff run on each configuration in signoff/"
+	@echo "make pytest                    the tests of the Python measurements"
+	@echo "make function                  the whole amplifier's transient at tt"
+	@echo "make sim BENCH=name CORNER=tt  one bench at one corner"
+	@echo "make nodeset                   benches/apamir_nodeset.inc from bench gain at tt"
+	@echo "make plots                     doc/img from the last whole run"
+	@echo "make table                     the README's table from the last whole run"
+	@echo "make crossings                 the short benches at every crossing, then doc/crossings.rst"
+	@echo "make venv, make clean"
 
 test: pytest
 	@if [ -z "$(CONFIGS)" ]; then
@@ -71,10 +72,30 @@ nodeset: venv
 	mv build/apamir_nodeset.inc benches/apamir_nodeset.inc
 
 plots: venv
-	python3 -m apamir.plots --spec build/signoff/apamir/spec --out docs/img
+	python3 -m apamir.plots --spec build/signoff/apamir/spec --out doc/img
 
 table: venv
 	python3 -m apamir.table --run build/signoff/apamir --readme README.md
+
+# Not part of CI. signoff sim exits 1 when a row is missed, which is expected
+# here; the table shows it. Any other status stops the target.
+crossings: venv
+	names=$$(python3 -m apamir.crossings names --config $(CROSSINGS))
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for corner in $$names; do
+	  echo "== crossing $$corner (log in build/crossings/$$corner.log)"
+	  status=0
+	  signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || status=$$?
+	  grep '^row ' build/crossings/$$corner.log || true
+	  if [ "$$status" -gt 1 ]; then
+	    echo "make crossings: signoff sim stopped with status $$status at $$corner" >&2
+	    exit 1
+	  fi
+	done
+	python3 -m apamir.crossings table --config $(CROSSINGS) --runs build/crossings --out doc/crossings.rst
+	echo "make crossings: wrote doc/crossings.rst"
 
 sim: venv
 	@if [ -z "$(BENCH)" ]; then echo "usage: make sim BENCH=name [CORNER=tt]" >&2; exit 2; fi

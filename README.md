@@ -63,7 +63,7 @@ both gates of pair 1 (OUT = REF + 20 Vos); TM_ITAIL high routes a 1:1 copy of ta
 
 Each row of the specification (Apamir specification, section 8, as locked in
 signoff/apamir.limits.toml) and of the project's own (signoff/apamir.toml, for the design
-review's findings: docs/review.md), at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C),
+review's findings: doc/design_review.rst), at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C),
 ff_hot (1.32 V, 85 C) and sf_hot (1.08 V, 85 C), with fixed-seed mismatch where a row asks.
 
 <!-- results: begin -->
@@ -107,13 +107,13 @@ from the schematic (every analog block on transistors, estimated wire loads). Wr
 <!-- results: end -->
 
 Plots from the same run (`make plots`, by `python3 -m apamir.plots`), all from the schematic at
-tt: the enable transient (docs/img/enable.png), the quasi-floating nodes against their levels
-through the set window and after it (docs/img/qfg.png), and the loop gain at VSENSE 0
-(docs/img/loop.png).
+tt: the enable transient (doc/img/enable.png), the quasi-floating nodes against their levels
+through the set window and after it (doc/img/qfg.png), and the loop gain at VSENSE 0
+(doc/img/loop.png).
 
-![enable](docs/img/enable.png)
-![qfg](docs/img/qfg.png)
-![loop](docs/img/loop.png)
+![enable](doc/img/enable.png)
+![qfg](doc/img/qfg.png)
+![loop](doc/img/loop.png)
 
 ## Use
 
@@ -126,7 +126,9 @@ under PDK_ROOT, ngspice and signoff installed):
 `make test` runs the Python measurements' tests (pytest), then `signoff run` whole on each
 configuration in signoff/, and fails unless each ends SIGNOFF PASS or SIGNOFF OPEN. Other
 targets: `make sim BENCH=name CORNER=tt` (one bench at one corner), `make pytest`,
-`make nodeset` (the DC benches' start-up hints), `make plots`, `make table` (the table above).
+`make nodeset` (the DC benches' start-up hints), `make plots`, `make table` (the table above),
+`make crossings` (the short benches at the crossings of the ranges, outside CI); `make help`
+lists them.
 
 ## Sign-off
 
@@ -142,8 +144,11 @@ prints it in every run.
 - rtl/: the control logic in SystemVerilog.
 - benches/: plain ngspice decks, one a bench; apamir_nodeset.inc is generated (make nodeset).
 - apamir/: measurements that a deck cannot make (phase margin, loop gain from the Tian probe,
-  settling after enable, the worst gain point), the plot and table writers; tests in tests/.
+  settling after enable, the worst gain point), the plot and table writers, the crossings
+  table's writer; tests in tests/.
 - signoff/: the locked limits, the configuration, the pending list.
 - tests/faults/: planted faults, each a patch that a [[fault]] applies to a copy.
-- docs/: the review table (review.md), the design failures with their causes and fixes
-  (failures.md), the plots (img/).
+- crossings/: the configuration of the crossings, outside signoff/ so that CI does not run it.
+- doc/: the review table (design_review.rst), the crossings table (crossings.rst, written by
+  `make crossings`), the design failures with their causes and fixes (failures.md), the plots
+  (img/).
