@@ -1,51 +1,60 @@
-* apamir_dda: differential-difference input stage of Apamir (sub-block of apamir_front).
-* Apamir specification, section 3: two matched pMOS pairs, one on the shunt (pair 1: G1P, G1N) and
-* one on the feedback tap against the reference (pair 2: FB, REF). Both pairs fold into the load's
-* midpoints: XA takes M1B (G1N) and M2A (FB), XB takes M1A (G1P) and M2B (REF), so pair 2 subtracts
-* and the loop holds FB - REF = G1P - G1N.
-*
-* Tails T1, T2 and the tail copy TC are pMOS QFG-SC sources on PB (lower gates) and QP (the
-* quasi-floating upper gate line). Unit of the pMOS QFG-SC family (0.25 uA, shared with apamir_bias
-* and apamir_load): lower W=10 L=10 (weak-moderate inversion, saturated at the 0.1-0.15 V that the
-* QP level leaves it), upper W=2 L=0.3 (weak inversion, small gate: little tunnelling into QP).
-* A tail is 4 lower units (separate instances, so that each draws its own mismatch and the tails can
-* be laid out as a common-centroid array; sigma(VT) 0.11 mV a tail) and one upper W=8.
-*
-* Pairs: W=8 L=8 (64 um2 a device, sigma(VT) 0.28 mV), 0.5 uA a device: moderate inversion,
-* |VGS| 0.35 V (ff_hot) to 0.50 V (ss_cold), which keeps pair 1 above the load's midpoints at INN 0
-* and leaves the tail 0.2 V under VDD 1.08 V at INP 0.335 V. Each pair sits in its own n-well tied
-* to its tail node (S1, S2): no body effect, both pairs alike at any common mode.
-*
-* Ports: VDD, VSS, PB, QP: supplies and bias lines; G1P, G1N: pair 1 gates; FB, REF: pair 2 gates;
-*        XA, XB: drains into the load's midpoints; ICOPY: drain of the 1:1 tail copy.
 .subckt apamir_dda VDD VSS PB QP G1P G1N FB REF XA XB ICOPY
-* tail 1 (1.0 uA): four lower units into midpoint XT1, upper device into S1
-XT1L1 XT1 PB VDD VDD sg13_lv_pmos w=10u l=10u
-XT1L2 XT1 PB VDD VDD sg13_lv_pmos w=10u l=10u
-XT1L3 XT1 PB VDD VDD sg13_lv_pmos w=10u l=10u
-XT1L4 XT1 PB VDD VDD sg13_lv_pmos w=10u l=10u
+
+* TAIL 1
+* Each tail is 1.0 uA from four strings of two W=16 L=8 units (W/L 1 a string, the PB diode's
+* density) under one upper device. The weak-inversion pairs pass the ratio of the two tails to the
+* gain one for one, so the lower devices carry 1024 um2 a tail and are drawn as separate units.
+XT1A1 T1A PB VDD VDD sg13_lv_pmos w=16u l=8u
+XT1A2 XT1 PB T1A VDD sg13_lv_pmos w=16u l=8u
+XT1B1 T1B PB VDD VDD sg13_lv_pmos w=16u l=8u
+XT1B2 XT1 PB T1B VDD sg13_lv_pmos w=16u l=8u
+XT1C1 T1C PB VDD VDD sg13_lv_pmos w=16u l=8u
+XT1C2 XT1 PB T1C VDD sg13_lv_pmos w=16u l=8u
+XT1D1 T1D PB VDD VDD sg13_lv_pmos w=16u l=8u
+XT1D2 XT1 PB T1D VDD sg13_lv_pmos w=16u l=8u
 XT1U S1 QP XT1 VDD sg13_lv_pmos w=8u l=0.3u
-* tail 2 (1.0 uA), the same
-XT2L1 XT2 PB VDD VDD sg13_lv_pmos w=10u l=10u
-XT2L2 XT2 PB VDD VDD sg13_lv_pmos w=10u l=10u
-XT2L3 XT2 PB VDD VDD sg13_lv_pmos w=10u l=10u
-XT2L4 XT2 PB VDD VDD sg13_lv_pmos w=10u l=10u
+
+* TAIL 2
+XT2A1 T2A PB VDD VDD sg13_lv_pmos w=16u l=8u
+XT2A2 XT2 PB T2A VDD sg13_lv_pmos w=16u l=8u
+XT2B1 T2B PB VDD VDD sg13_lv_pmos w=16u l=8u
+XT2B2 XT2 PB T2B VDD sg13_lv_pmos w=16u l=8u
+XT2C1 T2C PB VDD VDD sg13_lv_pmos w=16u l=8u
+XT2C2 XT2 PB T2C VDD sg13_lv_pmos w=16u l=8u
+XT2D1 T2D PB VDD VDD sg13_lv_pmos w=16u l=8u
+XT2D2 XT2 PB T2D VDD sg13_lv_pmos w=16u l=8u
 XT2U S2 QP XT2 VDD sg13_lv_pmos w=8u l=0.3u
-* tail copy (1.0 uA when ICOPY is held low enough; no current while ICOPY floats up)
-XTCL1 XTC PB VDD VDD sg13_lv_pmos w=10u l=10u
-XTCL2 XTC PB VDD VDD sg13_lv_pmos w=10u l=10u
-XTCL3 XTC PB VDD VDD sg13_lv_pmos w=10u l=10u
-XTCL4 XTC PB VDD VDD sg13_lv_pmos w=10u l=10u
+
+* TAIL COPY
+* Carries 1.0 uA only while ICOPY is pulled low through the test switch
+XTCA1 TCA PB VDD VDD sg13_lv_pmos w=16u l=8u
+XTCA2 XTC PB TCA VDD sg13_lv_pmos w=16u l=8u
+XTCB1 TCB PB VDD VDD sg13_lv_pmos w=16u l=8u
+XTCB2 XTC PB TCB VDD sg13_lv_pmos w=16u l=8u
+XTCC1 TCC PB VDD VDD sg13_lv_pmos w=16u l=8u
+XTCC2 XTC PB TCC VDD sg13_lv_pmos w=16u l=8u
+XTCD1 TCD PB VDD VDD sg13_lv_pmos w=16u l=8u
+XTCD2 XTC PB TCD VDD sg13_lv_pmos w=16u l=8u
 XTCU ICOPY QP XTC VDD sg13_lv_pmos w=8u l=0.3u
-* pair 1: the shunt
-XM1A XB G1P S1 S1 sg13_lv_pmos w=5u l=10u
-XM1B XA G1N S1 S1 sg13_lv_pmos w=5u l=10u
-* pair 2: feedback tap against the reference
-XM2A XA FB S2 S2 sg13_lv_pmos w=5u l=10u
-XM2B XB REF S2 S2 sg13_lv_pmos w=5u l=10u
-* wire estimates (plain C): tail nodes and midpoints of the tails
-CW1 S1 VSS 10f
-CW2 S2 VSS 10f
+
+* PAIR 1
+* W/L 10 at 0.5 uA keeps both pairs in weak inversion, where gm follows the tail current and hardly
+* depends on VDS, so pair 1 can run with only 0.2 V across it at INN = 0. Each device is two units
+* for the common-centroid quad, in an n-well tied to its tail.
+XM1A1 XB G1P S1 S1 sg13_lv_pmos w=100u l=10u
+XM1A2 XB G1P S1 S1 sg13_lv_pmos w=100u l=10u
+XM1B1 XA G1N S1 S1 sg13_lv_pmos w=100u l=10u
+XM1B2 XA G1N S1 S1 sg13_lv_pmos w=100u l=10u
+
+* PAIR 2
+XM2A1 XA FB S2 S2 sg13_lv_pmos w=100u l=10u
+XM2A2 XA FB S2 S2 sg13_lv_pmos w=100u l=10u
+XM2B1 XB REF S2 S2 sg13_lv_pmos w=100u l=10u
+XM2B2 XB REF S2 S2 sg13_lv_pmos w=100u l=10u
+
+* WIRE ESTIMATES
+CW1 S1 VSS 20f
+CW2 S2 VSS 20f
 CW3 XT1 VSS 5f
 CW4 XT2 VSS 5f
 CW5 XTC VSS 5f

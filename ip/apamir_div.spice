@@ -28,6 +28,11 @@ XR18 N17 N18 VSS rhigh w=3u l=350u
 XR19 N18 FB VSS rhigh w=3u l=350u
 XR20 FB REF VSS rhigh w=3u l=350u
 
+* SPEED-UP CAPACITOR
+* Cancels the pole of the pair-2 gates (several pF on FB) against the top leg, which cost about
+* 10 deg of phase margin at ff_hot
+XCFF DIVT FB cap_cmim w=20u l=20u
+
 * WIRE ESTIMATE
 CW1 FB VSS 10f
 .ends apamir_div

@@ -31,6 +31,27 @@
 * Ports: VDD, VSS; PB, QP: pMOS bias lines; ON: high while running; ENB: shutdown; QSET, QSETB: set
 *        window; QN: the load's QFG node; VQN, VQP: levels (out, for probing); TDONE, TEMPTY: timer.
 .include apamir_timer.spice
+* Seventeen W=2 L=0.13 segments in series, half of the lower-stack replica
+.subckt apamir_nseg17 D G S B
+XN1 D G N1 B sg13_lv_nmos w=2u l=0.13u
+XN2 N1 G N2 B sg13_lv_nmos w=2u l=0.13u
+XN3 N2 G N3 B sg13_lv_nmos w=2u l=0.13u
+XN4 N3 G N4 B sg13_lv_nmos w=2u l=0.13u
+XN5 N4 G N5 B sg13_lv_nmos w=2u l=0.13u
+XN6 N5 G N6 B sg13_lv_nmos w=2u l=0.13u
+XN7 N6 G N7 B sg13_lv_nmos w=2u l=0.13u
+XN8 N7 G N8 B sg13_lv_nmos w=2u l=0.13u
+XN9 N8 G N9 B sg13_lv_nmos w=2u l=0.13u
+XN10 N9 G N10 B sg13_lv_nmos w=2u l=0.13u
+XN11 N10 G N11 B sg13_lv_nmos w=2u l=0.13u
+XN12 N11 G N12 B sg13_lv_nmos w=2u l=0.13u
+XN13 N12 G N13 B sg13_lv_nmos w=2u l=0.13u
+XN14 N13 G N14 B sg13_lv_nmos w=2u l=0.13u
+XN15 N14 G N15 B sg13_lv_nmos w=2u l=0.13u
+XN16 N15 G N16 B sg13_lv_nmos w=2u l=0.13u
+XN17 N16 G S B sg13_lv_nmos w=2u l=0.13u
+.ends apamir_nseg17
+
 .subckt apamir_qset VDD VSS PB QP ON ENB QSET QSETB QN VQN VQP TDONE TEMPTY
 * ---- PB legs (pMOS QFG-SC, unit lower W=10 L=10 at 0.25 uA, upper W=2 L=0.3) ----
 * 0.25 uA into VQN
@@ -47,31 +68,15 @@ XLTL XLT PB VDD VDD sg13_lv_pmos w=0.8u l=10u
 XLTU CT QP XLT VDD sg13_lv_pmos w=0.16u l=0.3u
 * ---- VQN generator ----
 * MR6: replica of the load's upper stack (3 segments W=4 L=0.5 at 0.5 uA), here W=1 at 0.25 uA
-XMR6A VQN VQN MR6_1 VSS sg13_lv_nmos w=1u l=0.5u
-XMR6B MR6_1 VQN MR6_2 VSS sg13_lv_nmos w=1u l=0.5u
-XMR6C MR6_2 VQN XQ VSS sg13_lv_nmos w=1u l=0.5u
+XMR6A VQN VQN MR6_1 VSS sg13_lv_nmos w=7u l=0.5u
+XMR6B MR6_1 VQN MR6_2 VSS sg13_lv_nmos w=7u l=0.5u
+XMR6C MR6_2 VQN XQ VSS sg13_lv_nmos w=7u l=0.5u
 * TR: wide top of the self-cascode replica (gate = drain = GR)
-XTR1 GR GR TR_1 VSS sg13_lv_nmos w=10u l=1.5u
-XTR2 TR_1 GR TR_2 VSS sg13_lv_nmos w=10u l=1.5u
-XTR3 TR_2 GR TR_3 VSS sg13_lv_nmos w=10u l=1.5u
-XTR4 TR_3 GR XQ VSS sg13_lv_nmos w=10u l=1.5u
+XTR1 GR GR TR_1 VSS sg13_lv_nmos w=5u l=0.13u
+XTR2 TR_1 GR XQ VSS sg13_lv_nmos w=5u l=0.13u
 * BR: the lower-stack replica, 0.3 uA (0.25 through MR6, 0.05 through TR)
-XBR01 XQ GR BR_1 VSS sg13_lv_nmos w=2.5u l=1.5u
-XBR02 BR_1 GR BR_2 VSS sg13_lv_nmos w=2.5u l=1.5u
-XBR03 BR_2 GR BR_3 VSS sg13_lv_nmos w=2.5u l=1.5u
-XBR04 BR_3 GR BR_4 VSS sg13_lv_nmos w=2.5u l=1.5u
-XBR05 BR_4 GR BR_5 VSS sg13_lv_nmos w=2.5u l=1.5u
-XBR06 BR_5 GR BR_6 VSS sg13_lv_nmos w=2.5u l=1.5u
-XBR07 BR_6 GR BR_7 VSS sg13_lv_nmos w=2.5u l=1.5u
-XBR08 BR_7 GR BR_8 VSS sg13_lv_nmos w=2.5u l=1.5u
-XBR09 BR_8 GR BR_9 VSS sg13_lv_nmos w=2.5u l=1.5u
-XBR10 BR_9 GR BR_10 VSS sg13_lv_nmos w=2.5u l=1.5u
-XBR11 BR_10 GR BR_11 VSS sg13_lv_nmos w=2.5u l=1.5u
-XBR12 BR_11 GR BR_12 VSS sg13_lv_nmos w=2.5u l=1.5u
-XBR13 BR_12 GR BR_13 VSS sg13_lv_nmos w=2.5u l=1.5u
-XBR14 BR_13 GR BR_14 VSS sg13_lv_nmos w=2.5u l=1.5u
-XBR15 BR_14 GR BR_15 VSS sg13_lv_nmos w=2.5u l=1.5u
-XBR16 BR_15 GR VSS VSS sg13_lv_nmos w=2.5u l=1.5u
+XBR1 XQ GR BR_1 VSS apamir_nseg17
+XBR2 BR_1 GR VSS VSS apamir_nseg17
 * ---- VQP generator ----
 * MP1/MP2: weak-inversion self-cascode, margin VDD - V(XPR) = UT ln(1 + (W/L ratio 24)(I ratio 6))
 XMP1 XPR GP VDD VDD sg13_lv_pmos w=4u l=2u
