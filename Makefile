@@ -1,9 +1,12 @@
 # Apamir: micropower current-sense amplifier, gain 20 V/V, on IHP SG13G2.
 #
-#   make test                       pytest, then `signoff run` whole on each configuration
-#                                   in signoff/ (not the *.limits.toml it includes), then
-#                                   prints signoff/pending; fails unless every verdict is
+#   make test                       pytest and the layout, then `signoff run` whole on each
+#                                   configuration in signoff/ (not the *.limits.toml it includes),
+#                                   then prints signoff/pending; fails unless every verdict is
 #                                   SIGNOFF PASS or SIGNOFF OPEN
+#   make layout                     build/layout/apamir_front.gds from layout/apamir_front.py, with
+#                                   its own LU.b and wide-metal spacing figures
+#   make layout-png                 doc/img/apamir_front_layout.png from that GDS
 #   make pytest                     the tests of the Python measurements
 #   make function                   the whole amplifier's transient at the typical corner
 #   make sim BENCH=name CORNER=tt   one bench at one corner
@@ -13,7 +16,8 @@
 #   make table                      the README's table of results from the last whole run
 #
 # The benches' post scripts run as `python3 -m apamir.post ...`; build/venv/bin
-# comes first on PATH so that they find the venv's python3.
+# comes first on PATH so that they find the venv's python3. The layout scripts
+# run under the machine's KLayout Python ($PYTHON_EXE), beside the kit's PCells.
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -21,18 +25,20 @@ SHELL := /bin/bash
 .DELETE_ON_ERROR:
 
 VENV := build/venv
-PYTHON_PACKAGES := numpy scipy pytest matplotlib
+PYTHON_PACKAGES := numpy scipy pytest matplotlib klayout
 CONFIG := signoff/apamir.toml
 CONFIGS = $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 BENCH ?=
 CORNER ?= tt
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+LAYOUT_GDS := build/layout/apamir_front.gds
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: test pytest function sim venv clean nodeset plots table
+.PHONY: test pytest function sim venv clean nodeset plots table layout layout-png
 
-test: pytest
+test: pytest layout
 	@if [ -z "$(CONFIGS)" ]; then
 	  echo "make test: signoff/ holds no configuration besides limits files: nothing was signed off" >&2
 	  exit 1
@@ -58,6 +64,16 @@ test: pytest
 	  exit 1
 	fi
 	echo "make test: every configuration passed or is open"
+
+layout:
+	@if [ -z "$(KLAYOUT_PYTHON)" ] || [ -z "$${PDK_ROOT:-}" ]; then
+	  echo "make layout: needs PYTHON_EXE (a Python with the klayout module) and PDK_ROOT" >&2
+	  exit 1
+	fi
+	"$(KLAYOUT_PYTHON)" layout/apamir_front.py --out $(LAYOUT_GDS)
+
+layout-png: layout
+	"$(KLAYOUT_PYTHON)" layout/picture.py $(LAYOUT_GDS) doc/img/apamir_front_layout.png
 
 pytest: venv
 	python3 -m pytest -q -p no:cacheprovider tests

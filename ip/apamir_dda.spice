@@ -43,10 +43,4 @@ XM1B XA G1N S1 S1 sg13_lv_pmos w=5u l=10u
 * pair 2: feedback tap against the reference
 XM2A XA FB S2 S2 sg13_lv_pmos w=5u l=10u
 XM2B XB REF S2 S2 sg13_lv_pmos w=5u l=10u
-* wire estimates (plain C): tail nodes and midpoints of the tails
-CW1 S1 VSS 10f
-CW2 S2 VSS 10f
-CW3 XT1 VSS 5f
-CW4 XT2 VSS 5f
-CW5 XTC VSS 5f
 .ends apamir_dda

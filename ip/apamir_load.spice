@@ -74,12 +74,4 @@ XM5B13 M5B_12 A M5B_13 VSS sg13_lv_nmos w=5u l=1.5u
 XM5B14 M5B_13 A M5B_14 VSS sg13_lv_nmos w=5u l=1.5u
 XM5B15 M5B_14 A M5B_15 VSS sg13_lv_nmos w=5u l=1.5u
 XM5B16 M5B_15 A VSS VSS sg13_lv_nmos w=5u l=1.5u
-* wire estimates (plain C)
-CW1 A VSS 10f
-CW2 B VSS 10f
-CW3 XA VSS 8f
-CW4 XB VSS 8f
-CW5 QN VSS 5f
-CW6 XFA VSS 3f
-CW7 XFB VSS 3f
 .ends apamir_load

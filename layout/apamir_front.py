@@ -1,0 +1,536 @@
+import argparse
+import fnmatch
+import os
+import re
+import sys
+from collections import defaultdict
+
+KLAYOUT_TECH = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "klayout")
+sys.path += [os.path.join(KLAYOUT_TECH, "python"),
+             os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "source", "python")]
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import klayout.db as db  # noqa: E402
+
+from rules import check_layout  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TOP = "apamir_front"
+
+# PLACEMENT
+# One line a row, bottom to top: the devices by instance name, and how they are cut. A device is
+# cut into units of `unit` um of width; a series stack keeps its segments and is cut into `chain`
+# pieces. `lines` spreads a row over that many lines of the same order. Each pMOS row sits in its
+# own n-well, tied to the row's body net.
+ROWS = [
+    ("stacks", ["XM5A*", "XM5B*"], {"chain": 2}),
+    ("uppers_n", ["XM6A*", "XM6B*"], {"chain": 1}),
+    ("pair2", ["XM2A", "XM2B"], {"unit": 2.5}),
+    ("pair1", ["XM1A", "XM1B"], {"unit": 2.5}),
+    ("sources", ["XT1L*", "XT2L*", "XTCL*", "XFAL*", "XFBL*"], {"unit": 10, "lines": 2}),
+    ("uppers_p", ["XT1U", "XT2U", "XTCU", "XFAU", "XFBU"], {"unit": 4}),
+]
+MIM_DEVICE = "XCQN"
+
+# GRID AND RULES
+DBU = 0.001
+UNIT_GAP = 0.6          # Activ to Activ between separate units
+ROW_GAP = 2.4           # band to band; more than NW.b1 (1.8) between wells of different nets
+TRACK_PITCH = 0.6       # Metal2 tracks, 0.3 wide
+TRACK_WIDTH = 0.3
+SPINE_PITCH = 0.7       # Metal3 spines, 0.3 wide
+SPINE_WIDTH = 0.3
+CHANNEL_MARGIN = 0.5    # device edge to the first track
+TAP_HEIGHT = 1.0        # ntap1 must be 1 um across (NBL.a)
+TAP_CLEAR = 0.8         # last gate track to the tap strip
+WELL_ENCLOSURE = 0.31   # NW.c on P+ Activ
+VIA = 0.19
+PAD = 0.29              # Metal1 or Metal2 pad around a Via1 or Via2
+STACK_PAD = 0.38        # Metal2 to Metal5 landing pads (Mn.d area)
+CONT = 0.16
+POLY_PAD = 0.30         # poly landing for one gate contact
+POLY_PAD_Y = 0.18       # the PCell's endcap; the landing starts above it
+GATE_M1_PAD = 0.26
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Metal3.pin": (30, 2), "Metal3.text": (30, 25), "Via3": (49, 0), "Metal4": (50, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+
+
+def um(value):
+    return int(round(value / DBU))
+
+
+# SCHEMATIC
+class Device:
+    def __init__(self, name, model, nets, width, length):
+        self.name = name
+        self.model = model
+        self.nets = nets
+        self.width = width
+        self.length = length
+
+    @property
+    def kind(self):
+        return {"sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos", "cap_cmim": "cmim"}[self.model]
+
+
+def spice_value(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    if not match:
+        raise ValueError(f"unreadable value {text!r}")
+    scale = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    suffix = match.group(2).lower()
+    if suffix not in scale:
+        raise ValueError(f"unknown suffix in {text!r}")
+    return float(match.group(1)) * scale[suffix]
+
+
+def read_subcircuits(path, found=None):
+    found = {} if found is None else found
+    lines = []
+    with open(path) as handle:
+        for raw in handle:
+            line = raw.split(";")[0].rstrip()
+            if not line.strip() or line.lstrip().startswith("*"):
+                continue
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+    current = None
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".include":
+            read_subcircuits(os.path.join(os.path.dirname(path), words[1].strip("'\"")), found)
+        elif head == ".subckt":
+            current = found.setdefault(words[1], {"ports": words[2:], "lines": []})
+        elif head == ".ends":
+            current = None
+        elif current is not None:
+            current["lines"].append(words)
+        else:
+            raise ValueError(f"{path}: line outside a subcircuit: {line}")
+    return found
+
+
+def flatten(subcircuits, name, mapping, prefix, devices):
+    kit = {"sg13_lv_pmos": 4, "sg13_lv_nmos": 4, "cap_cmim": 2}
+    for words in subcircuits[name]["lines"]:
+        element = words[0]
+        if element[0].upper() != "X":
+            raise ValueError(f"{name}: {element} is no kit device or subcircuit; a drawn block has none")
+        terms = [w for w in words[1:] if "=" not in w]
+        params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+        model = terms[-1]
+
+        def net(local):
+            return mapping.get(local, prefix + local)
+
+        if model in kit:
+            if len(terms) - 1 != kit[model]:
+                raise ValueError(f"{element}: {model} takes {kit[model]} nodes")
+            unknown = set(params) - {"w", "l", "ng", "as", "ad", "ps", "pd"}
+            if unknown:
+                raise ValueError(f"{element}: parameters {sorted(unknown)} are not drawn by this script")
+            if int(params.get("ng", "1")) != 1:
+                raise ValueError(f"{element}: give fingers as separate instances")
+            nets = [net(n) for n in terms[:-1]]
+            devices.append(Device(prefix + element, model, nets,
+                                  spice_value(params["w"]) * 1e6, spice_value(params["l"]) * 1e6))
+        elif model in subcircuits:
+            ports = subcircuits[model]["ports"]
+            inner = {port: net(outer) for port, outer in zip(ports, terms[:-1])}
+            flatten(subcircuits, model, inner, prefix + element + "/", devices)
+        else:
+            raise ValueError(f"{element}: unknown model or subcircuit {model}")
+    return devices
+
+
+def read_schematic(path):
+    subcircuits = read_subcircuits(path)
+    ports = subcircuits[TOP]["ports"]
+    devices = flatten(subcircuits, TOP, {p: p for p in ports}, "", [])
+    return ports, devices
+
+
+def leaf(device):
+    return device.name.split("/")[-1]
+
+
+# GROUPING
+class Unit:
+    """A run of Activ: strips carry nets, gates sit between strips."""
+
+    def __init__(self, kind, width, length, strips, gates, group):
+        self.kind = kind
+        self.width = width
+        self.length = length
+        self.strips = strips
+        self.gates = gates
+        self.group = group
+
+    @property
+    def span(self):
+        return len(self.gates) * (self.length + 0.38) + 0.30
+
+
+def chains(devices, ports, all_devices):
+    """Series stacks: devices joined source to drain through nets that nothing else touches."""
+    touches = defaultdict(int)
+    for device in all_devices:
+        for position, net in enumerate(device.nets):
+            touches[net] += 1 if position in (0, 2) else 2
+    inner = {net for net, count in touches.items() if count == 2 and net not in ports}
+    result, left = [], list(devices)
+    while left:
+        chain = [left.pop(0)]
+        grown = True
+        while grown:
+            grown = False
+            for device in list(left):
+                ends = {chain[0].nets[0], chain[0].nets[2], chain[-1].nets[0], chain[-1].nets[2]}
+                shared = {device.nets[0], device.nets[2]} & ends & inner
+                if shared:
+                    left.remove(device)
+                    chain.append(device)
+                    grown = True
+        result.append(order_chain(chain, inner))
+    return result
+
+
+def order_chain(chain, inner):
+    count = defaultdict(int)
+    for device in chain:
+        count[device.nets[0]] += 1
+        count[device.nets[2]] += 1
+    ends = sorted(n for n, c in count.items() if c == 1 or n not in inner)
+    start = next(n for n in ends if n not in inner and count[n] == 1)
+    nodes, ordered, left = [start], [], list(chain)
+    while left:
+        device = next(d for d in left if nodes[-1] in (d.nets[0], d.nets[2]))
+        left.remove(device)
+        ordered.append(device)
+        nodes.append(device.nets[2] if device.nets[0] == nodes[-1] else device.nets[0])
+    for device in ordered:
+        if (device.width, device.length, device.nets[1], device.nets[3], device.kind) != \
+                (ordered[0].width, ordered[0].length, ordered[0].nets[1], ordered[0].nets[3], ordered[0].kind):
+            raise ValueError(f"stack of {ordered[0].name} mixes sizes, gates or bodies")
+    return nodes, ordered
+
+
+def centroid_order(counts):
+    """Symmetric sequence of group indices: each group's centroid at the middle where its count allows."""
+    half = [c // 2 for c in counts]
+    total = sum(half)
+    placed = [0] * len(counts)
+    left = []
+    for position in range(total):
+        need = [(half[g] * (position + 1) / total - placed[g], -g) for g in range(len(counts)) if placed[g] < half[g]]
+        group = -max(need)[1]
+        placed[group] += 1
+        left.append(group)
+    middle = [g for g, c in enumerate(counts) if c % 2]
+    return left + middle + left[::-1]
+
+
+def row_units(row, devices, ports, all_devices):
+    name, patterns, cut = row
+    groups = []
+    if "chain" in cut:
+        for nodes, ordered in chains(devices, ports, all_devices):
+            pieces = cut["chain"]
+            if len(ordered) % pieces:
+                raise ValueError(f"row {name}: a stack of {len(ordered)} segments is not cut in {pieces}")
+            size = len(ordered) // pieces
+            runs = []
+            for piece in range(pieces):
+                segs = ordered[piece * size:(piece + 1) * size]
+                strips = nodes[piece * size:(piece + 1) * size + 1]
+                runs.append(Unit(segs[0].kind, segs[0].width, segs[0].length, strips,
+                                 [d.nets[1] for d in segs], leaf(segs[0])))
+            groups.append(runs)
+    else:
+        identity = defaultdict(list)
+        for device in devices:
+            key = (device.kind, device.length, device.nets[1], device.nets[3],
+                   tuple(sorted((device.nets[0], device.nets[2]))))
+            identity[key].append(device)
+        for key, members in sorted(identity.items(), key=lambda item: leaf(item[1][0])):
+            total = sum(d.width for d in members)
+            count = total / cut["unit"]
+            if abs(count - round(count)) > 1e-6:
+                raise ValueError(f"row {name}: {leaf(members[0])} has W {total} um, no multiple of {cut['unit']}")
+            drain, source = members[0].nets[0], members[0].nets[2]
+            groups.append([Unit(key[0], cut["unit"], key[1], [source, drain], [key[2]], leaf(members[0]))
+                           for _ in range(int(round(count)))])
+    lines = cut.get("lines", 1)
+    rail = well_net(name, devices)
+    result = []
+    for line in range(lines):
+        parts = []
+        for group in groups:
+            if len(group) % lines:
+                raise ValueError(f"row {name}: {group[0].group} has {len(group)} units, not spread over {lines} lines")
+            size = len(group) // lines
+            parts.append(group[line * size:(line + 1) * size])
+        order = centroid_order([len(part) for part in parts])
+        taken = [0] * len(parts)
+        units = []
+        for position, group in enumerate(order):
+            unit = parts[group][taken[group]]
+            taken[group] += 1
+            if position >= len(order) / 2:
+                unit.strips = unit.strips[::-1]
+            units.append(unit)
+        dummies = [Unit(u.kind, u.width, u.length, [rail, rail], [rail], "dummy") for u in (units[0], units[-1])]
+        result.append([dummies[0]] + units + [dummies[1]])
+    return result
+
+
+def well_net(name, devices):
+    bodies = {d.nets[3] for d in devices}
+    if len(bodies) != 1:
+        raise ValueError(f"row {name}: bodies {sorted(bodies)} in one row")
+    return bodies.pop()
+
+
+# DRAWING
+class Drawing:
+    def __init__(self):
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.top = self.layout.create_cell(TOP)
+        self.index = {name: self.layout.layer(*pair) for name, pair in LAYERS.items()}
+        self.pcells = {}
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            cell = self.layout.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
+            if cell is None or cell.bbox().empty():
+                raise RuntimeError(f"the kit's PCell {name} {params} drew nothing")
+            self.pcells[key] = cell
+        return self.pcells[key]
+
+    def place(self, cell, x, y):
+        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.index[layer]).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)),
+                                                         um(max(x1, x2)), um(max(y1, y2))))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.index[layer + ".text"]).insert(db.Text(text, db.Trans(um(x), um(y))))
+        self.square(layer + ".pin", x, y, SPINE_WIDTH)
+
+
+class Row:
+    def __init__(self, name, units):
+        self.name = name
+        self.units = units
+        self.well = units[0].kind == "pmos"
+        self.height = max(u.width for u in units)
+        self.strips = []   # (x, net)
+        self.gates = []    # (x, length, net)
+        x = 0.0
+        for unit in units:
+            for k, net in enumerate(unit.strips):
+                self.strips.append((x + 0.15 + k * (unit.length + 0.38), net, unit))
+            for k, net in enumerate(unit.gates):
+                self.gates.append((x + 0.34 + unit.length / 2 + k * (unit.length + 0.38), unit.length, net, unit))
+            unit.x = x
+            x += unit.span + UNIT_GAP
+        self.length = x - UNIT_GAP
+
+    def nets(self, which):
+        items = self.strips if which == "sd" else self.gates
+        return sorted({item[-2] for item in items})
+
+
+def build(schematic):
+    ports, devices = read_schematic(schematic)
+    by_leaf = {leaf(d): d for d in devices}
+    if len(by_leaf) != len(devices):
+        raise ValueError("two devices share an instance name below the top")
+    used = set()
+    rows = []
+    for spec in ROWS:
+        members = [d for d in devices if any(fnmatch.fnmatchcase(leaf(d), p) for p in spec[1])]
+        if not members:
+            raise ValueError(f"row {spec[0]}: no device matches {spec[1]}")
+        twice = used & {d.name for d in members}
+        if twice:
+            raise ValueError(f"row {spec[0]}: {sorted(twice)} already placed")
+        used |= {d.name for d in members}
+        lines = row_units(spec, members, ports, devices)
+        for k, units in enumerate(lines):
+            rows.append(Row(spec[0] if len(lines) == 1 else f"{spec[0]}{k + 1}", units))
+    mim = by_leaf.get(MIM_DEVICE)
+    if mim is None or mim.kind != "cmim":
+        raise ValueError(f"no MIM capacitor {MIM_DEVICE} in the schematic")
+    used.add(mim.name)
+    missing = sorted(leaf(d) for d in devices if d.name not in used)
+    if missing:
+        raise ValueError(f"devices in no row of the placement table: {missing}")
+
+    # nets that leave their channel get a spine
+    channels = defaultdict(int)
+    for row in rows:
+        for which in ("sd", "gate"):
+            for net in row.nets(which):
+                channels[net] += 1
+    wells = {row.units[0].strips[0] for row in rows if row.well}
+    spine_nets = sorted({n for n, c in channels.items() if c > 1} | set(ports) | wells | {"VSS"},
+                        key=lambda n: (n not in ports, ports.index(n) if n in ports else 0, n))
+    mim_nets = mim.nets
+    if not set(mim_nets) <= set(spine_nets):
+        raise ValueError("the MIM's nets must be ports or reach other rows")
+
+    drawing = Drawing()
+    spine_x = {net: -1.5 - SPINE_PITCH * k for k, net in enumerate(reversed(spine_nets))}
+    spine_span = {net: [None, None] for net in spine_nets}
+
+    def reach(net, y):
+        low, high = spine_span[net]
+        spine_span[net] = [y if low is None else min(low, y), y if high is None else max(high, y)]
+
+    def via_stack(x, y, lower, upper):
+        """Vias from metal `lower` to metal `upper` (1 = Metal1) at one point, with landing pads."""
+        names = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5"}
+        for level in range(lower, upper):
+            drawing.square(f"Via{level}", x, y, VIA)
+            drawing.square(names[level], x, y, PAD if level == 1 else STACK_PAD)
+            drawing.square(names[level + 1], x, y, STACK_PAD)
+
+    def track(net, y, xs):
+        xs = list(xs)
+        if net in spine_x:
+            xs.append(spine_x[net])
+            via_stack(spine_x[net], y, 2, 3)
+            reach(net, y)
+        drawing.box("Metal2", min(xs) - PAD / 2, y - TRACK_WIDTH / 2, max(xs) + PAD / 2, y + TRACK_WIDTH / 2)
+
+    y = 0.0
+    bands = []
+    for row in rows:
+        sd_nets = [n for n in row.nets("sd") if n in spine_x or sum(1 for s in row.strips if s[1] == n) > 1]
+        gate_nets = row.nets("gate")
+        base = y + CHANNEL_MARGIN + len(sd_nets) * TRACK_PITCH
+        sd_track = {n: base - CHANNEL_MARGIN - k * TRACK_PITCH for k, n in enumerate(sd_nets)}
+        top = base + row.height
+        gate_track = {n: top + 0.46 + CHANNEL_MARGIN + k * TRACK_PITCH for k, n in enumerate(gate_nets)}
+        tap_y = top + 0.46 + CHANNEL_MARGIN + len(gate_nets) * TRACK_PITCH + TAP_CLEAR
+
+        # devices
+        for unit in row.units:
+            for k in range(len(unit.gates)):
+                cell = drawing.pcell(unit.kind, w=f"{unit.width:g}u", l=f"{unit.length:g}u", ng="1")
+                drawing.place(cell, unit.x + k * (unit.length + 0.38), base)
+
+        # one pSD over the row: the PCells' own pieces would leave gaps under pSD.b
+        if row.well:
+            drawing.box("pSD", -0.18, base - 0.30, row.length + 0.18, top + 0.30)
+
+        # source and drain strips down to their tracks
+        for x, net, unit in row.strips:
+            if net not in sd_track:
+                continue
+            ty = sd_track[net]
+            drawing.box("Metal1", x - CONT / 2, ty, x + CONT / 2, base + 0.2)
+            drawing.square("Metal1", x, ty, PAD)
+            drawing.square("Via1", x, ty, VIA)
+        for net in sd_nets:
+            track(net, sd_track[net], [s[0] for s in row.strips if s[1] == net])
+
+        # gate contacts up to their tracks
+        for x, length, net, unit in row.gates:
+            pad = max(length, POLY_PAD)
+            gy = top + POLY_PAD_Y + POLY_PAD / 2
+            drawing.box("GatPoly", x - length / 2, top, x + length / 2, top + POLY_PAD_Y)
+            drawing.box("GatPoly", x - pad / 2, top + POLY_PAD_Y, x + pad / 2, top + POLY_PAD_Y + POLY_PAD)
+            drawing.square("Cont", x, gy, CONT)
+            drawing.square("Metal1", x, gy, GATE_M1_PAD)
+            ty = gate_track[net]
+            drawing.box("Metal1", x - CONT / 2, gy, x + CONT / 2, ty)
+            drawing.square("Metal1", x, ty, PAD)
+            drawing.square("Via1", x, ty, VIA)
+        for net in gate_nets:
+            track(net, gate_track[net], [g[0] for g in row.gates if g[2] == net])
+
+        # tap strip along the row, its Metal1 out to the rail's spine
+        rail = row.units[0].strips[0]
+        tap = drawing.pcell("ntap1" if row.well else "ptap1", w=f"{row.length:.2f}u", l=f"{TAP_HEIGHT:g}u")
+        drawing.place(tap, 0, tap_y)
+        ty = tap_y + TAP_HEIGHT / 2
+        drawing.box("Metal1", spine_x[rail], ty - 0.2, 0.5, ty + 0.2)
+        via_stack(spine_x[rail], ty, 1, 3)
+        reach(rail, ty)
+        bands.append((row, base, top, tap_y + TAP_HEIGHT))
+        y = tap_y + TAP_HEIGHT + ROW_GAP
+
+    # an n-well for each pMOS row, over its devices and tap
+    for row, base, top, band_top in bands:
+        if row.well:
+            drawing.box("NWell", -WELL_ENCLOSURE, base - WELL_ENCLOSURE, row.length + WELL_ENCLOSURE, band_top + 0.24)
+
+    # the MIM above the rows, its plates out to their spines
+    cw, cl = mim.width, mim.length
+    mim_x = 2.0
+    mim_y = y + 4.0
+    drawing.place(drawing.pcell("cmim", w=f"{cw:g}u", l=f"{cl:g}u"), mim_x, mim_y)
+    top_net, bottom_net = mim_nets
+    bottom_y = mim_y + cl / 2
+    drawing.box("Metal5", spine_x[bottom_net] - STACK_PAD / 2, bottom_y - 1.0, mim_x, bottom_y + 1.0)
+    via_stack(spine_x[bottom_net], bottom_y, 3, 5)
+    reach(bottom_net, bottom_y)
+    top_y = mim_y + cl + 4.0
+    x_top = spine_x[top_net]
+    drawing.box("TopMetal1", x_top - 0.9, top_y - 0.9, mim_x + cw / 2 + 0.9, top_y + 0.9)
+    drawing.box("TopMetal1", mim_x + cw / 2 - 0.9, mim_y + cl - 1.0, mim_x + cw / 2 + 0.9, top_y)
+    via_stack(x_top, top_y, 3, 5)
+    drawing.square("TopVia1", x_top, top_y, 0.42)
+    drawing.square("Metal5", x_top, top_y, 0.62)
+    reach(top_net, top_y)
+
+    # spines, labelled at their lower ends where they are ports
+    for net in spine_nets:
+        low, high = spine_span[net]
+        if low is None:
+            raise ValueError(f"net {net} reaches no row")
+        x = spine_x[net]
+        bottom = low - 1.0 if net in ports else low
+        drawing.box("Metal3", x - SPINE_WIDTH / 2, bottom - SPINE_WIDTH / 2, x + SPINE_WIDTH / 2, high + SPINE_WIDTH / 2)
+        if net in ports:
+            drawing.label("Metal3", net, x, bottom)
+    missing = [p for p in ports if p not in spine_x]
+    if missing:
+        raise ValueError(f"ports with no metal: {missing}")
+    return drawing, rows
+
+
+def main():
+    parser = argparse.ArgumentParser(description="draws apamir_front and checks LU.b and the wide-metal spacing")
+    parser.add_argument("--schematic", default=os.path.join(ROOT, "ip", "apamir_front.spice"))
+    parser.add_argument("--out", default=os.path.join(ROOT, "build", "layout", "apamir_front.gds"))
+    args = parser.parse_args()
+    drawing, rows = build(args.schematic)
+    for row in rows:
+        print(f"row {row.name}: " + " ".join(u.group for u in row.units))
+    os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
+    drawing.layout.write(args.out)
+    box = drawing.top.dbbox()
+    print(f"apamir_front: {box.width():.1f} x {box.height():.1f} um, written to {args.out}")
+    return check_layout(args.out, TOP)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
