@@ -1,20 +1,19 @@
 import argparse
 import fnmatch
 import os
-import re
 import sys
 from collections import defaultdict
 
 KLAYOUT_TECH = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "klayout")
 sys.path += [os.path.join(KLAYOUT_TECH, "python"),
              os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "source", "python")]
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path[:0] = [os.path.dirname(os.path.abspath(__file__)), ROOT]
 
 import klayout.db as db  # noqa: E402
 
+from apamir import netlist  # noqa: E402
 from rules import check_layout  # noqa: E402
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = "apamir_front"
 
 # PLACEMENT
@@ -65,101 +64,16 @@ def um(value):
 
 
 # SCHEMATIC
-class Device:
-    def __init__(self, name, model, nets, width, length):
-        self.name = name
-        self.model = model
-        self.nets = nets
-        self.width = width
-        self.length = length
-
-    @property
-    def kind(self):
-        return {"sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos", "cap_cmim": "cmim"}[self.model]
-
-
-def spice_value(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
-    if not match:
-        raise ValueError(f"unreadable value {text!r}")
-    scale = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    suffix = match.group(2).lower()
-    if suffix not in scale:
-        raise ValueError(f"unknown suffix in {text!r}")
-    return float(match.group(1)) * scale[suffix]
-
-
-def read_subcircuits(path, found=None):
-    found = {} if found is None else found
-    lines = []
-    with open(path) as handle:
-        for raw in handle:
-            line = raw.split(";")[0].rstrip()
-            if not line.strip() or line.lstrip().startswith("*"):
-                continue
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-    current = None
-    for line in lines:
-        words = line.split()
-        head = words[0].lower()
-        if head == ".include":
-            read_subcircuits(os.path.join(os.path.dirname(path), words[1].strip("'\"")), found)
-        elif head == ".subckt":
-            current = found.setdefault(words[1], {"ports": words[2:], "lines": []})
-        elif head == ".ends":
-            current = None
-        elif current is not None:
-            current["lines"].append(words)
-        else:
-            raise ValueError(f"{path}: line outside a subcircuit: {line}")
-    return found
-
-
-def flatten(subcircuits, name, mapping, prefix, devices):
-    kit = {"sg13_lv_pmos": 4, "sg13_lv_nmos": 4, "cap_cmim": 2}
-    for words in subcircuits[name]["lines"]:
-        element = words[0]
-        if element[0].upper() != "X":
-            raise ValueError(f"{name}: {element} is no kit device or subcircuit; a drawn block has none")
-        terms = [w for w in words[1:] if "=" not in w]
-        params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
-        model = terms[-1]
-
-        def net(local):
-            return mapping.get(local, prefix + local)
-
-        if model in kit:
-            if len(terms) - 1 != kit[model]:
-                raise ValueError(f"{element}: {model} takes {kit[model]} nodes")
-            unknown = set(params) - {"w", "l", "ng", "as", "ad", "ps", "pd"}
-            if unknown:
-                raise ValueError(f"{element}: parameters {sorted(unknown)} are not drawn by this script")
-            if int(params.get("ng", "1")) != 1:
-                raise ValueError(f"{element}: give fingers as separate instances")
-            nets = [net(n) for n in terms[:-1]]
-            devices.append(Device(prefix + element, model, nets,
-                                  spice_value(params["w"]) * 1e6, spice_value(params["l"]) * 1e6))
-        elif model in subcircuits:
-            ports = subcircuits[model]["ports"]
-            inner = {port: net(outer) for port, outer in zip(ports, terms[:-1])}
-            flatten(subcircuits, model, inner, prefix + element + "/", devices)
-        else:
-            raise ValueError(f"{element}: unknown model or subcircuit {model}")
-    return devices
+KIND = {"sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos", "cap_cmim": "cmim"}
 
 
 def read_schematic(path):
-    subcircuits = read_subcircuits(path)
-    ports = subcircuits[TOP]["ports"]
-    devices = flatten(subcircuits, TOP, {p: p for p in ports}, "", [])
+    ports, devices = netlist.flatten(netlist.read_subcircuits(path), TOP)
+    for device in devices:
+        device.kind = KIND[device.model]
+        if int(device.params.get("ng", "1")) != 1 or int(device.params.get("m", "1")) != 1:
+            raise ValueError(f"{device.name}: give fingers and copies as separate instances")
     return ports, devices
-
-
-def leaf(device):
-    return device.name.split("/")[-1]
 
 
 # GROUPING
@@ -252,7 +166,7 @@ def row_units(row, devices, ports, all_devices):
                 segs = ordered[piece * size:(piece + 1) * size]
                 strips = nodes[piece * size:(piece + 1) * size + 1]
                 runs.append(Unit(segs[0].kind, segs[0].width, segs[0].length, strips,
-                                 [d.nets[1] for d in segs], leaf(segs[0])))
+                                 [d.nets[1] for d in segs], segs[0].name))
             groups.append(runs)
     else:
         identity = defaultdict(list)
@@ -260,13 +174,13 @@ def row_units(row, devices, ports, all_devices):
             key = (device.kind, device.length, device.nets[1], device.nets[3],
                    tuple(sorted((device.nets[0], device.nets[2]))))
             identity[key].append(device)
-        for key, members in sorted(identity.items(), key=lambda item: leaf(item[1][0])):
+        for key, members in sorted(identity.items(), key=lambda item: item[1][0].name):
             total = sum(d.width for d in members)
             count = total / cut["unit"]
             if abs(count - round(count)) > 1e-6:
-                raise ValueError(f"row {name}: {leaf(members[0])} has W {total} um, no multiple of {cut['unit']}")
+                raise ValueError(f"row {name}: {members[0].name} has W {total} um, no multiple of {cut['unit']}")
             drain, source = members[0].nets[0], members[0].nets[2]
-            groups.append([Unit(key[0], cut["unit"], key[1], [source, drain], [key[2]], leaf(members[0]))
+            groups.append([Unit(key[0], cut["unit"], key[1], [source, drain], [key[2]], members[0].name)
                            for _ in range(int(round(count)))])
     lines = cut.get("lines", 1)
     rail = well_net(name, devices)
@@ -358,13 +272,13 @@ class Row:
 
 def build(schematic):
     ports, devices = read_schematic(schematic)
-    by_leaf = {leaf(d): d for d in devices}
+    by_leaf = {d.name: d for d in devices}
     if len(by_leaf) != len(devices):
         raise ValueError("two devices share an instance name below the top")
     used = set()
     rows = []
     for spec in ROWS:
-        members = [d for d in devices if any(fnmatch.fnmatchcase(leaf(d), p) for p in spec[1])]
+        members = [d for d in devices if any(fnmatch.fnmatchcase(d.name, p) for p in spec[1])]
         if not members:
             raise ValueError(f"row {spec[0]}: no device matches {spec[1]}")
         twice = used & {d.name for d in members}
@@ -378,7 +292,7 @@ def build(schematic):
     if mim is None or mim.kind != "cmim":
         raise ValueError(f"no MIM capacitor {MIM_DEVICE} in the schematic")
     used.add(mim.name)
-    missing = sorted(leaf(d) for d in devices if d.name not in used)
+    missing = sorted(d.name for d in devices if d.name not in used)
     if missing:
         raise ValueError(f"devices in no row of the placement table: {missing}")
 

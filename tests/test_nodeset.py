@@ -76,3 +76,10 @@ def test_main_empty_listing_fails(tmp_path):
     path = tmp_path / "opstate.txt"
     path.write_text("")
     assert nodeset.main([str(path)]) == 1
+
+
+def test_inner_nodes_of_the_drawn_front_left_out():
+    listing = LISTING + "xdut.xamp.xfront.xa = 2.4e-01\nxdut.xamp.xfront.xdda_s2 = 6.9e-01\nxdut.xamp.b = 5.1e-01\n"
+    lines, _ = nodeset.nodeset_lines(nodeset.read_listing(listing))
+    assert ".nodeset v(xdut.xamp.b)=0.510000" in lines
+    assert not [line for line in lines if "xfront" in line]

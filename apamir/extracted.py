@@ -1,0 +1,194 @@
+"""Run a deck that reads the input stage's devices by name on the netlist that signoff simulates.
+
+    python3 -m apamir.extracted benches/headroom.sp     (as a command bench)
+
+The decks name devices below xdut.xamp.xfront as in the schematic (xdda.xm1a). On the
+extracted netlist of the drawn front the devices are renumbered and a device may be drawn as
+several units, but the nets keep the schematic's names. Each schematic device is therefore
+found by its nets: model, L, gate, body and the pair of source and drain. A name in a list
+(set pdevs = ( ... )) becomes the names of all devices that match it; an operating-point
+reference @n.xdut.xamp.xfront.NAME.nsg13_lv_pmos[q] becomes the sum over the units for a
+current (ids) and must match exactly one device otherwise. Every schematic device must be
+matched with its whole width.
+
+The extraction names a unit's drain and source as it finds them, so a copy of $SIGNOFF_NETLIST
+turns each unit back to its schematic device's drain and source (the same device, which then
+reads VDS with the schematic's sign). The deck is run by ngspice in $SIGNOFF_DIR after
+$SIGNOFF_HEADER and that copy, with its includes made absolute and its own .param values of the header's names left out. Its
+output goes to stdout for signoff; a missing input, a device that can't be matched, or an
+ngspice error exits with status 1.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from collections import defaultdict
+
+from apamir import netlist
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FRONT = "apamir_front"
+PREFIX = "xdut.xamp.xfront."
+_REFERENCE = re.compile(r"@n\.xdut\.xamp\.xfront\.((?:x\w+\.)*x\w+)\.(nsg13_lv_[np]mos)\[(\w+)\]", re.I)
+_NAME = re.compile(r"(?<![.\w])((?:xdda|xload)\.x\w+)\b", re.I)
+CURRENTS = {"ids", "id", "idb", "ids0"}
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def key(device):
+    nets = [n.lower() for n in device.nets]
+    return (device.model, round(device.length, 4), nets[1], nets[3], frozenset((nets[0], nets[2])))
+
+
+def device_map(schematic_devices, run_devices):
+    """{schematic path (xdda.xm1a): [run paths]} for the MOS devices of the front."""
+    found = defaultdict(list)
+    for device in run_devices:
+        if device.model != "cap_cmim":
+            found[key(device)].append(device)
+    widths = defaultdict(float)
+    for device in schematic_devices:
+        if device.model != "cap_cmim":
+            widths[key(device)] += device.width
+    mapping = {}
+    for device in schematic_devices:
+        if device.model == "cap_cmim":
+            continue
+        matched = found.get(key(device), [])
+        drawn = sum(d.width for d in matched)
+        if abs(drawn - widths[key(device)]) > 0.01 * widths[key(device)]:
+            raise RunError(f"{'.'.join(device.path)}: {drawn:g} um of W matched by its nets, "
+                           f"{widths[key(device)]:g} um in the schematic")
+        mapping[".".join(device.path).lower()] = [".".join(d.path).lower() for d in matched]
+    return mapping
+
+
+def orient(text, schematic_devices, top=FRONT):
+    """The run's netlist with each MOS of the flat front turned to its schematic's drain and source.
+
+    The extraction names drain and source as it finds them; a unit drawn the other way round
+    is the same device, but reads a negative VDS (sdint -1), so its drain and source nodes, areas
+    and perimeters are exchanged back. Returns the text and the count of units turned."""
+    drains = {}
+    for device in schematic_devices:
+        if device.model != "cap_cmim":
+            drains.setdefault(key(device), device.nets[0].lower())
+    swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+    out, inside, turned = [], False, 0
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] and words[0].lower() == ".subckt":
+            inside = words[1].lower() == top.lower()
+        elif words[:1] and words[0].lower() == ".ends":
+            inside = False
+        elif inside and words and words[0][0] in "xX" and len(words) > 5 and words[5].lower() in ("sg13_lv_pmos", "sg13_lv_nmos"):
+            device = netlist.Device([words[0]], words[5].lower(), words[1:5],
+                                    dict(w.lower().split("=", 1) for w in words[6:] if "=" in w))
+            drain = drains.get(key(device))
+            if drain is not None and words[1].lower() != drain and words[3].lower() == drain:
+                params = [swap.get(w.split("=")[0].lower(), w.split("=")[0]) + "=" + w.split("=", 1)[1]
+                          if "=" in w else w for w in words[6:]]
+                line = " ".join([words[0], words[3], words[2], words[1], words[4], words[5]] + params)
+                turned += 1
+        out.append(line)
+    return "\n".join(out) + "\n", turned
+
+
+def rewrite(text, mapping):
+    """The deck's device names below xdut.xamp.xfront, as the run's netlist names them."""
+    def reference(match):
+        name, model, quantity = match.group(1).lower(), match.group(2), match.group(3)
+        if name not in mapping:
+            raise RunError(f"the deck reads {name}, which is no device of the schematic front")
+        units = [f"@n.{PREFIX}{unit}.{model}[{quantity}]" for unit in mapping[name]]
+        if len(units) > 1 and quantity.lower() not in CURRENTS:
+            raise RunError(f"{name} is drawn as {len(units)} units, and its {quantity} has no sum")
+        return units[0] if len(units) == 1 else "(" + " + ".join(units) + ")"
+
+    def name(match):
+        found = match.group(1).lower()
+        if found not in mapping:
+            raise RunError(f"the deck names {found}, which is no device of the schematic front")
+        return " ".join(mapping[found])
+
+    lines = []
+    for line in text.splitlines():
+        if line.lstrip().startswith("*"):
+            lines.append(line)
+            continue
+        line = _REFERENCE.sub(reference, line)
+        if re.match(r"\s*set\s+\w+\s*=\s*\(", line):
+            line = _NAME.sub(name, line)
+            names = line[line.index("(") + 1:line.rindex(")")].split()
+            line = line[:line.index("(") + 1] + " " + " ".join(dict.fromkeys(names)) + " )"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def assemble(deck_path, text, header, netlist_path):
+    """The deck after the header and the netlist, with absolute includes."""
+    with open(header) as handle:
+        defined = set(re.findall(r"^\s*\.param\s+(\w+)\s*=", handle.read(), re.M | re.I))
+    folder = os.path.dirname(os.path.abspath(deck_path))
+    lines = text.splitlines()
+    out = [lines[0], f".include {header}", f".include {netlist_path}"]
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            out.append(f".include {os.path.join(folder, words[1])}")
+        elif words and words[0].lower() == ".param":
+            kept = [w for w in re.findall(r"(\w+\s*=\s*\S+)", line[len(".param"):])
+                    if w.split("=")[0].strip().lower() not in {d.lower() for d in defined}]
+            if kept:
+                out.append(".param " + " ".join(kept))
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m apamir.extracted DECK", file=sys.stderr)
+        return 2
+    deck = argv[0]
+    try:
+        missing = [v for v in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(v)]
+        if missing:
+            raise RunError(f"not run by signoff: {', '.join(missing)} unset")
+        header, run_netlist, folder = (os.environ[v] for v in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        with open(deck) as handle:
+            text = handle.read()
+        _, schematic = netlist.flatten(netlist.read_subcircuits(os.path.join(ROOT, "ip", FRONT + ".spice")), FRONT)
+        _, drawn = netlist.flatten(netlist.read_subcircuits(run_netlist), FRONT, capacitors=True)
+        mapping = device_map(schematic, drawn)
+        for name, units in mapping.items():
+            print(f"apamir.extracted: {name} is {' '.join(units)}")
+        with open(run_netlist) as handle:
+            oriented, _ = orient(handle.read(), schematic)
+        oriented_path = os.path.join(folder, "oriented.spice")
+        with open(oriented_path, "w") as handle:
+            handle.write(oriented)
+        run_deck = os.path.join(folder, "deck.sp")
+        with open(run_deck, "w") as handle:
+            handle.write(assemble(deck, rewrite(text, mapping), header, oriented_path))
+        result = subprocess.run(["ngspice", "-b", run_deck], cwd=folder, capture_output=True, text=True)
+    except (OSError, netlist.NetlistError, RunError) as error:
+        print(f"apamir.extracted: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(result.stdout)
+    sys.stderr.write(result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if re.search(r"\berror\b", line, re.I)]
+    if result.returncode != 0 or errors:
+        print(f"apamir.extracted: ngspice failed: {errors[0] if errors else f'exit {result.returncode}'}",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

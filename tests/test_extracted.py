@@ -1,0 +1,110 @@
+"""Tests of apamir.extracted (devices found by their nets) and apamir.netlist."""
+
+import pytest
+
+from apamir import extracted, netlist
+
+SCHEMATIC = """\
+.subckt front VDD VSS G A B
+Xdda VDD VSS G A B dda
+.ends front
+.subckt dda VDD VSS G A B
+XM1 A G S1 S1 sg13_lv_pmos w=5u l=10u
+XM2 B G S1 S1 sg13_lv_pmos w=5u l=10u
+XT S1 VSS VDD VDD sg13_lv_pmos w=8u l=0.3u
+.ends dda
+"""
+
+EXTRACTED = """\
+.subckt front VDD VSS G A B
+X0 xdda_s1 G A xdda_s1 sg13_lv_pmos ad=1p pd=2u as=3p ps=4u w=2.5u l=10u
+X1 A G xdda_s1 xdda_s1 sg13_lv_pmos ad=1p pd=2u as=1p ps=2u w=2.5u l=10u
+X2 B G xdda_s1 xdda_s1 sg13_lv_pmos ad=1p pd=2u as=1p ps=2u w=5u l=10u
+X3 xdda_s1 VSS VDD VDD sg13_lv_pmos ad=1p pd=2u as=1p ps=2u w=8u l=0.3u
+X4 VSS VSS VSS VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=1u l=1u
+Cw1 A VSS 1f
+.ends front
+"""
+
+
+def devices(tmp_path, text, name):
+    path = tmp_path / name
+    path.write_text(text)
+    return netlist.flatten(netlist.read_subcircuits(str(path)), "front", capacitors=True)[1]
+
+
+def test_units_found_by_their_nets(tmp_path):
+    mapping = extracted.device_map(devices(tmp_path, SCHEMATIC, "s.sp"), devices(tmp_path, EXTRACTED, "e.sp"))
+    assert mapping == {"xdda.xm1": ["x0", "x1"], "xdda.xm2": ["x2"], "xdda.xt": ["x3"]}
+
+
+def test_schematic_maps_to_itself(tmp_path):
+    schematic = devices(tmp_path, SCHEMATIC, "s.sp")
+    assert extracted.device_map(schematic, schematic)["xdda.xm1"] == ["xdda.xm1"]
+
+
+def test_missing_width_fails(tmp_path):
+    short = EXTRACTED.replace("w=5u l=10u", "w=2.5u l=10u")
+    with pytest.raises(extracted.RunError, match="(?i)xm2"):
+        extracted.device_map(devices(tmp_path, SCHEMATIC, "s.sp"), devices(tmp_path, short, "e.sp"))
+
+
+def test_references_and_lists_rewritten():
+    mapping = {"xdda.xm1": ["x0", "x1"], "xdda.xt": ["x3"]}
+    text = ("title\nset pdevs = ( xdda.xm1 xdda.xt xdda.xm1 )\n"
+            "let a = @n.xdut.xamp.xfront.xdda.xt.nsg13_lv_pmos[vdss]\n"
+            "let i = @n.xdut.xamp.xfront.xdda.xm1.nsg13_lv_pmos[ids]\n")
+    out = extracted.rewrite(text, mapping).splitlines()
+    assert out[1] == "set pdevs = ( x0 x1 x3 )"
+    assert out[2] == "let a = @n.xdut.xamp.xfront.x3.nsg13_lv_pmos[vdss]"
+    assert out[3] == ("let i = (@n.xdut.xamp.xfront.x0.nsg13_lv_pmos[ids] + "
+                      "@n.xdut.xamp.xfront.x1.nsg13_lv_pmos[ids])")
+
+
+def test_a_non_current_of_several_units_fails():
+    with pytest.raises(extracted.RunError, match="no sum"):
+        extracted.rewrite("t\nlet a = @n.xdut.xamp.xfront.xdda.xm1.nsg13_lv_pmos[vdss]\n",
+                          {"xdda.xm1": ["x0", "x1"]})
+
+
+def test_unknown_device_fails():
+    with pytest.raises(extracted.RunError, match="xm9"):
+        extracted.rewrite("t\nset pdevs = ( xdda.xm9 )\n", {"xdda.xm1": ["x0"]})
+
+
+def test_units_turned_to_the_schematic_drain(tmp_path):
+    text, turned = extracted.orient(EXTRACTED, devices(tmp_path, SCHEMATIC, "s.sp"), "front")
+    lines = text.splitlines()
+    assert turned == 1
+    assert lines[1] == "X0 A G xdda_s1 xdda_s1 sg13_lv_pmos as=1p ps=2u ad=3p pd=4u w=2.5u l=10u"
+    assert lines[2:] == EXTRACTED.splitlines()[2:]
+
+
+def test_param_of_the_header_left_out(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.08\n")
+    deck = tmp_path / "deck.sp"
+    out = extracted.assemble(str(deck), "title\n.include x.inc\n.param vdd=1.2 vcm=0.1\n", str(header), "n.sp")
+    assert out.splitlines() == ["title", f".include {header}", ".include n.sp",
+                                f".include {tmp_path / 'x.inc'}", ".param vcm=0.1"]
+
+
+def test_not_run_by_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert extracted.main(["benches/headroom.sp"]) == 1
+    assert "not run by signoff" in capsys.readouterr().err
+
+
+def test_garbled_netlist_fails(tmp_path):
+    path = tmp_path / "g.sp"
+    path.write_text(".subckt front A\nXM1 A sg13_lv_pmos w=1u\n.ends\n")
+    with pytest.raises(netlist.NetlistError):
+        netlist.flatten(netlist.read_subcircuits(str(path)), "front")
+
+
+def test_plain_capacitor_refused_in_a_drawn_block(tmp_path):
+    path = tmp_path / "c.sp"
+    path.write_text(".subckt front A B\nCW1 A B 1f\n.ends\n")
+    with pytest.raises(netlist.NetlistError, match="CW1"):
+        netlist.flatten(netlist.read_subcircuits(str(path)), "front")

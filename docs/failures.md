@@ -124,3 +124,15 @@ schematic (every block on transistors, estimated wire loads), from the run named
   tester does (bench testmode): a floating gate keeps the charge it held, and OUT shows it. The
   fault now reads 272 to 990 mV off at every corner and is caught; the design reads at most
   0.023 mV (whole run).
+
+## 10. The front bench's second operating point at ss_cold
+
+- Seen: `signoff run signoff/apamir_front.toml`, bench front at ss_cold, common mode 0: the row
+  front_gain read -112 dB. The first .op (B held at 0.3 V) converged; after B was moved to V(A)
+  with `alter`, every .ac's operating point failed gmin and source stepping and was taken from
+  ngspice's transient fallback, which left the pair-1 reading at 0.09 nA/V.
+- Cause: the bias block in its hold state has a stiff DC solution at ss_cold (quasi-floating
+  nodes set by leakage), and the new start from the altered source did not reach it.
+- Fix: B follows A through a unity voltage-controlled source in series with the 0 V sense source,
+  so the operating point is solved once at the balanced level. The reading at ss_cold is 61.2 dB
+  (extracted front), and A's small-signal swing changes the read currents by under 0.1 %.
