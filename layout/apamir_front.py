@@ -14,6 +14,7 @@ import klayout.db as db  # noqa: E402
 
 from apamir import netlist  # noqa: E402
 from rules import check_layout  # noqa: E402
+
 TOP = "apamir_front"
 
 # PLACEMENT
@@ -24,8 +25,8 @@ TOP = "apamir_front"
 ROWS = [
     ("stacks", ["XM5A*", "XM5B*"], {"chain": 2}),
     ("uppers_n", ["XM6A*", "XM6B*"], {"chain": 1}),
-    ("pair2", ["XM2A", "XM2B"], {"unit": 2.5}),
-    ("pair1", ["XM1A", "XM1B"], {"unit": 2.5}),
+    ("pair2", ["XM2A*", "XM2B*"], {"unit": 2.5}),
+    ("pair1", ["XM1A*", "XM1B*"], {"unit": 2.5}),
     ("sources", ["XT1L*", "XT2L*", "XTCL*", "XFAL*", "XFBL*"], {"unit": 10, "lines": 2}),
     ("uppers_p", ["XT1U", "XT2U", "XTCU", "XFAU", "XFBU"], {"unit": 4}),
 ]
@@ -33,6 +34,9 @@ MIM_DEVICE = "XCQN"
 
 # GRID AND RULES
 DBU = 0.001
+GATE_IN = 0.34          # the MOS PCell's Activ edge to its gate
+STRIP_IN = 0.15         # the MOS PCell's Activ edge to its contact strip's centre
+SHARED = 0.30           # the segments of a stack overlap by one contact strip
 UNIT_GAP = 0.6          # Activ to Activ between separate units
 ROW_GAP = 2.4           # band to band; more than NW.b1 (1.8) between wells of different nets
 TRACK_PITCH = 0.6       # Metal2 tracks, 0.3 wide
@@ -50,6 +54,7 @@ CONT = 0.16
 POLY_PAD = 0.30         # poly landing for one gate contact
 POLY_PAD_Y = 0.18       # the PCell's endcap; the landing starts above it
 GATE_M1_PAD = 0.26
+GATE_TOP = POLY_PAD_Y + POLY_PAD / 2 + GATE_M1_PAD / 2     # Activ top to the gate pads' top
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -89,8 +94,12 @@ class Unit:
         self.group = group
 
     @property
+    def pitch(self):
+        return self.length + 2 * GATE_IN - SHARED
+
+    @property
     def span(self):
-        return len(self.gates) * (self.length + 0.38) + 0.30
+        return len(self.gates) * self.pitch + SHARED
 
 
 def chains(devices, ports, all_devices):
@@ -253,14 +262,14 @@ class Row:
         self.units = units
         self.well = units[0].kind == "pmos"
         self.height = max(u.width for u in units)
-        self.strips = []   # (x, net)
-        self.gates = []    # (x, length, net)
+        self.strips = []   # (x, net, unit)
+        self.gates = []    # (x, length, net, unit)
         x = 0.0
         for unit in units:
             for k, net in enumerate(unit.strips):
-                self.strips.append((x + 0.15 + k * (unit.length + 0.38), net, unit))
+                self.strips.append((x + STRIP_IN + k * unit.pitch, net, unit))
             for k, net in enumerate(unit.gates):
-                self.gates.append((x + 0.34 + unit.length / 2 + k * (unit.length + 0.38), unit.length, net, unit))
+                self.gates.append((x + GATE_IN + unit.length / 2 + k * unit.pitch, unit.length, net, unit))
             unit.x = x
             x += unit.span + UNIT_GAP
         self.length = x - UNIT_GAP
@@ -302,8 +311,8 @@ def build(schematic):
         for which in ("sd", "gate"):
             for net in row.nets(which):
                 channels[net] += 1
-    wells = {row.units[0].strips[0] for row in rows if row.well}
-    spine_nets = sorted({n for n, c in channels.items() if c > 1} | set(ports) | wells | {"VSS"},
+    rails = {row.units[0].strips[0] for row in rows}
+    spine_nets = sorted({n for n, c in channels.items() if c > 1} | set(ports) | rails,
                         key=lambda n: (n not in ports, ports.index(n) if n in ports else 0, n))
     mim_nets = mim.nets
     if not set(mim_nets) <= set(spine_nets):
@@ -338,17 +347,20 @@ def build(schematic):
     for row in rows:
         sd_nets = [n for n in row.nets("sd") if n in spine_x or sum(1 for s in row.strips if s[1] == n) > 1]
         gate_nets = row.nets("gate")
+        tap_ys = [y]
+        y += TAP_HEIGHT + TAP_CLEAR
         base = y + CHANNEL_MARGIN + len(sd_nets) * TRACK_PITCH
         sd_track = {n: base - CHANNEL_MARGIN - k * TRACK_PITCH for k, n in enumerate(sd_nets)}
         top = base + row.height
-        gate_track = {n: top + 0.46 + CHANNEL_MARGIN + k * TRACK_PITCH for k, n in enumerate(gate_nets)}
-        tap_y = top + 0.46 + CHANNEL_MARGIN + len(gate_nets) * TRACK_PITCH + TAP_CLEAR
+        gate_track = {n: top + GATE_TOP + CHANNEL_MARGIN + k * TRACK_PITCH for k, n in enumerate(gate_nets)}
+        tap_y = top + GATE_TOP + CHANNEL_MARGIN + len(gate_nets) * TRACK_PITCH + TAP_CLEAR
+        tap_ys.append(tap_y)
 
         # devices
         for unit in row.units:
             for k in range(len(unit.gates)):
                 cell = drawing.pcell(unit.kind, w=f"{unit.width:g}u", l=f"{unit.length:g}u", ng="1")
-                drawing.place(cell, unit.x + k * (unit.length + 0.38), base)
+                drawing.place(cell, unit.x + k * unit.pitch, base)
 
         # one pSD over the row: the PCells' own pieces would leave gaps under pSD.b
         if row.well:
@@ -380,21 +392,23 @@ def build(schematic):
         for net in gate_nets:
             track(net, gate_track[net], [g[0] for g in row.gates if g[2] == net])
 
-        # tap strip along the row, its Metal1 out to the rail's spine
+        # tap strips above and below the row, their Metal1 out to the rail's spine; the lower one
+        # keeps tall devices within 20 um of a tie (LU.a, LU.b)
         rail = row.units[0].strips[0]
         tap = drawing.pcell("ntap1" if row.well else "ptap1", w=f"{row.length:.2f}u", l=f"{TAP_HEIGHT:g}u")
-        drawing.place(tap, 0, tap_y)
-        ty = tap_y + TAP_HEIGHT / 2
-        drawing.box("Metal1", spine_x[rail], ty - 0.2, 0.5, ty + 0.2)
-        via_stack(spine_x[rail], ty, 1, 3)
-        reach(rail, ty)
-        bands.append((row, base, top, tap_y + TAP_HEIGHT))
+        for strip_y in tap_ys:
+            drawing.place(tap, 0, strip_y)
+            ty = strip_y + TAP_HEIGHT / 2
+            drawing.box("Metal1", spine_x[rail], ty - 0.2, 0.5, ty + 0.2)
+            via_stack(spine_x[rail], ty, 1, 3)
+            reach(rail, ty)
+        bands.append((row, tap_ys[0], tap_y + TAP_HEIGHT))
         y = tap_y + TAP_HEIGHT + ROW_GAP
 
-    # an n-well for each pMOS row, over its devices and tap
-    for row, base, top, band_top in bands:
+    # an n-well for each pMOS row, over its devices and taps
+    for row, band_bottom, band_top in bands:
         if row.well:
-            drawing.box("NWell", -WELL_ENCLOSURE, base - WELL_ENCLOSURE, row.length + WELL_ENCLOSURE, band_top + 0.24)
+            drawing.box("NWell", -WELL_ENCLOSURE, band_bottom - 0.24, row.length + WELL_ENCLOSURE, band_top + 0.24)
 
     # the MIM above the rows, its plates out to their spines
     cw, cl = mim.width, mim.length

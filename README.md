@@ -123,10 +123,11 @@ under PDK_ROOT, ngspice and signoff installed):
     make function     # the main job: the whole amplifier's transient at tt, with its figures
     .ci/run           # installs what it uses, then the tests: make test
 
-`make test` runs the Python measurements' tests (pytest), then `signoff run` whole on each
-configuration in signoff/, and fails unless each ends SIGNOFF PASS or SIGNOFF OPEN. Other
+`make test` runs the Python measurements' tests (pytest), builds the input stage's layout
+(`make layout`), then runs `signoff run` whole on each configuration in signoff/, and fails unless each ends SIGNOFF PASS or SIGNOFF OPEN. Other
 targets: `make sim BENCH=name CORNER=tt` (one bench at one corner), `make pytest`,
-`make nodeset` (the DC benches' start-up hints), `make plots`, `make table` (the table above).
+`make nodeset` (the DC benches' start-up hints), `make plots`, `make table` (the table above),
+`make layout-png` (the picture below).
 
 ## Sign-off
 
@@ -136,6 +137,33 @@ line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fail
 signoff/pending, the list of rows not met and parts not built, with the reason for each; CI
 prints it in every run.
 
+## Drawn input stage
+
+The input stage and its load (apamir_front) are drawn by layout/apamir_front.py, a klayout.db
+script on the kit's PCells. It reads the devices, their sizes and nets from the schematic, and a
+short placement table groups them into rows: the stacks of the load as ABBA pieces, each input
+pair as a common-centroid row in its own n-well tied to its tail node, the tails' and fold
+sources' units interdigitated in the supply well, dummies at every row's ends, and tap strips
+above and below every row. Each net runs on one straight Metal2 track along a row and one
+Metal3 spine beside the rows, where the ports are labelled. CQN sits above the rows. A resize
+needs only new lines in the placement table. The script measures its own output against LU.b
+and the wide-metal spacing rules, and stops with an error when either is broken.
+
+![apamir_front layout](doc/img/apamir_front_layout.png)
+
+signoff/apamir_front.toml signs the block off alone (kind analog): DRC, LVS and extraction, and
+the row front_gain on the extracted netlist. signoff/apamir.toml simulates the extracted front
+inside the whole amplifier. Figures of `signoff run -j 2 signoff/apamir_front.toml` (extracted
+layout):
+
+| Figure | Value |
+|---|---|
+| Area | 21700 um2 (128 x 169 um) |
+| Wiring capacitance | 752 fF in all |
+| front_gain, worst (ff_hot, common mode 0) | 38.6 dB (at least 37.5) |
+| front_gain, typical (tt) | 56.0 dB |
+| LU.b, farthest N+ from a tie (script's own figure) | 6.1 um |
+
 ## Layout of the repository
 
 - ip/: the subcircuits, one block a file, each size with its reason beside the device.
@@ -143,7 +171,9 @@ prints it in every run.
 - benches/: plain ngspice decks, one a bench; apamir_nodeset.inc is generated (make nodeset).
 - apamir/: measurements that a deck cannot make (phase margin, loop gain from the Tian probe,
   settling after enable, the worst gain point), the plot and table writers; tests in tests/.
-- signoff/: the locked limits, the configuration, the pending list.
+- layout/: the layout script of apamir_front, its own rule measurements (rules.py) and the
+  picture writer; the GDS goes to build/layout/.
+- signoff/: the locked limits, the configurations, the pending list.
 - tests/faults/: planted faults, each a patch that a [[fault]] applies to a copy.
 - docs/: the review table (review.md), the design failures with their causes and fixes
-  (failures.md), the plots (img/).
+  (failures.md), the plots (img/); doc/img/ holds the layout picture (make layout-png).
