@@ -136,3 +136,19 @@ schematic (every block on transistors, estimated wire loads), from the run named
 - Fix: B follows A through a unity voltage-controlled source in series with the 0 V sense source,
   so the operating point is solved once at the balanced level. The reading at ss_cold is 61.2 dB
   (extracted front), and A's small-signal swing changes the read currents by under 0.1 %.
+
+## 11. The gain bench's ss_cold operating points on the extracted front
+
+- Seen: `signoff sim signoff/apamir.toml gain --corner ss_cold --samples 0` with the front's
+  layout key set: at common mode 0 the five points ran (worst 19.952 V/V), at 0.15 and 0.3 V
+  and at the default 0.1 V the .op found no solution ("Transient op failed, timestep too
+  small"). The same bench with `--schematic` ran at every common mode (worst 19.952 V/V at 0,
+  19.983 at 0.15, 19.994 at 0.3). Putting the front's inner nodes back into the start-up hints
+  under their extracted names (xdda_s2 and so on) changed nothing.
+- Cause: not established. On the schematic too, every .op at ss_cold fails gmin stepping and
+  is rescued by source stepping (item 8); the extracted front differs in DC only by the pairs'
+  split units (2.5 um each), the drawn junction areas and the shorted dummies, and that is enough
+  for source stepping to fail.
+- Fix: not yet. The convergence weakness named in item 8 (control latch, timer, the benches'
+  tolerances) is where it is taken up; the tt points and the headroom bench at tt and ff_hot run
+  on the extracted front.
