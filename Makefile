@@ -1,5 +1,6 @@
 # Benches' post scripts run as python3 -m apamir.post, from build/venv, which
-# comes first on PATH.
+# comes first on PATH. The layout script runs under the machine's KLayout Python
+# ($PYTHON_EXE), beside the kit's PCells.
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -7,7 +8,7 @@ SHELL := /bin/bash
 .DELETE_ON_ERROR:
 
 VENV := build/venv
-PYTHON_PACKAGES := numpy scipy pytest matplotlib
+PYTHON_PACKAGES := numpy scipy pytest matplotlib klayout
 CONFIG := signoff/apamir.toml
 CROSSINGS := crossings/apamir_crossings.toml
 CROSSING_BENCHES := headroom gain stability enable
@@ -16,15 +17,19 @@ JOBS ?= 2
 CONFIGS = $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 BENCH ?=
 CORNER ?= tt
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+LAYOUT_GDS := build/layout/apamir_front.gds
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: help test pytest function sim venv clean nodeset plots table crossings
+.PHONY: help test pytest function sim venv clean nodeset plots table crossings layout layout-png
 
 help:
-	@echo "make test                      pytest, then signoff run on each configuration in signoff/"
+	@echo "make test                      pytest and the layout, then signoff run on each configuration in signoff/"
 	@echo "make pytest                    the tests of the Python measurements"
+	@echo "make layout                    build/layout/apamir_front.gds and its own rule figures"
+	@echo "make layout-png                doc/img/apamir_front_layout.png from that GDS"
 	@echo "make function                  the whole amplifier's transient at tt"
 	@echo "make sim BENCH=name CORNER=tt  one bench at one corner"
 	@echo "make nodeset                   benches/apamir_nodeset.inc from bench gain at tt"
@@ -33,7 +38,7 @@ help:
 	@echo "make crossings                 the short benches at every crossing, then doc/crossings.rst"
 	@echo "make venv, make clean"
 
-test: pytest
+test: pytest layout
 	@if [ -z "$(CONFIGS)" ]; then
 	  echo "make test: signoff/ holds no configuration besides limits files: nothing was signed off" >&2
 	  exit 1
@@ -59,6 +64,16 @@ test: pytest
 	  exit 1
 	fi
 	echo "make test: every configuration passed or is open"
+
+layout:
+	@if [ -z "$(KLAYOUT_PYTHON)" ] || [ -z "$${PDK_ROOT:-}" ]; then
+	  echo "make layout: needs PYTHON_EXE (a Python with the klayout module) and PDK_ROOT" >&2
+	  exit 1
+	fi
+	"$(KLAYOUT_PYTHON)" layout/apamir_front.py --out $(LAYOUT_GDS)
+
+layout-png: layout
+	"$(KLAYOUT_PYTHON)" layout/picture.py $(LAYOUT_GDS) doc/img/apamir_front_layout.png
 
 pytest: venv
 	python3 -m pytest -q -p no:cacheprovider tests

@@ -52,10 +52,4 @@ XM2A2 XA FB S2 S2 sg13_lv_pmos w=100u l=10u
 XM2B1 XB REF S2 S2 sg13_lv_pmos w=100u l=10u
 XM2B2 XB REF S2 S2 sg13_lv_pmos w=100u l=10u
 
-* WIRE ESTIMATES
-CW1 S1 VSS 20f
-CW2 S2 VSS 20f
-CW3 XT1 VSS 5f
-CW4 XT2 VSS 5f
-CW5 XTC VSS 5f
 .ends apamir_dda

@@ -71,12 +71,4 @@ XRNO1 G6B NDA RNO_1 VSS sg13_lv_nmos w=0.3u l=10u
 XRNO2 RNO_1 NDA VSS VSS sg13_lv_nmos w=0.3u l=10u
 XCR G6B VSS cap_cmim w=15u l=15u
 
-* WIRE ESTIMATES
-CW1 A VSS 10f
-CW2 B VSS 10f
-CW3 XA VSS 8f
-CW4 XB VSS 8f
-CW5 QN VSS 5f
-CW6 XFA VSS 3f
-CW7 XFB VSS 3f
 .ends apamir_load
