@@ -56,7 +56,7 @@ xdut vdd 0 inp inn ref out iref en tm_ofs tm_itail itest apamir
 .nodeset v(xdut.xamp.xbias.vqp)={vdd-0.497} v(xdut.xamp.xbias.vqn)=0.5
 .nodeset v(xdut.xamp.on)={vdd} v(xdut.xamp.enb)=0 v(xdut.xamp.tdone)={vdd}
 .nodeset v(xdut.xamp.qset)=0 v(xdut.xamp.tempty)=0
-.nodeset v(xdut.xamp.xctrl.xlat.qint)={vdd} v(xdut.xamp.xctrl.xlat.qint_b)=0
+.nodeset v(xdut.xamp.xctrl.onb)=0 v(xdut.xamp.xctrl.setn)={vdd}
 
 .control
 set num_threads=1

@@ -56,7 +56,7 @@ xdut vdd 0 inp inn ref out divt iref en tm_ofs tm_itail itest apamir_amp
 .nodeset v(xdut.xbias.vqp)={vdd-0.497} v(xdut.xbias.vqn)=0.5
 .nodeset v(xdut.on)={vdd} v(xdut.enb)=0 v(xdut.tdone)={vdd}
 .nodeset v(xdut.qset)=0 v(xdut.tempty)=0
-.nodeset v(xdut.xctrl.xlat.qint)={vdd} v(xdut.xctrl.xlat.qint_b)=0
+.nodeset v(xdut.xctrl.onb)=0 v(xdut.xctrl.setn)={vdd}
 
 .control
 set num_threads=1

@@ -1,17 +1,5 @@
-* apamir_amp: the whole Apamir amplifier with the divider's top (DIVT) brought out as a port, so that
-* the aol and stability benches can put their loop probe between OUT and DIVT. apamir is this block with
-* DIVT tied to OUT. OUT = REF + 20 (INP - INN) (Apamir specification, sections 1 and 3).
-*
-* The leaf blocks (apamir_ctrl, apamir_bias, apamir_front, apamir_out, apamir_div, apamir_tg) are
-* defined in their own files; the sign-off command supplies them to every bench.
-*
-* Nets: the IREF pin is the PB line (the bias diode's drain and the lower gate line of every pMOS
-* QFG-SC source); QP: quasi-floating upper gate line; QN: the load's quasi-floating node; ON, ENB,
-* QSET, QSETB, NON.., TON.., ION..: logic (apamir_ctrl); TDONE, TEMPTY: timer; G1P, G1N: pair 1
-* gates; FB: divider tap; A, B: load diode and gain nodes; ICOPY: tail-copy drain.
-*
-* Ports: VDD VSS INP INN REF OUT DIVT IREF EN TM_OFS TM_ITAIL ITEST
 .subckt apamir_amp VDD VSS INP INN REF OUT DIVT IREF EN TM_OFS TM_ITAIL ITEST
+* DIVT, the divider's top, is a port so that the loop benches can break the loop at OUT
 Xctrl EN TM_OFS TM_ITAIL TDONE TEMPTY ON ENB QSET QSETB NON NONB TON TONB ION IONB VDD VSS apamir_ctrl
 Xbias VDD VSS IREF ON ENB QSET QSETB QP QN TDONE TEMPTY apamir_bias
 Xfront VDD VSS IREF QP QN G1P G1N FB REF A B ICOPY apamir_front
@@ -24,7 +12,8 @@ Xtgt INN G1P TON TONB VDD VSS apamir_tg
 Xtgd INN G1N VDD VSS VDD VSS apamir_tg
 * tg i: tail copy to ITEST with TM_ITAIL while running
 Xtgi ICOPY ITEST ION IONB VDD VSS apamir_tg
-* wire estimates (plain C): the pair 1 gate lines and the long bias lines between blocks
+* WIRE ESTIMATES
+* The pair 1 gate lines and the long bias lines between blocks
 CW1 G1P VSS 10f
 CW2 G1N VSS 10f
 CW3 IREF VSS 50f
@@ -32,4 +21,17 @@ CW4 QP VSS 30f
 CW5 QN VSS 10f
 CW6 B VSS 20f
 CW7 ICOPY VSS 10f
+* Logic nets between the control, the timer and the switches
+CW8 TEMPTY VSS 5f
+CW9 TDONE VSS 5f
+CW10 ON VSS 5f
+CW11 ENB VSS 5f
+CW12 QSET VSS 5f
+CW13 QSETB VSS 5f
+CW14 NON VSS 5f
+CW15 NONB VSS 5f
+CW16 TON VSS 5f
+CW17 TONB VSS 5f
+CW18 ION VSS 5f
+CW19 IONB VSS 5f
 .ends apamir_amp

@@ -3,10 +3,12 @@
 + TON TONB ION IONB VDD VSS
 
 * ENABLE LATCH
-* u_on_latch: D tied high, gate TEMPTY, active-low reset EN. EN low clears ON at
-* once because the reset dominates the gate.
-XTIEH ONSET VDD VSS sg13g2_tiehi
-XLAT ON ONSET TEMPTY EN VDD VSS sg13g2_dlhrq_1
+* Set-reset latch of cross-coupled nand2 (u_on_set, u_on_q, u_on_qb). EN low clears ON at once
+* and dominates. A kit D latch with D tied high is avoided: its input stage leaves an inner node
+* between two off nMOS, and ngspice stops on that node when the gate closes.
+XONSET SETN TEMPTY EN VDD VSS sg13g2_nand2_1
+XONQ ON SETN ONB VDD VSS sg13g2_nand2_2
+XONQB ONB EN ON VDD VSS sg13g2_nand2_1
 
 * SHUTDOWN
 * Double drive for the timer's discharge and every shutdown switch

@@ -38,9 +38,10 @@ XTCD2 XTC PB TCD VDD sg13_lv_pmos w=16u l=8u
 XTCU ICOPY QP XTC VDD sg13_lv_pmos w=8u l=0.3u
 
 * PAIR 1
-* W/L 10 at 0.5 uA keeps both pairs in weak inversion, where gm follows the tail current and hardly
-* depends on VDS, so pair 1 can run with only 0.2 V across it at INN = 0. Each device is two units
-* for the common-centroid quad, in an n-well tied to its tail.
+* Two W=100 L=10 units a device, 0.25 uA a unit: weak inversion, where gm follows the tail
+* current and hardly depends on VDS. The units are wide because the pMOS VT rises with finger
+* width: VSG is 0.34 V at ff_hot, enough for pair 1 above XA at INN = 0, and 0.44 V at ss 85 C,
+* which still leaves the tail its room at INP = 0.335 V. Each pair sits in an n-well on its tail.
 XM1A1 XB G1P S1 S1 sg13_lv_pmos w=100u l=10u
 XM1A2 XB G1P S1 S1 sg13_lv_pmos w=100u l=10u
 XM1B1 XA G1N S1 S1 sg13_lv_pmos w=100u l=10u

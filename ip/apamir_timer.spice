@@ -56,13 +56,15 @@ XEP3 TEMPTY SEB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XEN3 TEMPTY SEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 * WIRE ESTIMATES
+* Local routing. The Schmitt's regenerative edge needs it: with the 1-2 fF first estimated on
+* SO, SP1 and SN1, ngspice stopped on that edge at ss_cold.
 CW1 CT  VSS 5f
-CW2 ND  VSS 1f
-CW3 SO  VSS 2f
-CW4 SP1 VSS 1f
-CW5 SN1 VSS 1f
-CW6 SE  VSS 2f
-CW7 SEB VSS 1f
-CW8 ENBN VSS 1f
-CW9 SEM VSS 1f
+CW2 ND  VSS 2f
+CW3 SO  VSS 20f
+CW4 SP1 VSS 10f
+CW5 SN1 VSS 10f
+CW6 SE  VSS 10f
+CW7 SEB VSS 5f
+CW8 ENBN VSS 5f
+CW9 SEM VSS 5f
 .ends apamir_timer

@@ -1,5 +1,5 @@
 // apamir_ctrl: the control logic of Apamir (Apamir specification, sections 4
-// and 5). No clock: a latch for the enable state and gates for the switch
+// and 5). No clock: a set-reset latch for the enable state and gates for the switch
 // controls. Realised by hand in kit standard cells in ip/apamir_ctrl.spice.
 //
 //   EN        high: amplifier on; low: shutdown (asynchronous)
@@ -30,13 +30,17 @@ module apamir_ctrl (
   // empties the timer capacitor, so every EN-low pulse that reaches the logic
   // is followed by a full set window. Behaviour:
   //   always_latch if (!EN) ON = 0; else if (TEMPTY) ON = 1;
-  // The kit latch with reset is instantiated rather than inferred: synthesis
-  // turns the always_latch into a plain latch with D = EN and gate
-  // !EN | TEMPTY, which can catch D = 1 while its gate is still open when EN
-  // returns high after a short low pulse. Here D is a constant 1, TEMPTY is
-  // the gate and EN the active-low reset, which dominates: no race.
+  // Built as a set-reset latch of cross-coupled nand2 cells, instantiated so
+  // that synthesis keeps it: set_n = ~(TEMPTY & EN), and EN low forces on_b
+  // high and ON low, so the reset dominates and no race is left when EN
+  // returns high after a short low pulse.
+  logic set_n, on_b;
   (* keep = 1, dont_touch = "true" *)
-  sg13g2_dlhrq_1 u_on_latch (.Q(ON), .D(1'b1), .GATE(TEMPTY), .RESET_B(EN));
+  sg13g2_nand2_1 u_on_set (.Y(set_n), .A(TEMPTY), .B(EN));
+  (* keep = 1, dont_touch = "true" *)
+  sg13g2_nand2_2 u_on_q (.Y(ON), .A(set_n), .B(on_b));
+  (* keep = 1, dont_touch = "true" *)
+  sg13g2_nand2_1 u_on_qb (.Y(on_b), .A(EN), .B(ON));
 
   assign ENB = ~ON;
 

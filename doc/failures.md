@@ -152,3 +152,55 @@ schematic (every block on transistors, estimated wire loads), from the run named
 - Fix: not yet. The convergence weakness named in item 8 (control latch, timer, the benches'
   tolerances) is where it is taken up; the tt points and the headroom bench at tt and ff_hot run
   on the extracted front.
+
+## 12. A regulator that latched the gain node off
+
+- Seen: the first regulated cascode at B, single bench runs on the schematic (headroom deck at
+  tt and ff_hot): XB sat at 0.06-0.08 V, G6B near VSS, B at the supply and OUT at 5 mV.
+- Cause: the regulator's nMOS mirror had its sources on XA and XB, to match the pair's drain
+  levels. A fall of XB raised the output device's VGS, which pulled G6B down, turned M6B off and
+  let XB fall further: positive feedback through the mirror's source.
+- Fix: the mirror's sources go to VSS, and its diode is sized instead (item 13).
+
+## 13. The regulator's own offset moved the midpoints apart
+
+- Seen: with a plain five-transistor regulator, XB sat 5 to 20 mV away from XA over the corners,
+  and OUT 4 to 10 mV off REF at zero input (headroom deck, schematic).
+- Cause: the pair's drains and the mirror's two halves saw VDS differing by 0.2 V (the diode at
+  one nMOS VGS, G6B one M6 VGS above XB); with a gm/gds of about 20 that is several mV at the
+  regulator's input. A W=10 L=4 pair also ran into triode at sf_hot.
+- Fix: the mirror's diode and output are two W=0.3 L=10 segments each, whose VGS at 0.125 uA
+  tracks G6B within about 30 mV over the corners, and the pair is W=2 L=10 with its body on VDD
+  for drain room. XB - XA is now under 0.4 mV at tt, ff_hot, sf_hot, fs_hot and at ss, 85 C,
+  1.08 V (headroom deck, schematic).
+
+## 14. Narrow pair units gave pair 1 too little VSG
+
+- Seen: with each pair device as two W=25 L=10 units, pair 1 ran in triode at ff_hot, common
+  mode 0 (VSG 0.30 V, VDS 0.04 V; OUT at 8 mV).
+- Cause: the kit's pMOS threshold rises with finger width. At 0.5 uA a W=25 L=10 device has
+  |VGS| 0.307 V at ff_hot, a W=100 L=10 one 0.367 V (single-device decks), and splitting a
+  device into units halves each unit's current as well.
+- Fix: W=100 L=10 units, two a device: VSG 0.34 V at ff_hot, with 24 mV of headroom for pair 1
+  and 17 mV for the tails at ss, 85 C, 1.08 V, INP 0.335 V.
+
+## 15. The large pairs cost phase margin
+
+- Seen: stability bench, ff_hot, the new input stage: 50.9 deg at VSENSE 0 (limit 50).
+- Cause: pair 2's gates (2000 um2 a device) load FB behind the divider's 143 kohm, a pole near
+  100 kHz, about twice the loop's crossover.
+- Fix: a 0.6 pF cmim across the divider's top leg (XCFF) puts a zero on that pole: 68.1 deg at
+  ff_hot, VSENSE 0, and 67.8 deg at 35 mV (stability bench, schematic).
+
+## 16. Transients stopped where the control latch closed
+
+- Seen: function bench at tt with the new input stage: "timestep too small" at 34.07 us, as
+  TEMPTY fell; other corners and decks stopped at the EN edge or at TDONE. ngspice named node
+  inp each time, which a 2 pF or 100 pF capacitor on INP did not change.
+- Cause: the kit's D latch (sg13g2_dlhrq_1) had D tied high, so its input stage's inner node
+  (between the nMOS on Db and the one on the gate) sits between two off devices with only
+  junction charge once the gate closes. 1 fF on that node alone, in a copy of the run's cell
+  netlist, let the run through.
+- Fix: the enable latch is two cross-coupled nand2 with a nand2 for set (rtl/apamir_ctrl.sv and
+  ip/apamir_ctrl.spice), the same behaviour with no such node. function at tt then ran with the
+  default tolerances (0.243 % of span).
