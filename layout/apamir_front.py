@@ -18,19 +18,21 @@ from rules import check_layout  # noqa: E402
 TOP = "apamir_front"
 
 # PLACEMENT
-# One line a row, bottom to top: the devices by instance name, and how they are cut. A device is
-# cut into units of `unit` um of width; a series stack keeps its segments and is cut into `chain`
-# pieces. `lines` spreads a row over that many lines of the same order. Each pMOS row sits in its
-# own n-well, tied to the row's body net.
+# One line a row, bottom to top: the devices by instance path below apamir_dda and apamir_load
+# (XM5A1.XN3), and how they are cut. A device is cut into units of `unit` um of width; a series
+# stack keeps its segments and is cut into `chain` pieces, and stacks alike in nets and sizes form
+# one group. `lines` spreads a row over that many lines, every other one with its groups in
+# reverse order. Each pMOS row sits in its own n-well, tied to the row's body net.
 ROWS = [
     ("stacks", ["XM5A*", "XM5B*"], {"chain": 2}),
-    ("uppers_n", ["XM6A*", "XM6B*"], {"chain": 1}),
-    ("pair2", ["XM2A*", "XM2B*"], {"unit": 2.5}),
-    ("pair1", ["XM1A*", "XM1B*"], {"unit": 2.5}),
-    ("sources", ["XT1L*", "XT2L*", "XTCL*", "XFAL*", "XFBL*"], {"unit": 10, "lines": 2}),
-    ("uppers_p", ["XT1U", "XT2U", "XTCU", "XFAU", "XFBU"], {"unit": 4}),
+    ("pair2", ["XM2A*", "XM2B*"], {"unit": 12.5, "lines": 4}),
+    ("pair1", ["XM1A*", "XM1B*"], {"unit": 12.5, "lines": 4}),
+    ("tails", ["XT1[A-D]*", "XT2[A-D]*", "XTC[A-D]*"], {"chain": 1, "lines": 2}),
+    ("uppers_n", ["XM6A*", "XM6B*", "XRDA*", "XRNO*"], {"chain": 1}),
+    ("sources", ["XFAL*", "XFBL*", "XRTL"], {"unit": 10}),
+    ("uppers_p", ["XT1U", "XT2U", "XTCU", "XFAU", "XFBU", "XRTU", "XRA", "XRB"], {"unit": 2}),
 ]
-MIM_DEVICE = "XCQN"
+MIM_DEVICES = ["XCQN", "XCR"]   # placed in this order
 
 # GRID AND RULES
 DBU = 0.001
@@ -51,9 +53,12 @@ VIA = 0.19
 PAD = 0.29              # Metal1 or Metal2 pad around a Via1 or Via2
 STACK_PAD = 0.38        # Metal2 to Metal5 landing pads (Mn.d area)
 CONT = 0.16
+STRIP_M1_MIN = 0.6      # a lone strip's Metal1 is made this tall at least (M1.d, 0.09 um2)
 POLY_PAD = 0.30         # poly landing for one gate contact
 POLY_PAD_Y = 0.18       # the PCell's endcap; the landing starts above it
 GATE_M1_PAD = 0.26
+MIM_CLEAR = 4.0         # a MIM's edge to rows, straps and other MIMs
+MIM_STRAP = 4.0         # a MIM's top to its TopMetal1 strap
 GATE_TOP = POLY_PAD_Y + POLY_PAD / 2 + GATE_M1_PAD / 2     # Activ top to the gate pads' top
 
 LAYERS = {
@@ -76,8 +81,9 @@ def read_schematic(path):
     ports, devices = netlist.flatten(netlist.read_subcircuits(path), TOP)
     for device in devices:
         device.kind = KIND[device.model]
+        device.label = ".".join(device.path[1:])
         if int(device.params.get("ng", "1")) != 1 or int(device.params.get("m", "1")) != 1:
-            raise ValueError(f"{device.name}: give fingers and copies as separate instances")
+            raise ValueError(f"{device.label}: give fingers and copies as separate instances")
     return ports, devices
 
 
@@ -142,7 +148,7 @@ def order_chain(chain, inner):
     for device in ordered:
         if (device.width, device.length, device.nets[1], device.nets[3], device.kind) != \
                 (ordered[0].width, ordered[0].length, ordered[0].nets[1], ordered[0].nets[3], ordered[0].kind):
-            raise ValueError(f"stack of {ordered[0].name} mixes sizes, gates or bodies")
+            raise ValueError(f"stack of {ordered[0].label} mixes sizes, gates or bodies")
     return nodes, ordered
 
 
@@ -165,31 +171,34 @@ def row_units(row, devices, ports, all_devices):
     name, patterns, cut = row
     groups = []
     if "chain" in cut:
+        alike = defaultdict(list)
         for nodes, ordered in chains(devices, ports, all_devices):
             pieces = cut["chain"]
             if len(ordered) % pieces:
                 raise ValueError(f"row {name}: a stack of {len(ordered)} segments is not cut in {pieces}")
             size = len(ordered) // pieces
-            runs = []
+            first = ordered[0]
+            key = (first.kind, first.width, first.length, len(ordered), first.nets[1], first.nets[3],
+                   nodes[0], nodes[-1])
             for piece in range(pieces):
                 segs = ordered[piece * size:(piece + 1) * size]
                 strips = nodes[piece * size:(piece + 1) * size + 1]
-                runs.append(Unit(segs[0].kind, segs[0].width, segs[0].length, strips,
-                                 [d.nets[1] for d in segs], segs[0].name))
-            groups.append(runs)
+                alike[key].append(Unit(segs[0].kind, segs[0].width, segs[0].length, strips,
+                                       [d.nets[1] for d in segs], segs[0].label))
+        groups = sorted(alike.values(), key=lambda units: units[0].group)
     else:
         identity = defaultdict(list)
         for device in devices:
             key = (device.kind, device.length, device.nets[1], device.nets[3],
                    tuple(sorted((device.nets[0], device.nets[2]))))
             identity[key].append(device)
-        for key, members in sorted(identity.items(), key=lambda item: item[1][0].name):
+        for key, members in sorted(identity.items(), key=lambda item: item[1][0].label):
             total = sum(d.width for d in members)
             count = total / cut["unit"]
             if abs(count - round(count)) > 1e-6:
-                raise ValueError(f"row {name}: {members[0].name} has W {total} um, no multiple of {cut['unit']}")
+                raise ValueError(f"row {name}: {members[0].label} has W {total} um, no multiple of {cut['unit']}")
             drain, source = members[0].nets[0], members[0].nets[2]
-            groups.append([Unit(key[0], cut["unit"], key[1], [source, drain], [key[2]], members[0].name)
+            groups.append([Unit(key[0], cut["unit"], key[1], [source, drain], [key[2]], members[0].label)
                            for _ in range(int(round(count)))])
     lines = cut.get("lines", 1)
     rail = well_net(name, devices)
@@ -202,6 +211,8 @@ def row_units(row, devices, ports, all_devices):
             size = len(group) // lines
             parts.append(group[line * size:(line + 1) * size])
         order = centroid_order([len(part) for part in parts])
+        if line % 2:
+            order = [len(parts) - 1 - g for g in centroid_order([len(part) for part in parts[::-1]])]
         taken = [0] * len(parts)
         units = []
         for position, group in enumerate(order):
@@ -281,27 +292,28 @@ class Row:
 
 def build(schematic):
     ports, devices = read_schematic(schematic)
-    by_leaf = {d.name: d for d in devices}
-    if len(by_leaf) != len(devices):
-        raise ValueError("two devices share an instance name below the top")
+    by_label = {d.label: d for d in devices}
+    if len(by_label) != len(devices):
+        raise ValueError("two devices share an instance path below the sub-blocks")
     used = set()
     rows = []
     for spec in ROWS:
-        members = [d for d in devices if any(fnmatch.fnmatchcase(d.name, p) for p in spec[1])]
+        members = [d for d in devices if any(fnmatch.fnmatchcase(d.label, p) for p in spec[1])]
         if not members:
             raise ValueError(f"row {spec[0]}: no device matches {spec[1]}")
-        twice = used & {d.name for d in members}
+        twice = used & {d.label for d in members}
         if twice:
             raise ValueError(f"row {spec[0]}: {sorted(twice)} already placed")
-        used |= {d.name for d in members}
+        used |= {d.label for d in members}
         lines = row_units(spec, members, ports, devices)
         for k, units in enumerate(lines):
             rows.append(Row(spec[0] if len(lines) == 1 else f"{spec[0]}{k + 1}", units))
-    mim = by_leaf.get(MIM_DEVICE)
-    if mim is None or mim.kind != "cmim":
-        raise ValueError(f"no MIM capacitor {MIM_DEVICE} in the schematic")
-    used.add(mim.name)
-    missing = sorted(d.name for d in devices if d.name not in used)
+    mims = [by_label.get(name) for name in MIM_DEVICES]
+    for name, mim in zip(MIM_DEVICES, mims):
+        if mim is None or mim.kind != "cmim":
+            raise ValueError(f"no MIM capacitor {name} in the schematic")
+        used.add(mim.label)
+    missing = sorted(d.label for d in devices if d.label not in used)
     if missing:
         raise ValueError(f"devices in no row of the placement table: {missing}")
 
@@ -314,9 +326,9 @@ def build(schematic):
     rails = {row.units[0].strips[0] for row in rows}
     spine_nets = sorted({n for n, c in channels.items() if c > 1} | set(ports) | rails,
                         key=lambda n: (n not in ports, ports.index(n) if n in ports else 0, n))
-    mim_nets = mim.nets
-    if not set(mim_nets) <= set(spine_nets):
-        raise ValueError("the MIM's nets must be ports or reach other rows")
+    for mim in mims:
+        if not set(mim.nets) <= set(spine_nets):
+            raise ValueError(f"{mim.label}: a MIM's nets must be ports or reach other rows")
 
     drawing = Drawing()
     spine_x = {net: -1.5 - SPINE_PITCH * k for k, net in enumerate(reversed(spine_nets))}
@@ -369,6 +381,8 @@ def build(schematic):
         # source and drain strips down to their tracks
         for x, net, unit in row.strips:
             if net not in sd_track:
+                if unit.width < STRIP_M1_MIN:
+                    drawing.box("Metal1", x - CONT / 2, base, x + CONT / 2, base + STRIP_M1_MIN)
                 continue
             ty = sd_track[net]
             drawing.box("Metal1", x - CONT / 2, ty, x + CONT / 2, base + 0.2)
@@ -381,7 +395,7 @@ def build(schematic):
         for x, length, net, unit in row.gates:
             pad = max(length, POLY_PAD)
             gy = top + POLY_PAD_Y + POLY_PAD / 2
-            drawing.box("GatPoly", x - length / 2, top, x + length / 2, top + POLY_PAD_Y)
+            drawing.box("GatPoly", x - length / 2, base + unit.width, x + length / 2, top + POLY_PAD_Y)
             drawing.box("GatPoly", x - pad / 2, top + POLY_PAD_Y, x + pad / 2, top + POLY_PAD_Y + POLY_PAD)
             drawing.square("Cont", x, gy, CONT)
             drawing.square("Metal1", x, gy, GATE_M1_PAD)
@@ -410,24 +424,27 @@ def build(schematic):
         if row.well:
             drawing.box("NWell", -WELL_ENCLOSURE, band_bottom - 0.24, row.length + WELL_ENCLOSURE, band_top + 0.24)
 
-    # the MIM above the rows, its plates out to their spines
-    cw, cl = mim.width, mim.length
-    mim_x = 2.0
-    mim_y = y + 4.0
-    drawing.place(drawing.pcell("cmim", w=f"{cw:g}u", l=f"{cl:g}u"), mim_x, mim_y)
-    top_net, bottom_net = mim_nets
-    bottom_y = mim_y + cl / 2
-    drawing.box("Metal5", spine_x[bottom_net] - STACK_PAD / 2, bottom_y - 1.0, mim_x, bottom_y + 1.0)
-    via_stack(spine_x[bottom_net], bottom_y, 3, 5)
-    reach(bottom_net, bottom_y)
-    top_y = mim_y + cl + 4.0
-    x_top = spine_x[top_net]
-    drawing.box("TopMetal1", x_top - 0.9, top_y - 0.9, mim_x + cw / 2 + 0.9, top_y + 0.9)
-    drawing.box("TopMetal1", mim_x + cw / 2 - 0.9, mim_y + cl - 1.0, mim_x + cw / 2 + 0.9, top_y)
-    via_stack(x_top, top_y, 3, 5)
-    drawing.square("TopVia1", x_top, top_y, 0.42)
-    drawing.square("Metal5", x_top, top_y, 0.62)
-    reach(top_net, top_y)
+    # the MIMs beside the shorter rows where they fit, else above; each plate out to its spine
+    # on a strap that crosses the rows in Metal5 or TopMetal1, which the rows do not use
+    taken = []
+    for mim in mims:
+        cw, cl = mim.width, mim.length
+        mim_x, mim_y = place_mim(cw, cl, bands, taken, y)
+        taken.append((mim_y - MIM_CLEAR, mim_y + cl + MIM_STRAP + MIM_CLEAR))
+        drawing.place(drawing.pcell("cmim", w=f"{cw:g}u", l=f"{cl:g}u"), mim_x, mim_y)
+        top_net, bottom_net = mim.nets
+        bottom_y = mim_y + cl / 2
+        drawing.box("Metal5", spine_x[bottom_net] - STACK_PAD / 2, bottom_y - 1.0, mim_x, bottom_y + 1.0)
+        via_stack(spine_x[bottom_net], bottom_y, 3, 5)
+        reach(bottom_net, bottom_y)
+        top_y = mim_y + cl + MIM_STRAP
+        x_top = spine_x[top_net]
+        drawing.box("TopMetal1", x_top - 0.9, top_y - 0.9, mim_x + cw / 2 + 0.9, top_y + 0.9)
+        drawing.box("TopMetal1", mim_x + cw / 2 - 0.9, mim_y + cl - 1.0, mim_x + cw / 2 + 0.9, top_y)
+        via_stack(x_top, top_y, 3, 5)
+        drawing.square("TopVia1", x_top, top_y, 0.42)
+        drawing.square("Metal5", x_top, top_y, 0.62)
+        reach(top_net, top_y)
 
     # spines, labelled at their lower ends where they are ports
     for net in spine_nets:
@@ -443,6 +460,23 @@ def build(schematic):
     if missing:
         raise ValueError(f"ports with no metal: {missing}")
     return drawing, rows
+
+
+def place_mim(width, length, bands, taken, rows_top):
+    """The place right of the rows, or above them, that leaves the block least tall and no wider."""
+    limit = max(row.length for row, _, _ in bands)
+    above = max([rows_top] + [high for _, high in taken])
+    choices = [(above + length + MIM_STRAP + MIM_CLEAR, 2.0, above + MIM_CLEAR)]
+    for start in sorted({bottom for _, bottom, _ in bands} | {high for _, high in taken}):
+        low, high = start, start + length + MIM_STRAP + 2 * MIM_CLEAR
+        if any(low < top and bottom < high for bottom, top in taken):
+            continue
+        beside = [row.length for row, bottom, top in bands if low < top and bottom < high]
+        x = max(beside, default=0.0) + MIM_CLEAR
+        if x + width + MIM_CLEAR <= limit:
+            choices.append((max(high, above), x, start + MIM_CLEAR))
+    _, x, y = min(choices, key=lambda choice: (choice[0], choice[2]))
+    return x, y
 
 
 def main():

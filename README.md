@@ -141,14 +141,28 @@ prints it in every run.
 ## Drawn input stage
 
 The input stage and its load (apamir_front) are drawn by layout/apamir_front.py, a klayout.db
-script on the kit's PCells. It reads the devices, their sizes and nets from the schematic, and a
-short placement table groups them into rows: the stacks of the load as ABBA pieces, each input
-pair as a common-centroid row in its own n-well tied to its tail node, the tails' and fold
-sources' units interdigitated in the supply well, dummies at every row's ends, and tap strips
-above and below every row. Each net runs on one straight Metal2 track along a row and one
-Metal3 spine beside the rows, where the ports are labelled. CQN sits above the rows. A resize
-needs only new lines in the placement table. The script measures its own output against LU.b
-and the wide-metal spacing rules, and stops with an error when either is broken.
+script on the kit's PCells. It reads the devices, their sizes and nets from the schematic (the
+lower stacks' apamir_nseg10 blocks flattened to their segments), and a short placement table
+groups them into rows:
+
+- the lower stacks M5A and M5B as one row of 100-segment chains on shared diffusion, cut into
+  ABBA pieces;
+- each input pair as four lines of 12.5 um units in ABAB BABA order, every other line reversed,
+  in n-wells tied to the pair's tail node;
+- the tails' and the tail copy's strings of two L=8 units interdigitated over two lines, the fold
+  sources with the regulator's tail, and the upper pMOS devices with the regulator's pair, in the
+  supply well;
+- M6A, M6B and the regulator's mirror as chains in one nMOS row.
+
+Every row has dummies at its ends and tap strips above and below. Each net runs on one straight
+Metal2 track along a row and one Metal3 spine beside the rows, where the ports are labelled. CQN
+and CR sit beside the shorter upper rows or above them, whichever leaves the block lower. A
+resize needs only new lines in the placement table. The script measures its own output against
+LU.b and the wide-metal spacing rules, and stops with an error when either is broken.
+
+The pairs' units are 12.5 um wide because the kit's pMOS model loses current density above
+about 16 um of width; the schematic's W=100 units read a threshold about 0.13 V higher than the
+drawn ones (doc/failures.md, item 12).
 
 ![apamir_front layout](doc/img/apamir_front_layout.png)
 
@@ -159,11 +173,12 @@ layout):
 
 | Figure | Value |
 |---|---|
-| Area | 21700 um2 (128 x 169 um) |
-| Wiring capacitance | 752 fF in all |
-| front_gain, worst (ff_hot, common mode 0) | 38.6 dB (at least 37.5) |
-| front_gain, typical (tt) | 56.0 dB |
-| LU.b, farthest N+ from a tie (script's own figure) | 6.1 um |
+| Area | 50600 um2 (142 x 356 um) |
+| Devices | 352 drawn: 322 MOS units, 28 shorted dummies, 2 MIM capacitors (257 in the schematic) |
+| Wiring capacitance | 3460 fF in all, of which 1320 fF is the poly-to-well area capacitance that Magic counts under the 15100 um2 of gate |
+| front_gain, worst (ff_hot, common mode 0) | 70.0 dB (at least 39.5) |
+| front_gain, typical (tt) | 88.6 dB |
+| LU.b, farthest N+ from a tie (script's own figure) | 18.1 um |
 
 ## Layout of the repository
 

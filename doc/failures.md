@@ -152,3 +152,25 @@ schematic (every block on transistors, estimated wire loads), from the run named
 - Fix: not yet. The convergence weakness named in item 8 (control latch, timer, the benches'
   tolerances) is where it is taken up; the tt points and the headroom bench at tt and ff_hot run
   on the extracted front.
+
+## 12. The pairs' W=100 units simulate with a threshold 0.13 V too high
+
+- Seen: `signoff run -j 2 signoff/apamir_front.toml`, bench front at ff_hot, common mode 0, on
+  the extracted front: gm_ratio 0.897 and rout 295 Mohm, where the schematic reads 0.998 and
+  2188 Mohm (`signoff sim signoff/apamir_front.toml front --corner ff_hot --schematic`). Pair 1's
+  tail node S1 sits at 0.224 V against 0.336 V, so pair 1 has 36 mV across it and runs in
+  triode. In the whole amplifier, `signoff sim signoff/apamir.toml gain --corner ff_hot --samples
+  0 --at vcm=0` reads 17.85 to 18.69 V/V on the extracted front and 19.96 to 20.01 V/V with
+  `--schematic`. At tt the two agree within 0.05 V/V at every common mode.
+- Cause: the kit's sg13_lv_pmos model loses current density above about 16 um of width. At L =
+  10 um, VSG 0.3 V and VDS 0.1 V, one-device decks (kit models, outside the project) give 2.7
+  nA/um from W = 2 to 16 um, 2.0 nA/um at 25 um and 0.04 nA/um at 100 um at tt, 27 C, with the
+  threshold 0.343, 0.354 and 0.489 V; at ff, 85 C it is 0.263 V up to 16 um and 0.409 V at 100
+  um. The schematic's W=100 units are simulated with that high threshold. The layout draws each
+  as eight units of 12.5 um, which read the threshold of any narrower device, and LVS merges the
+  parallel units back to the schematic's widths.
+- Fix: not yet. The schematic's pairs should be written as units of at most 16 um (for example
+  the sixteen W=12.5 instances a device that the layout draws), so that schematic and layout use
+  the model alike, and the pairs' headroom at ff_hot, common mode 0, taken up again (item 8). The
+  layout needs no change. The other drawn devices are at most 16 um wide or drawn at the
+  schematic's width (the lower stacks' W=29 nMOS segments).
