@@ -38,19 +38,43 @@ XTCD2 XTC PB TCD VDD sg13_lv_pmos w=16u l=8u
 XTCU ICOPY QP XTC VDD sg13_lv_pmos w=8u l=0.3u
 
 * PAIR 1
-* Two W=100 L=10 units a device, 0.25 uA a unit: weak inversion, where gm follows the tail
-* current and hardly depends on VDS. The units are wide because the pMOS VT rises with finger
-* width: VSG is 0.34 V at ff_hot, enough for pair 1 above XA at INN = 0, and 0.44 V at ss 85 C,
-* which still leaves the tail its room at INP = 0.335 V. Each pair sits in an n-well on its tail.
-XM1A1 XB G1P S1 S1 sg13_lv_pmos w=100u l=10u
-XM1A2 XB G1P S1 S1 sg13_lv_pmos w=100u l=10u
-XM1B1 XA G1N S1 S1 sg13_lv_pmos w=100u l=10u
-XM1B2 XA G1N S1 S1 sg13_lv_pmos w=100u l=10u
+* Eight W=12.5 L=10 units a device, within the models' flat width range (wider fingers read a
+* threshold up to 0.13 V higher). Weak inversion, so gm follows the tail current. The n-wells
+* sit on VDD: the body effect adds about 0.1 V of VSG at INN = 0, where pair 1 needs it above
+* XA, and less at the top of the range, where the tail needs the room.
+XM1A1 XB G1P S1 VDD sg13_lv_pmos w=12.5u l=10u
+XM1A2 XB G1P S1 VDD sg13_lv_pmos w=12.5u l=10u
+XM1A3 XB G1P S1 VDD sg13_lv_pmos w=12.5u l=10u
+XM1A4 XB G1P S1 VDD sg13_lv_pmos w=12.5u l=10u
+XM1A5 XB G1P S1 VDD sg13_lv_pmos w=12.5u l=10u
+XM1A6 XB G1P S1 VDD sg13_lv_pmos w=12.5u l=10u
+XM1A7 XB G1P S1 VDD sg13_lv_pmos w=12.5u l=10u
+XM1A8 XB G1P S1 VDD sg13_lv_pmos w=12.5u l=10u
+XM1B1 XA G1N S1 VDD sg13_lv_pmos w=12.5u l=10u
+XM1B2 XA G1N S1 VDD sg13_lv_pmos w=12.5u l=10u
+XM1B3 XA G1N S1 VDD sg13_lv_pmos w=12.5u l=10u
+XM1B4 XA G1N S1 VDD sg13_lv_pmos w=12.5u l=10u
+XM1B5 XA G1N S1 VDD sg13_lv_pmos w=12.5u l=10u
+XM1B6 XA G1N S1 VDD sg13_lv_pmos w=12.5u l=10u
+XM1B7 XA G1N S1 VDD sg13_lv_pmos w=12.5u l=10u
+XM1B8 XA G1N S1 VDD sg13_lv_pmos w=12.5u l=10u
 
 * PAIR 2
-XM2A1 XA FB S2 S2 sg13_lv_pmos w=100u l=10u
-XM2A2 XA FB S2 S2 sg13_lv_pmos w=100u l=10u
-XM2B1 XB REF S2 S2 sg13_lv_pmos w=100u l=10u
-XM2B2 XB REF S2 S2 sg13_lv_pmos w=100u l=10u
+XM2A1 XA FB S2 VDD sg13_lv_pmos w=12.5u l=10u
+XM2A2 XA FB S2 VDD sg13_lv_pmos w=12.5u l=10u
+XM2A3 XA FB S2 VDD sg13_lv_pmos w=12.5u l=10u
+XM2A4 XA FB S2 VDD sg13_lv_pmos w=12.5u l=10u
+XM2A5 XA FB S2 VDD sg13_lv_pmos w=12.5u l=10u
+XM2A6 XA FB S2 VDD sg13_lv_pmos w=12.5u l=10u
+XM2A7 XA FB S2 VDD sg13_lv_pmos w=12.5u l=10u
+XM2A8 XA FB S2 VDD sg13_lv_pmos w=12.5u l=10u
+XM2B1 XB REF S2 VDD sg13_lv_pmos w=12.5u l=10u
+XM2B2 XB REF S2 VDD sg13_lv_pmos w=12.5u l=10u
+XM2B3 XB REF S2 VDD sg13_lv_pmos w=12.5u l=10u
+XM2B4 XB REF S2 VDD sg13_lv_pmos w=12.5u l=10u
+XM2B5 XB REF S2 VDD sg13_lv_pmos w=12.5u l=10u
+XM2B6 XB REF S2 VDD sg13_lv_pmos w=12.5u l=10u
+XM2B7 XB REF S2 VDD sg13_lv_pmos w=12.5u l=10u
+XM2B8 XB REF S2 VDD sg13_lv_pmos w=12.5u l=10u
 
 .ends apamir_dda

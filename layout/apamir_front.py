@@ -22,7 +22,8 @@ TOP = "apamir_front"
 # (XM5A1.XN3), and how they are cut. A device is cut into units of `unit` um of width; a series
 # stack keeps its segments and is cut into `chain` pieces, and stacks alike in nets and sizes form
 # one group. `lines` spreads a row over that many lines, every other one with its groups in
-# reverse order. Each pMOS row sits in its own n-well, tied to the row's body net.
+# reverse order. Each pMOS row sits in an n-well on its body net, and rows on one net share their
+# wells and the tap strips between them.
 ROWS = [
     ("stacks", ["XM5A*", "XM5B*"], {"chain": 2}),
     ("pair2", ["XM2A*", "XM2B*"], {"unit": 12.5, "lines": 4}),
@@ -91,13 +92,13 @@ def read_schematic(path):
 class Unit:
     """A run of Activ: strips carry nets, gates sit between strips."""
 
-    def __init__(self, kind, width, length, strips, gates, group):
+    def __init__(self, kind, width, length, strips, gates, label):
         self.kind = kind
         self.width = width
         self.length = length
         self.strips = strips
         self.gates = gates
-        self.group = group
+        self.label = label
 
     @property
     def pitch(self):
@@ -185,7 +186,7 @@ def row_units(row, devices, ports, all_devices):
                 strips = nodes[piece * size:(piece + 1) * size + 1]
                 alike[key].append(Unit(segs[0].kind, segs[0].width, segs[0].length, strips,
                                        [d.nets[1] for d in segs], segs[0].label))
-        groups = sorted(alike.values(), key=lambda units: units[0].group)
+        groups = sorted(alike.values(), key=lambda units: units[0].label)
     else:
         identity = defaultdict(list)
         for device in devices:
@@ -193,13 +194,15 @@ def row_units(row, devices, ports, all_devices):
                    tuple(sorted((device.nets[0], device.nets[2]))))
             identity[key].append(device)
         for key, members in sorted(identity.items(), key=lambda item: item[1][0].label):
-            total = sum(d.width for d in members)
-            count = total / cut["unit"]
-            if abs(count - round(count)) > 1e-6:
-                raise ValueError(f"row {name}: {members[0].label} has W {total} um, no multiple of {cut['unit']}")
             drain, source = members[0].nets[0], members[0].nets[2]
-            groups.append([Unit(key[0], cut["unit"], key[1], [source, drain], [key[2]], members[0].label)
-                           for _ in range(int(round(count)))])
+            units = []
+            for device in members:
+                count = device.width / cut["unit"]
+                if abs(count - round(count)) > 1e-6:
+                    raise ValueError(f"row {name}: {device.label} has W {device.width} um, no multiple of {cut['unit']}")
+                units += [Unit(key[0], cut["unit"], key[1], [source, drain], [key[2]], device.label)
+                          for _ in range(int(round(count)))]
+            groups.append(units)
     lines = cut.get("lines", 1)
     rail = well_net(name, devices)
     result = []
@@ -207,7 +210,7 @@ def row_units(row, devices, ports, all_devices):
         parts = []
         for group in groups:
             if len(group) % lines:
-                raise ValueError(f"row {name}: {group[0].group} has {len(group)} units, not spread over {lines} lines")
+                raise ValueError(f"row {name}: {group[0].label} has {len(group)} units, not spread over {lines} lines")
             size = len(group) // lines
             parts.append(group[line * size:(line + 1) * size])
         order = centroid_order([len(part) for part in parts])
@@ -356,7 +359,13 @@ def build(schematic):
 
     y = 0.0
     bands = []
+    taps = {}   # strip's y: [length, n-well, net]
     for row in rows:
+        rail = row.units[0].strips[0]
+
+        # a row on the same well net as the row below shares that row's upper tap strip and well
+        if bands and (bands[-1][0].well, bands[-1][0].units[0].strips[0]) == (row.well, rail):
+            y = bands[-1][2] - TAP_HEIGHT
         sd_nets = [n for n in row.nets("sd") if n in spine_x or sum(1 for s in row.strips if s[1] == n) > 1]
         gate_nets = row.nets("gate")
         tap_ys = [y]
@@ -406,18 +415,20 @@ def build(schematic):
         for net in gate_nets:
             track(net, gate_track[net], [g[0] for g in row.gates if g[2] == net])
 
-        # tap strips above and below the row, their Metal1 out to the rail's spine; the lower one
-        # keeps tall devices within 20 um of a tie (LU.a, LU.b)
-        rail = row.units[0].strips[0]
-        tap = drawing.pcell("ntap1" if row.well else "ptap1", w=f"{row.length:.2f}u", l=f"{TAP_HEIGHT:g}u")
         for strip_y in tap_ys:
-            drawing.place(tap, 0, strip_y)
-            ty = strip_y + TAP_HEIGHT / 2
-            drawing.box("Metal1", spine_x[rail], ty - 0.2, 0.5, ty + 0.2)
-            via_stack(spine_x[rail], ty, 1, 3)
-            reach(rail, ty)
+            strip = taps.setdefault(round(strip_y, 3), [0.0, row.well, rail])
+            strip[0] = max(strip[0], row.length)
         bands.append((row, tap_ys[0], tap_y + TAP_HEIGHT))
         y = tap_y + TAP_HEIGHT + ROW_GAP
+
+    # tap strips above and below every row, their Metal1 out to the rail's spine; the lower one
+    # keeps tall devices within 20 um of a tie (LU.a, LU.b)
+    for strip_y, (length, well, rail) in sorted(taps.items()):
+        drawing.place(drawing.pcell("ntap1" if well else "ptap1", w=f"{length:.2f}u", l=f"{TAP_HEIGHT:g}u"), 0, strip_y)
+        ty = strip_y + TAP_HEIGHT / 2
+        drawing.box("Metal1", spine_x[rail], ty - 0.2, 0.5, ty + 0.2)
+        via_stack(spine_x[rail], ty, 1, 3)
+        reach(rail, ty)
 
     # an n-well for each pMOS row, over its devices and taps
     for row, band_bottom, band_top in bands:
@@ -486,7 +497,7 @@ def main():
     args = parser.parse_args()
     drawing, rows = build(args.schematic)
     for row in rows:
-        print(f"row {row.name}: " + " ".join(u.group for u in row.units))
+        print(f"row {row.name}: " + " ".join(u.label for u in row.units))
     os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
     drawing.layout.write(args.out)
     box = drawing.top.dbbox()

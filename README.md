@@ -147,38 +147,40 @@ groups them into rows:
 
 - the lower stacks M5A and M5B as one row of 100-segment chains on shared diffusion, cut into
   ABBA pieces;
-- each input pair as four lines of 12.5 um units in ABAB BABA order, every other line reversed,
-  in n-wells tied to the pair's tail node;
+- each input pair as four lines of its sixteen 12.5 um units in ABBA and BAAB order, with the
+  bodies on VDD;
 - the tails' and the tail copy's strings of two L=8 units interdigitated over two lines, the fold
   sources with the regulator's tail, and the upper pMOS devices with the regulator's pair, in the
   supply well;
 - M6A, M6B and the regulator's mirror as chains in one nMOS row.
 
-Every row has dummies at its ends and tap strips above and below. Each net runs on one straight
-Metal2 track along a row and one Metal3 spine beside the rows, where the ports are labelled. CQN
-and CR sit beside the shorter upper rows or above them, whichever leaves the block lower. A
-resize needs only new lines in the placement table. The script measures its own output against
+Every row has dummies at its ends and tap strips above and below. Neighbouring rows on the same
+well net (the pairs and the tails, all on VDD) share one n-well and the tap strips between them.
+Each net runs on one straight Metal2 track along a row and one Metal3 spine beside the rows,
+where the ports are labelled. CQN and CR sit beside the shorter rows or above them, whichever
+leaves the block lower. A resize needs only new lines in the placement table. The script measures its own output against
 LU.b and the wide-metal spacing rules, and stops with an error when either is broken.
 
-The pairs' units are 12.5 um wide because the kit's pMOS model loses current density above
-about 16 um of width; the schematic's W=100 units read a threshold about 0.13 V higher than the
-drawn ones (doc/failures.md, item 12).
+The pairs' units are 12.5 um wide, in the schematic as in the layout, because the kit's pMOS
+model reads a threshold up to 0.13 V higher for fingers wider than about 16 um
+(doc/failures.md, item 17).
 
 ![apamir_front layout](doc/img/apamir_front_layout.png)
 
 signoff/apamir_front.toml signs the block off alone (kind analog): DRC, LVS and extraction, and
 the row front_gain on the extracted netlist. signoff/apamir.toml simulates the extracted front
-inside the whole amplifier. Figures of `signoff run -j 2 signoff/apamir_front.toml` (extracted
-layout):
+inside the whole amplifier. Figures of `signoff run -j 2 signoff/apamir_front.toml` of
+2026-12-25 on the pairs of 12.5 um units with their bodies on VDD (extracted layout, except the
+script's own LU.b figure on the drawn layout):
 
 | Figure | Value |
 |---|---|
-| Area | 50600 um2 (142 x 356 um) |
-| Devices | 352 drawn: 322 MOS units, 28 shorted dummies, 2 MIM capacitors (257 in the schematic) |
-| Wiring capacitance | 3460 fF in all, of which 1320 fF is the poly-to-well area capacitance that Magic counts under the 15100 um2 of gate |
-| front_gain, worst (ff_hot, common mode 0) | 70.0 dB (at least 39.5) |
-| front_gain, typical (tt) | 88.6 dB |
-| LU.b, farthest N+ from a tie (script's own figure) | 18.1 um |
+| Area | 44400 um2 (142 x 312.5 um) |
+| Devices | 320 drawn: 290 MOS units, 28 shorted dummies, 2 MIM capacitors (281 in the schematic) |
+| Wiring capacitance | 2860 fF in all, of which 1240 fF lies between gate nets and their devices' body nets (11100 um2 of gate, dummies included) |
+| front_gain, worst (ss_cold, common mode 0) | 84.1 dB (at least 39.5) |
+| front_gain, typical (tt) | 88.2 dB |
+| LU.b, farthest N+ from a tie (script's own figure, drawn layout) | 18.1 um |
 
 ## Layout of the repository
 

@@ -221,8 +221,14 @@ schematic (every block on transistors, estimated wire loads), from the run named
   um. The schematic's W=100 units are simulated with that high threshold. The layout draws each
   as eight units of 12.5 um, which read the threshold of any narrower device, and LVS merges the
   parallel units back to the schematic's widths.
-- Fix: not yet. The schematic's pairs should be written as units of at most 16 um (for example
-  the sixteen W=12.5 instances a device that the layout draws), so that schematic and layout use
-  the model alike, and the pairs' headroom at ff_hot, common mode 0, taken up again (item 8). The
-  layout needs no change. The other drawn devices are at most 16 um wide or drawn at the
-  schematic's width (the lower stacks' W=29 nMOS segments).
+- Fix: the schematic's pairs are written in the 12.5 um units that the layout draws, eight
+  W=12.5 L=10 instances a device (W=100 in all, where the two W=100 units made 200), with their
+  bodies moved from S1 and S2 to VDD (ip/apamir_dda.spice). The body effect restores pair 1's
+  VSG at common mode 0. The layout script reads the new bodies from the schematic, so the pairs'
+  wells now sit on VDD and are shared with the tails' well. `signoff run -j 2
+  signoff/apamir_front.toml` of 2026-12-25 ended SIGNOFF PASS. Its bench front at ff_hot, common
+  mode 0, on the extracted front reads gm_ratio 0.999 and rout 2383 Mohm, and `signoff sim
+  signoff/apamir_front.toml front --corner ff_hot --schematic` reads 0.999 and 2257 Mohm.
+  front_gain there is 88.8 dB extracted and 88.3 dB on the schematic. front_gain is at least
+  84.1 dB over the four corners (ss_cold, extracted). The whole amplifier on this front (gain
+  and headroom at ff_hot, common mode 0, item 8) has not been run again yet.
