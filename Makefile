@@ -32,7 +32,7 @@ help:
 	@echo "make layout-png                doc/img/apamir_front_layout.png from that GDS"
 	@echo "make function                  the whole amplifier's transient at tt"
 	@echo "make sim BENCH=name CORNER=tt  one bench at one corner"
-	@echo "make nodeset                   benches/apamir_nodeset.inc from bench gain at tt"
+	@echo "make nodeset                   benches/apamir_nodeset*.inc from the settle bench at each corner"
 	@echo "make plots                     doc/img from the last whole run"
 	@echo "make table                     the README's table from the last whole run"
 	@echo "make crossings                 the short benches at every crossing, then doc/crossings.rst"
@@ -81,10 +81,15 @@ pytest: venv
 function: venv
 	signoff sim $(CONFIG) function --corner tt
 
-nodeset: venv
-	signoff sim $(CONFIG) gain --corner tt --at vcm=0 --samples 0
-	python3 -m apamir.nodeset build/signoff/apamir.sim.gain/spec/gain/tt_vcm_0.0/opstate.txt > build/apamir_nodeset.inc
-	mv build/apamir_nodeset.inc benches/apamir_nodeset.inc
+nodeset: venv layout
+	for c in tt ss_cold ff_hot sf_hot; do \
+	  signoff sim nodeset/apamir_nodeset.toml settle --corner $$c --at vcm=0,0.3 \
+	    --out build/nodeset/$$c || exit 1; \
+	  signoff sim nodeset/apamir_nodeset.toml settle --corner $$c --schematic --at vcm=0,0.3 \
+	    --out build/nodeset/$$c.schematic || exit 1; done
+	python3 -m apamir.nodeset --out benches/apamir_nodeset.inc --amp-out benches/apamir_nodeset_amp.inc \
+	  $(foreach c,tt:tt ss:ss_cold ff:ff_hot sf:sf_hot,$(foreach v,0 0.3,$(foreach w,$(word 2,$(subst :, ,$(c))) $(word 2,$(subst :, ,$(c))).schematic,\
+	  $(word 1,$(subst :, ,$(c))):$(v):build/nodeset/$(w)/spec/settle/$(word 2,$(subst :, ,$(c)))_vcm_$(v:0=0.0)/settle.txt)))
 
 plots: venv
 	python3 -m apamir.plots --spec build/signoff/apamir/spec --out doc/img

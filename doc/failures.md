@@ -181,8 +181,11 @@ schematic (every block on transistors, estimated wire loads), from the run named
 - Cause: the kit's pMOS threshold rises with finger width. At 0.5 uA a W=25 L=10 device has
   |VGS| 0.307 V at ff_hot, a W=100 L=10 one 0.367 V (single-device decks), and splitting a
   device into units halves each unit's current as well.
-- Fix: W=100 L=10 units, two a device: VSG 0.34 V at ff_hot, with 24 mV of headroom for pair 1
-  and 17 mV for the tails at ss, 85 C, 1.08 V, INP 0.335 V.
+- Fix, first: W=100 L=10 units, two a device: VSG 0.34 V at ff_hot, with 24 mV of headroom for
+  pair 1 and 17 mV for the tails at ss, 85 C, 1.08 V, INP 0.335 V (schematic).
+- That fix stood on a model artifact: the wider threshold is the kit model's above 16 um of
+  finger, which the drawn 12.5 um units do not have (item 17). The pairs are now W=12.5 units
+  with their bodies on VDD, where the body effect gives pair 1 its VSG (item 17).
 
 ## 15. The large pairs cost phase margin
 
@@ -232,3 +235,30 @@ schematic (every block on transistors, estimated wire loads), from the run named
   front_gain there is 88.8 dB extracted and 88.3 dB on the schematic. front_gain is at least
   84.1 dB over the four corners (ss_cold, extracted). The whole amplifier on this front (gain
   and headroom at ff_hot, common mode 0, item 8) has not been run again yet.
+
+## 18. DC benches reached the running state only by stepping
+
+- Seen: with the W=12.5 pairs on VDD, the gain bench at tt, common mode 0, found no operating
+  point at all (dynamic and true gmin stepping failed, then source stepping, then ngspice's
+  transient "timestep too small"), and 30 mismatch samples ran each .op through source stepping
+  (`signoff sim signoff/apamir.toml gain --corner tt --schematic`). Hints from a tt operating
+  point of the previous input stage were 0.05 to 0.1 V off.
+- Cause: the kit's PSP103 models (OSDI) have no voltage limiting, so Newton diverges from a start
+  more than a few tens of mV from the solution, and the control latch and the timer have more
+  than one DC solution. Hints on the logic nodes alone (at their rails) leave the front's
+  high-impedance nodes to gmin or source stepping: with every other node hinted, the .op at
+  ss_cold and ff_hot still went through source stepping (single decks, schematic). At ss_cold
+  the load stacks' segment nodes matter too: leaving them out sent the .op to gmin stepping.
+  On the extracted front at ff_hot the schematic's levels sent every .op to true gmin stepping
+  (the drawn junctions leak at 85 C).
+- Fix: hints at each corner's own running state. The settle bench (benches/settle.sp) runs the
+  enable sequence by transient at the four corners and at common mode 0 and 0.3 V, on the
+  extracted front and on the schematic, and `make nodeset` (apamir.nodeset) writes a hint for
+  every node, a + b * vcm for each process, picked by the kit's process parameter. The front's
+  nodes, which have other names in its extracted netlist, are plain numbers in .if blocks by
+  process and 0.05 V of common mode, because ngspice stops on a .nodeset expression on a node
+  that is not in the circuit. The gain bench then solves every .op directly, with no stepping,
+  at the four corners and three common modes on the extracted front (`signoff sim
+  signoff/apamir.toml gain --corner tt,ss_cold,ff_hot,sf_hot --samples 0`). A corner beyond
+  the four (the crossings) takes its process's hints at another temperature and may still need
+  stepping.
