@@ -12,8 +12,11 @@ pending list, and writes the table between the README's lines
 Columns: row (its name in the configuration), limit, worst value with its
 unit, where (corner and point), state: met, missed and pending (the row is
 in signoff/pending), missed (a stretch row, which gates nothing), measured
-(a stretch row with no limit), or not measured, and the netlist the figure comes from (signoff's words: "on the
-schematic"). Nothing is recomputed here: every figure is signoff's.
+(a stretch row with no limit), or not measured, and the netlists the figure comes from:
+"schematic" where every block ran on its schematic, or "extracted CELL" where
+the run simulated CELL's extracted netlist (a file DIR/netlists/CELL.spice,
+beside the other blocks' CELL.schematic.spice). Nothing is recomputed here:
+every figure is signoff's.
 
 A missing file, a table line that does not parse, or a row of the table
 that no configuration row's `about` names, stops the script with exit status
@@ -115,13 +118,27 @@ def state(status, name, stretch, pending):
     return "missed, pending" if name in pending else "missed"
 
 
-def render(table, rows, pending, date):
+def extracted_cells(run):
+    """The cells whose extracted netlist the run simulated, from its netlists folder."""
+    folder = Path(run) / "netlists"
+    if not folder.is_dir():
+        raise TableError(f"{folder}: no netlists folder, so the netlists of the run are unknown")
+    return sorted(p.name[:-len(".spice")] for p in folder.glob("*.spice") if not p.name.endswith(".schematic.spice"))
+
+
+def render(table, rows, pending, date, extracted=()):
     by_about = {}
     for name, about, stretch in rows:
         by_about.setdefault(about, (name, stretch))
+    if extracted:
+        views = (f"with the extracted netlist of {', '.join(extracted)} (drawn and extracted, its wiring "
+                 "capacitance included) and every other analog block on its schematic, with estimated wire loads")
+        source = "extracted " + ", ".join(extracted)
+    else:
+        views = "from the schematic (every analog block on transistors, estimated wire loads)"
+        source = "schematic"
     out = [f"From the whole run `signoff run signoff/apamir.toml` of {date}; every figure is signoff's,",
-           "from the schematic (every analog block on transistors, estimated wire loads). Written by",
-           "`python3 -m apamir.table` (make table).", "",
+           f"{views}. Written by `python3 -m apamir.table` (make table).", "",
            "| row | limit | worst | where | state | from |", "|---|---|---|---|---|---|"]
     for line in table:
         about = line["Row"]
@@ -129,7 +146,7 @@ def render(table, rows, pending, date):
             raise TableError(f"no row of the configuration has the about text {about!r}")
         name, stretch = by_about[about]
         status = line["Status"]
-        netlist = "schematic" if "schematic" in status.lower() else (status.split(" on the ")[-1] if " on the " in status else "-")
+        netlist = source if line["Worst"] not in ("", "-") else "-"
         worst = f"{line['Worst']} {line['Unit']}".strip() if line["Worst"] not in ("", "-") else "-"
         out.append(f"| {name} | {line['Limit']} | {worst} | {line['Where'] or '-'} | "
                    f"{state(status, name, stretch, pending)} | {netlist} |")
@@ -147,7 +164,8 @@ def main(argv=None):
         table_path = Path(args.run) / "spec" / "table.md"
         table = read_table(table_path)
         date = datetime.date.fromtimestamp(table_path.stat().st_mtime).isoformat()
-        text = render(table, config_rows(args.config), pending_rows(args.pending), date)
+        text = render(table, config_rows(args.config), pending_rows(args.pending), date,
+                      extracted_cells(args.run))
         readme = Path(args.readme)
         try:
             body = readme.read_text()

@@ -39,6 +39,8 @@ about = "model about"
 def project(tmp_path):
     (tmp_path / "run" / "spec").mkdir(parents=True)
     (tmp_path / "run" / "spec" / "table.md").write_text(TABLE)
+    (tmp_path / "run" / "netlists").mkdir()
+    (tmp_path / "run" / "netlists" / "apamir_out.schematic.spice").write_text("* schematic\n")
     (tmp_path / "limits.toml").write_text(LIMITS)
     (tmp_path / "apamir.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n')
     (tmp_path / "pending").write_text("apamir:spec:gain  18.2 at ff_hot\nmodel  not built\n")
@@ -60,6 +62,21 @@ def test_rows_named_and_states_from_status_and_pending(project):
     assert "| aol | at least 70 | 76.341 dB | ff_hot | met | schematic |" in text
     assert "| noise | at most 150 | 410.26 nV/rtHz | sf_hot | missed (stretch row, gates nothing) | schematic |" in text
     assert "| model_gain | at most 0.5 | - | - | not measured | - |" in text
+
+
+def test_extracted_cell_of_the_run_named_in_every_measured_row(project):
+    (project / "run" / "netlists" / "apamir_front.spice").write_text("* extracted\n")
+    assert _run(project) == 0
+    text = (project / "README.md").read_text()
+    assert "| aol | at least 70 | 76.341 dB | ff_hot | met | extracted apamir_front |" in text
+    assert "with the extracted netlist of apamir_front" in text
+    assert "| model_gain | at most 0.5 | - | - | not measured | - |" in text
+
+
+def test_run_without_netlists_folder_fails(project):
+    import shutil
+    shutil.rmtree(project / "run" / "netlists")
+    assert _run(project) == 1
 
 
 def test_missed_row_not_on_pending_list_says_missed_only(project):
