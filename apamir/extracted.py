@@ -130,9 +130,15 @@ def rewrite(text, mapping):
 
 
 def assemble(deck_path, text, header, netlist_path):
-    """The deck after the header and the netlist, with absolute includes."""
+    """The deck after the header and the netlist, with absolute includes.
+
+    The deck's own .param lines lose the names the header sets, and the header's .param lines
+    come again before .end, so they also win over the defaults of an included file (the shared
+    sources' vdd), as signoff's own lines do at the end of a plain deck."""
     with open(header) as handle:
-        defined = set(re.findall(r"^\s*\.param\s+(\w+)\s*=", handle.read(), re.M | re.I))
+        header_text = handle.read()
+    defined = set(re.findall(r"^\s*\.param\s+(\w+)\s*=", header_text, re.M | re.I))
+    restated = [line.strip() for line in header_text.splitlines() if re.match(r"\s*\.param\s", line, re.I)]
     folder = os.path.dirname(os.path.abspath(deck_path))
     lines = text.splitlines()
     out = [lines[0], f".include {header}", f".include {netlist_path}"]
@@ -147,6 +153,9 @@ def assemble(deck_path, text, header, netlist_path):
                 out.append(".param " + " ".join(kept))
         else:
             out.append(line)
+    ends = [i for i, line in enumerate(out) if line.strip().lower() == ".end"]
+    at = ends[-1] if ends else len(out)
+    out[at:at] = restated
     return "\n".join(out) + "\n"
 
 

@@ -86,7 +86,15 @@ def test_param_of_the_header_left_out(tmp_path):
     deck = tmp_path / "deck.sp"
     out = extracted.assemble(str(deck), "title\n.include x.inc\n.param vdd=1.2 vcm=0.1\n", str(header), "n.sp")
     assert out.splitlines() == ["title", f".include {header}", ".include n.sp",
-                                f".include {tmp_path / 'x.inc'}", ".param vcm=0.1"]
+                                f".include {tmp_path / 'x.inc'}", ".param vcm=0.1", ".param vdd=1.08"]
+
+
+def test_param_of_the_header_restated_before_end(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* run at ss\n.param vdd=1.08\n.include cells.spice\n")
+    deck = tmp_path / "deck.sp"
+    out = extracted.assemble(str(deck), "title\n.include s.inc\n.control\nop\n.endc\n.end\n", str(header), "n.sp")
+    assert out.splitlines()[-3:] == [".endc", ".param vdd=1.08", ".end"]
 
 
 def test_not_run_by_signoff_fails(monkeypatch, capsys):

@@ -186,7 +186,9 @@ script's own LU.b figure on the drawn layout):
 
 - ip/: the subcircuits, one block a file, each size with its reason beside the device.
 - rtl/: the control logic in SystemVerilog.
-- benches/: plain ngspice decks, one a bench; apamir_nodeset.inc is generated (make nodeset).
+- benches/: plain ngspice decks, one a bench; apamir_sources.inc holds the sources that every bench
+  shares; apamir_nodeset.inc (make nodeset) and apamir_nodeset_amp.inc hold the start-up hints of
+  the benches on apamir and on apamir_amp.
 - apamir/: measurements that a deck cannot make (phase margin, loop gain from the Tian probe,
   settling after enable, the worst gain point), the plot and table writers, the crossings
   table's writer; tests in tests/.
