@@ -4,7 +4,8 @@
 
 The decks name devices below xdut.xamp.xfront as in the schematic (xdda.xm1a). On the
 extracted netlist of the drawn front the devices are renumbered and a device may be drawn as
-several units, but the nets keep the schematic's names. Each schematic device is therefore
+several units, but the nets keep the schematic's names (a net the match could not name is
+named first: unlabelled_nets). Each schematic device is therefore
 found by its nets: model, L, gate, body and the pair of source and drain. A name in a list
 (set pdevs = ( ... )) becomes the names of all devices that match it; an operating-point
 reference @n.xdut.xamp.xfront.NAME.nsg13_lv_pmos[q] becomes the sum over the units for a
@@ -31,6 +32,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FRONT = "apamir_front"
 PREFIX = "xdut.xamp.xfront."
 _REFERENCE = re.compile(r"@n\.xdut\.xamp\.xfront\.((?:x\w+\.)*x\w+)\.(nsg13_lv_[np]mos)\[(\w+)\]", re.I)
+_NODE = re.compile(r"\bv\(xdut\.xamp\.xfront\.([\w.]+)\)", re.I)
 _NAME = re.compile(r"(?<![.\w])((?:xdda|xload)\.x\w+)\b", re.I)
 CURRENTS = {"ids", "id", "idb", "ids0"}
 
@@ -42,6 +44,61 @@ class RunError(RuntimeError):
 def key(device):
     nets = [n.lower() for n in device.nets]
     return (device.model, round(device.length, 4), nets[1], nets[3], frozenset((nets[0], nets[2])))
+
+
+def unlabelled_nets(schematic_devices, run_devices):
+    """{extracted net: schematic net} for the nets that the extraction could not name.
+
+    Where the drawing has interchangeable parts (the tails' four strings), the match cannot tell
+    which string's midpoint is which and leaves Magic's names (net_...). Such a net is named
+    after a schematic net that the extraction lacks, through a device that has it as its one
+    unknown net: the schematic devices and the drawn ones with that device's model, L and other
+    nets are paired in sorted order, the smallest such group first, one group a round. Interchangeable parts are alike, so any such pairing is a
+    valid one, and naming the net (not the device) keeps both devices of a string together.
+    """
+    def nets_of(devices):
+        return {n.lower() for d in devices if d.model != "cap_cmim" for n in d.nets}
+
+    missing = nets_of(schematic_devices) - nets_of(run_devices)
+    renamed = {}
+    while True:
+        known = missing - set(renamed.values())
+        unknown = nets_of(run_devices) - nets_of(schematic_devices) - set(renamed)
+        groups = defaultdict(lambda: (set(), set()))
+        for device in schematic_devices:
+            nets = [n.lower() for n in device.nets]
+            hidden = [n for n in nets if n in known]
+            if device.model == "cap_cmim" or len(set(hidden)) != 1:
+                continue
+            shape = (device.model, round(device.length, 4), tuple("?" if n in known else n for n in nets))
+            groups[shape][0].add(hidden[0])
+        for device in run_devices:
+            nets = [renamed.get(n.lower(), n.lower()) for n in device.nets]
+            hidden = [n for n in nets if n in unknown]
+            if device.model == "cap_cmim" or len(set(hidden)) != 1:
+                continue
+            for order in (nets, [nets[2], nets[1], nets[0], nets[3]]):
+                shape = (device.model, round(device.length, 4), tuple("?" if n in unknown else n for n in order))
+                if shape in groups:
+                    groups[shape][1].add(hidden[0])
+        # the smallest group first: a device whose other nets single its part out (a string's
+        # upper unit, on its own tail node) names the net before a shape that all parts share
+        for shape, (names, found) in sorted(groups.items(), key=lambda item: (len(item[1][0]), item[0])):
+            names, found = sorted(names - set(renamed.values())), sorted(found - set(renamed))
+            if names and len(names) == len(found):
+                renamed.update(zip(found, names))
+                break
+        else:
+            return renamed
+
+
+def rename_nets(text, renamed):
+    """The netlist's text with each unlabelled net under its schematic name."""
+    if not renamed:
+        return text
+    pattern = re.compile(r"(?<![\w.])(" + "|".join(re.escape(n) for n in sorted(renamed, key=len, reverse=True))
+                         + r")(?![\w.])", re.I)
+    return pattern.sub(lambda m: renamed[m.group(1).lower()], text)
 
 
 def device_map(schematic_devices, run_devices):
@@ -98,8 +155,9 @@ def orient(text, schematic_devices, top=FRONT):
     return "\n".join(out) + "\n", turned
 
 
-def rewrite(text, mapping):
-    """The deck's device names below xdut.xamp.xfront, as the run's netlist names them."""
+def rewrite(text, mapping, flat=True):
+    """The deck's device and node names below xdut.xamp.xfront, as the run's netlist names them
+    (a node xdda.xt1 of the schematic is xdda_xt1 in a flat, extracted front)."""
     def reference(match):
         name, model, quantity = match.group(1).lower(), match.group(2), match.group(3)
         if name not in mapping:
@@ -121,6 +179,8 @@ def rewrite(text, mapping):
             lines.append(line)
             continue
         line = _REFERENCE.sub(reference, line)
+        if flat:
+            line = _NODE.sub(lambda m: f"v({PREFIX}{m.group(1).replace('.', '_')})", line)
         if re.match(r"\s*set\s+\w+\s*=\s*\(", line):
             line = _NAME.sub(name, line)
             names = line[line.index("(") + 1:line.rindex(")")].split()
@@ -174,17 +234,23 @@ def main(argv=None):
             text = handle.read()
         _, schematic = netlist.flatten(netlist.read_subcircuits(os.path.join(ROOT, "ip", FRONT + ".spice")), FRONT)
         _, drawn = netlist.flatten(netlist.read_subcircuits(run_netlist), FRONT, capacitors=True)
+        renamed = unlabelled_nets(schematic, drawn)
+        for found, name in sorted(renamed.items()):
+            print(f"apamir.extracted: net {found} is {name}")
+        for device in drawn:
+            device.nets = [renamed.get(n.lower(), n) for n in device.nets]
         mapping = device_map(schematic, drawn)
         for name, units in mapping.items():
             print(f"apamir.extracted: {name} is {' '.join(units)}")
         with open(run_netlist) as handle:
-            oriented, _ = orient(handle.read(), schematic)
+            oriented, _ = orient(rename_nets(handle.read(), renamed), schematic)
         oriented_path = os.path.join(folder, "oriented.spice")
         with open(oriented_path, "w") as handle:
             handle.write(oriented)
         run_deck = os.path.join(folder, "deck.sp")
         with open(run_deck, "w") as handle:
-            handle.write(assemble(deck, rewrite(text, mapping), header, oriented_path))
+            flat = all(len(device.path) == 1 for device in drawn)
+            handle.write(assemble(deck, rewrite(text, mapping, flat), header, oriented_path))
         result = subprocess.run(["ngspice", "-b", run_deck], cwd=folder, capture_output=True, text=True)
     except (OSError, netlist.NetlistError, RunError) as error:
         print(f"apamir.extracted: {error}", file=sys.stderr)

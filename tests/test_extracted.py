@@ -116,3 +116,59 @@ def test_plain_capacitor_refused_in_a_drawn_block(tmp_path):
     path.write_text(".subckt front A B\nCW1 A B 1f\n.ends\n")
     with pytest.raises(netlist.NetlistError, match="CW1"):
         netlist.flatten(netlist.read_subcircuits(str(path)), "front")
+
+
+STRINGS = """\
+.subckt front VDD VSS PB X1 X2
+Xdda VDD VSS PB X1 X2 dda
+.ends front
+.subckt dda VDD VSS PB X1 X2
+XA1 TA PB VDD VDD sg13_lv_pmos w=16u l=8u
+XA2 X1 PB TA VDD sg13_lv_pmos w=16u l=8u
+XB1 TB PB VDD VDD sg13_lv_pmos w=16u l=8u
+XB2 X1 PB TB VDD sg13_lv_pmos w=16u l=8u
+XC1 TC PB VDD VDD sg13_lv_pmos w=16u l=8u
+XC2 X2 PB TC VDD sg13_lv_pmos w=16u l=8u
+.ends dda
+"""
+
+# Magic's names for the three string midpoints, which the match could not tell apart; the
+# string on X2 is drawn with the name that sorts first
+STRINGS_DRAWN = """\
+.subckt front VDD VSS PB X1 X2
+X0 VDD PB net_1 VDD sg13_lv_pmos ad=1p pd=2u as=1p ps=2u w=16u l=8u
+X1 net_1 PB X2 VDD sg13_lv_pmos ad=1p pd=2u as=1p ps=2u w=16u l=8u
+X2 net_2 PB VDD VDD sg13_lv_pmos ad=1p pd=2u as=1p ps=2u w=16u l=8u
+X3 X1 PB net_2 VDD sg13_lv_pmos ad=1p pd=2u as=1p ps=2u w=16u l=8u
+X4 VDD PB net_3 VDD sg13_lv_pmos ad=1p pd=2u as=1p ps=2u w=16u l=8u
+X5 net_3 PB X1 VDD sg13_lv_pmos ad=1p pd=2u as=1p ps=2u w=16u l=8u
+.ends front
+"""
+
+
+def test_unlabelled_midpoints_named_through_their_upper_units(tmp_path):
+    schematic = devices(tmp_path, STRINGS, "s.sp")
+    drawn = devices(tmp_path, STRINGS_DRAWN, "e.sp")
+    renamed = extracted.unlabelled_nets(schematic, drawn)
+    # net_1 joins the string on X2, whatever its sorted place; net_2 and net_3 are X1's two
+    assert renamed["net_1"] == "xdda_tc"
+    assert sorted((renamed["net_2"], renamed["net_3"])) == ["xdda_ta", "xdda_tb"]
+    for device in drawn:
+        device.nets = [renamed.get(n.lower(), n) for n in device.nets]
+    mapping = extracted.device_map(schematic, drawn)
+    assert mapping["xdda.xc1"] == ["x0"] and mapping["xdda.xc2"] == ["x1"]
+
+
+def test_named_netlist_text_keeps_other_words():
+    text = "X0 VDD PB net_1 VDD m\nX9 net_10 net_1x a.net_1 b\n"
+    assert extracted.rename_nets(text, {"net_1": "xdda_tc"}) == "X0 VDD PB xdda_tc VDD m\nX9 net_10 net_1x a.net_1 b\n"
+
+
+def test_nodes_below_the_front_rewritten_flat():
+    out = extracted.rewrite("let v1 = v(vdd) - v(xdut.xamp.xfront.xdda.xt1) + v(xdut.xamp.a)\n", {})
+    assert out == "let v1 = v(vdd) - v(xdut.xamp.xfront.xdda_xt1) + v(xdut.xamp.a)\n"
+
+
+def test_nodes_kept_on_a_hierarchical_front():
+    line = "let v1 = v(xdut.xamp.xfront.xdda.xt1)\n"
+    assert extracted.rewrite(line, {}, flat=False) == line
