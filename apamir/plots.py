@@ -9,7 +9,9 @@ reads, under DIR (default build/signoff/apamir/spec, the folders that
     stability/tt_vsense_0/loop.txt   frequency, tloop, beta      (bench stability)
 and writes doc/img/enable.png, doc/img/qfg.png and doc/img/loop.png (small
 PNGs, committed with this generator). Each plot's title names its bench and
-corner; every figure in them is from the schematic.
+corner, and the netlists of the run: "extracted apamir_front" where the run
+simulated that cell's extracted netlist (its file in DIR/../netlists), else
+"schematic".
 
 A folder or file that is missing, or a file that read_wrdata refuses, stops
 the script with exit status 1 and no plot is written.
@@ -45,7 +47,7 @@ def _twin_legend(ax, other, loc):
     ax.legend(lines + more, labels + more_labels, fontsize=8, loc=loc)
 
 
-def enable_plot(plt, spec, out):
+def enable_plot(plt, spec, out, view):
     path = _find(spec, "enable", "tt", "enable.txt")
     t, v = measure.read_wrdata(path, scale="time")
     fig, ax = _figure(plt)
@@ -54,14 +56,14 @@ def enable_plot(plt, spec, out):
     ax.plot(1e6 * t, measure.vector(v, "v(ref)", path), label="REF", lw=1, ls="--")
     ax.set_xlabel("time [us]")
     ax.set_ylabel("V")
-    ax.set_title("Enable at VSENSE 20 mV (bench enable, tt, schematic)", fontsize=10)
+    ax.set_title(f"Enable at VSENSE 20 mV (bench enable, tt, {view})", fontsize=10)
     ax.legend(fontsize=8, loc="center right")
     fig.tight_layout()
     fig.savefig(out / "enable.png")
     plt.close(fig)
 
 
-def qfg_plot(plt, spec, out):
+def qfg_plot(plt, spec, out, view):
     path = _find(spec, "enable", "tt", "qfg.txt")
     t, v = measure.read_wrdata(path, scale="time")
     fig, ax = _figure(plt)
@@ -76,14 +78,14 @@ def qfg_plot(plt, spec, out):
     top = ax.twinx()
     top.plot(1e6 * t, qset, color="grey", lw=0.8, ls=":", label="QSET")
     top.set_ylabel("QSET [V]")
-    ax.set_title("Quasi-floating gates against their levels (bench enable, tt, schematic)", fontsize=10)
+    ax.set_title(f"Quasi-floating gates against their levels (bench enable, tt, {view})", fontsize=10)
     _twin_legend(ax, top, "lower right")
     fig.tight_layout()
     fig.savefig(out / "qfg.png")
     plt.close(fig)
 
 
-def loop_plot(plt, spec, out):
+def loop_plot(plt, spec, out, view):
     path = _find(spec, "stability", "tt_vsense_0", "loop.txt")
     f, v = measure.read_wrdata(path, scale="frequency")
     T = measure.vector(v, "tloop", path)
@@ -95,11 +97,22 @@ def loop_plot(plt, spec, out):
     phase = ax.twinx()
     phase.semilogx(f, np.degrees(np.unwrap(np.angle(T))), color="C1", lw=1, label="phase [deg]")
     phase.set_ylabel("phase of T [deg]")
-    ax.set_title("Loop gain at VSENSE 0 (bench stability, tt, schematic)", fontsize=10)
+    ax.set_title(f"Loop gain at VSENSE 0 (bench stability, tt, {view})", fontsize=10)
     _twin_legend(ax, phase, "lower left")
     fig.tight_layout()
     fig.savefig(out / "loop.png")
     plt.close(fig)
+
+
+def netlists(spec):
+    """The words for the run's netlists: the extracted cells, or schematic."""
+    if not Path(spec).is_dir():
+        raise MeasureError(f"{spec}: no such file (run `signoff run signoff/apamir.toml` first)")
+    folder = Path(spec).parent / "netlists"
+    if not folder.is_dir():
+        raise MeasureError(f"{folder}: no netlists folder, so the netlists of the run are unknown")
+    drawn = sorted(p.name[:-len(".spice")] for p in folder.glob("*.spice") if not p.name.endswith(".schematic.spice"))
+    return "extracted " + ", ".join(drawn) if drawn else "schematic"
 
 
 def main(argv=None):
@@ -113,8 +126,9 @@ def main(argv=None):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
+        view = netlists(args.spec)
         for plot in (enable_plot, qfg_plot, loop_plot):
-            plot(plt, args.spec, out)
+            plot(plt, args.spec, out, view)
     except MeasureError as error:
         print(f"apamir.plots: {error}", file=sys.stderr)
         return 1

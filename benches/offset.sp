@@ -15,9 +15,17 @@ xdut vdd 0 inp inn ref out iref en tm_ofs tm_itail itest apamir
 * CONTROL
 .control
 set num_threads=1
-save v(out) v(ref)
+save v(out) v(ref) v(vdd) v(xdut.xamp.on) v(xdut.xamp.qset) v(xdut.xamp.tempty) i(vvdd)
 op
-let vos_mv = 1000*(v(out) - v(ref))/20
-print vos_mv
+* the running state, as in the gain bench: ON high, QSET and TEMPTY low, VDD supplying. An
+* .op that lands elsewhere (the set window's state with the bias off) prints no offset, so
+* the run gives no value rather than a wrong one.
+let bad = (v(xdut.xamp.on) lt 0.9*v(vdd)) + (v(xdut.xamp.qset) gt 0.1*v(vdd)) + (v(xdut.xamp.tempty) gt 0.1*v(vdd)) + (i(vvdd) gt 0)
+if bad gt 0
+  echo "offset bench: the operating point is not the running state (ON high, QSET and TEMPTY low, VDD supplying): no offset is printed"
+else
+  let vos_mv = 1000*(v(out) - v(ref))/20
+  print vos_mv
+end
 .endc
 .end

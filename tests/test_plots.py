@@ -1,6 +1,7 @@
 """Tests of apamir.plots, the datasheet's plot generator."""
 
 import numpy as np
+import pytest
 
 from apamir import plots
 
@@ -31,6 +32,16 @@ def test_three_plots_from_run_folders(tmp_path):
     T = 2e4 / (1 + 1j * f / 1.0) / (1 + 1j * f / 3e5)
     _write(spec / "stability/tt_vsense_0/loop.txt", ["frequency", "tloop", "tloop", "beta", "beta"],
            [f, T.real, T.imag, 0.05 + 0 * f, 0 * f])
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "apamir_front.spice").write_text("* extracted\n")
+    (tmp_path / "netlists" / "apamir_out.schematic.spice").write_text("* schematic\n")
+    assert plots.netlists(spec) == "extracted apamir_front"
     out = tmp_path / "img"
     assert plots.main(["--spec", str(spec), "--out", str(out)]) == 0
     assert sorted(p.name for p in out.glob("*.png")) == ["enable.png", "loop.png", "qfg.png"]
+
+
+def test_run_without_netlists_folder_fails(tmp_path):
+    (tmp_path / "spec").mkdir()
+    with pytest.raises(plots.MeasureError, match="no netlists folder"):
+        plots.netlists(tmp_path / "spec")
