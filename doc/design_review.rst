@@ -14,16 +14,33 @@ Severity is graded as follows:
 - low: the files say something other than the circuit does.
 
 Rows are named as in signoff/apamir.toml and the limits file it includes, and tests as in
-tests/. The state column gives the figure from the first cut's whole run
-(``signoff run signoff/apamir.toml``, corners tt, ss_cold, ff_hot and sf_hot, on the
-schematic), the run behind the README's table. R21's figure is from ``make crossings``.
+tests/. The state column gives the figures of the whole run ``signoff run signoff/apamir.toml``
+of 2026-12-25 (corners tt, ss_cold, ff_hot and sf_hot, with apamir_front's extracted netlist
+and every other block on its schematic), the run behind the README's table, unless it names
+another.
 
-We are redesigning the input stage for R16 to R26. The pairs go to weak inversion (about
-W100 L10), the load's lower devices become moderate-inversion stacks of minimum-length
-segments, XA and XB sit at 0.17 to 0.20 V hot, the tails grow to about 1000 um2 each, node B
-gets more first-stage gain, and the offset budget is about 3 mV. Those rows are marked "to be
-measured" until the redesign has run. The redesign moves the figures of R1, R2, R4, R9, R10
-and R15 as well, so they are measured again with it.
+The input stage was redesigned for R16 to R26: weak-inversion pairs of eight W=12.5 L=10 units a
+device with their bodies on VDD (doc/failures.md, items 14 and 17), tails of four strings of two
+W=16 L=8 units, lower stacks of 100 minimum-length segments, a regulated cascode at B, and DC
+hints at each corner's own running state (R18, doc/failures.md, item 18).
+
+Offset contributors (R17, R24): the standard deviation of the offset at tt, common mode 0, 30
+fixed seeds, with the mismatch of one group at a time and none elsewhere (offset bench,
+schematic, on the previous pair version, two W=100 L=10 units a device in wells on the tails;
+the other groups are unchanged since). With the pairs of 12.5 um units and every block's
+mismatch, the whole run on the extracted front gives 0.70 mV at the same point.
+
+=====================================  ==========
+group with mismatch                    sigma, mV
+=====================================  ==========
+every device of the input stage        0.95
+the load's lower stacks (M5A, M5B)     0.93
+fold sources (XFAU, XFBU, XFAL, XFBL)  0.19
+input pairs                            0.09
+cascode regulator at B                 0.07
+tails                                  0.00
+upper devices M6A, M6B                 0.00
+=====================================  ==========
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +59,8 @@ and R15 as well, so they are measured again with it.
      - Folded load. The pairs drain into the nMOS mirror's midpoints XA and XB, and two 0.5 uA
        pMOS QFG-SC fold sources feed A and B.
      - rows headroom (point cm0), gain at vcm 0
-     - missed at ff_hot (headroom -33.9 mV, gain 18.16 V/V), pending; see R16
+     - met: headroom 17.4 mV at worst (ff_hot; point cm0), gain 19.978 to 20.037 V/V at every
+       corner and common mode
    * - R2
      - At INP 0.335 V, ss_cold, 1.08 V, the QFG-SC tail needs its margin plus 4 UT, which
        leaves too little room for the pair's VSG.
@@ -50,27 +68,27 @@ and R15 as well, so they are measured again with it.
      - The top check uses INP 0.335 V and the tail's real need. The VQP margin is PTAT, so the
        tail needs less when cold.
      - row headroom (point top) at ss_cold
-     - missed at ss_cold (-7.3 mV, tail 1), pending; see R21
+     - met: headroom at INP 0.335 V 18.3 mV at ss_cold, and 20.9 mV at ss, 85 C (headroom_ss_hot)
    * - R3
      - In the set window at ss_cold, VQP lies below the set pMOS's threshold, so QP stalls.
        Power-up from 0 V cannot charge QP at all.
      - high
      - An nMOS closes beside each set pMOS during the window only.
      - rows qfg_set, qfg_set_p (bench enable), powerup_set (bench powerup, ss_cold)
-     - met (qfg_set_p 0.103 mV, powerup_set 0.0037 mV)
+     - met (qfg_set_p 0.083 mV at ss_cold, powerup_set 0.068 mV at ss_cold)
    * - R4
      - Node B carried two input drains besides the load, so aol at ff_hot was about 65 dB.
      - high
      - With the fold, R_B is the fold source in parallel with the cascoded mirror output.
      - row aol at ff_hot
-     - met (76.3 dB at ff_hot)
+     - met (aol 98.3 dB at ff_hot, the lowest corner)
    * - R5
      - At bcs and 85 C the rhigh divider falls to about 1.31 Mohm, which overloads the
        output stage and draws 0.53 uA from REF.
      - medium
      - Twenty rhigh units W=3 L=350 um, 3.2 Mohm typical and about 2.1 Mohm at bcs and 85 C.
      - rows ref_current, aol, supply_current
-     - met (ref_current 0.333 uA at ff_hot)
+     - met (ref_current 0.331 uA at ff_hot)
    * - R6
      - The planned aol bench lifted the divider off OUT and read about 5 dB high, so it would
        pass a failing part.
@@ -87,7 +105,7 @@ and R15 as well, so they are measured again with it.
      - Offset-mode readings at VSENSE -5 and +35 mV, common mode 0 and 0.3 V, taken from
        transients entered from normal mode.
      - row offset_testmode; faults tg_n_always_on, tg_t_control_swapped
-     - met (0.023 mV); both faults caught
+     - met (0.004 mV at ff_hot); both faults caught
    * - R8
      - The enable bench's .op solved the shutdown state, so the final value was REF and the
        row divided by about zero.
@@ -95,7 +113,7 @@ and R15 as well, so they are measured again with it.
      - EN has DC value VDD and a pulse from 0. The .op solves the running state and the
        transient starts in shutdown.
      - row enable_settling; test test_post_settle_fails
-     - met (0.0041 % at ss_cold)
+     - met (0.031 % at sf_hot)
    * - R9
      - Tail and divider mismatch alone gave 1.7 % at 3 sigma, so 2 to 4 % of parts missed
        19.7 to 20.3 V/V.
@@ -103,7 +121,7 @@ and R15 as well, so they are measured again with it.
      - Common-centroid tails of unit instances, a 1050 um2 divider unit, and a mismatch row of
        the project's own.
      - row gain_mismatch (30 samples, tt, ff_hot, sf_hot)
-     - missed at tt (19.56 V/V), pending; see R25 and R26
+     - missed at tt by 0.02 V/V (19.68 V/V at 35 mV, 29 samples), pending; see R25 and R26
    * - R10
      - A long-L common source in moderate inversion had low gm and a large gate on B, giving
        PM 45 to 55 deg at full scale on ff_hot and triode at OUT 0.1 V.
@@ -111,7 +129,7 @@ and R15 as well, so they are measured again with it.
      - The common source is a stack of eight W=2 L=0.15 um segments in weak to moderate
        inversion, with Cc 2 pF and Rz 25 kohm.
      - row phase_margin at VSENSE -5, 0 and 35 mV; row gain at -5 mV
-     - met (phase_margin 69.6 deg at ss_cold)
+     - met (phase_margin 69.4 deg at ff_hot, 35 mV)
    * - R11
      - At -20 C the cut-off set pMOS leaks far less than the gate tunnelling draws, so QN sinks
        with no restoring force.
@@ -119,13 +137,13 @@ and R15 as well, so they are measured again with it.
      - Each set pMOS is biased at the edge of conduction by a replica, so it conducts about
        0.5 nA either way.
      - rows hold_balance, qfg_held, qfg_held_p
-     - met (hold_balance 0.35 mV at sf_hot)
+     - met (hold_balance 0.125 mV at sf_hot)
    * - R12
      - L = 16 um load devices lay outside the models' 0.13 to 10 um range.
      - medium
      - Every L is 10 um or less. Longer devices are series stacks.
      - every bench run (signoff counts parameter-limit warnings against the run)
-     - shown (no such warning in the whole run)
+     - shown (no parameter-range warning in the whole run's logs)
    * - R13
      - An EN-low pulse shorter than the timer cap's discharge gave no new set window, so the
        mirrors ran starved for seconds at -20 C.
@@ -133,14 +151,14 @@ and R15 as well, so they are measured again with it.
      - A strong nMOS empties the timer cap within 50 ns, and the Schmitt output is reset in
        shutdown.
      - rows enpulse_settling, enpulse_window (5 ns to 2 us, ss_cold)
-     - met (window 58.4 us or more, error 0.0041 %)
+     - met (window 61.3 us or more, error 6.5e-5 % at worst)
    * - R14
      - With the IREF path open in shutdown, the bench's constant sink drove the pin to -100 V.
      - medium
      - The chip's sink is on with EN only. Every bench gates it with a 1 us edge and keeps
        100 Mohm beside it.
      - rows iref_pin_low, iref_pin_high (bench enable)
-     - met (0.616 V to 1.354 V)
+     - met (0.616 V to 1.339 V)
    * - R15
      - The second-pole budget left out node B's capacitance and the common source's real gm.
      - medium
@@ -153,7 +171,7 @@ and R15 as well, so they are measured again with it.
      - high
      - gain_mismatch runs at tt, ff_hot and sf_hot. The budget is split again in R25 and R26.
      - row gain_mismatch
-     - missed at tt (19.56 V/V), pending; see R25 and R26
+     - missed at tt by 0.02 V/V (19.68 V/V at 35 mV), pending; see R25 and R26
    * - case 2
      - An EN-low pulse shorter than the timer's 50 ns discharge might start no new set window.
      - medium
@@ -168,14 +186,17 @@ and R15 as well, so they are measured again with it.
      - Pair 1 several UT clear of VDsat at common mode 0 at every corner, with matched tails.
        Planned through R22 and R23.
      - rows gain (vcm 0, every corner), headroom, gain_mismatch
-     - to be measured
+     - met: gain 19.978 to 20.037 V/V at every corner and common mode 0, 0.15 and 0.3 V; headroom
+       17.4 mV at worst (ff_hot)
    * - R17
      - Offset sigma is 1.58 mV at tt (5.13 mV at 3 sigma), and a -3 sigma part takes OUT near
        0 V at VSENSE -5 mV.
      - high
      - Offset brought to about 3 mV at 3 sigma (R24). The swing near VSS is taken up in R25.
      - row offset at every corner; row gain_mismatch
-     - to be measured
+     - offset met on every sample in the running state (mean magnitude plus 3 sigma 2.62 mV at worst, tt at
+       0.3 V); one ss_cold run with no running state (R18), pending; the near-VSS swing as
+       R25
    * - R18
      - DC benches started from hints taken at tt. Away from tt the .op fell back to source
        stepping and could land in the latch's half-on state (14 of 60 sf_hot samples).
@@ -184,21 +205,23 @@ and R15 as well, so they are measured again with it.
        levels, and no fallback.
      - the whole run, every sample measured and no fallback note; make nodeset; tests in
        test_nodeset.py
-     - to be measured. make crossings found no .op at ss_cold_high and a half-on state at
-       ss_cold_fast_rc
+     - partly met, pending (dc_solve): every bench's .op at every corner solves directly without
+       mismatch; under mismatch 51 of 436 runs need gmin or source stepping and 5
+       ngspice's transient fallback
    * - R19
      - The offset row was locked at tt only.
      - medium
      - The lock holds offset at all four corners.
      - row offset
-     - to be measured at the four corners
+     - the row holds the four corners; met there on every sample in the running state (2.30 to
+       2.62 mV), pending for one ss_cold run (R18)
    * - R20
      - apamir_dda's comment gave the pairs as W=8 L=8. The devices are W=5 L=10.
      - low
      - Comments follow the devices, with a size's reason beside its device. Done for the
        blocks not being redesigned.
      - reading the block files
-     - apamir_dda and apamir_load to be read again with the redesign
+     - comments beside the devices; apamir_dda's and apamir_load's rewritten with the redesign
    * - R21
      - At ss, 85 C, 1.08 V, INP 0.335 V, tail 1's upper device reads VDS 0.077 V against VDsat
        0.132 V. The four corners miss this crossing.
@@ -207,7 +230,8 @@ and R15 as well, so they are measured again with it.
        The case is kept as a row.
      - headroom at ss_hot_low (make crossings, doc/crossings.rst); a row of its own with the
        redesign
-     - missed today (-54.6 mV at ss_hot_low); to be measured
+     - met: headroom_ss_hot 20.9 mV (ss, 85 C, 1.08 V, row of its own); make crossings at
+       ss_hot_low in doc/crossings.rst
    * - R22
      - Weak-inversion lower devices leave node A no room when hot. At ff, 85 C, 1.5 uA, the
        room for XA is -176 mV with W50 L1.5 x7.
@@ -215,28 +239,31 @@ and R15 as well, so they are measured again with it.
      - Moderate-inversion lower stacks of minimum-length segments. XA held at 0.17 to 0.20 V
        at ff_hot, so the VQN level's errors must shrink to fit.
      - row headroom at every corner; make crossings
-     - to be measured
+     - met: headroom 17.4 mV at worst (ff_hot), XA and XB 0.15 to 0.17 V at ff_hot (headroom
+       bench)
    * - R23
      - Moderate-inversion W5 L10 pairs need a VSG of at least 0.47 V for gm1/gm2 within 0.3 %
        at ff, 85 C, while the tail allows at most 0.48 V at ss, 85 C, 1.08 V.
      - high
      - Weak-inversion pairs (about W100 L10), where gm hardly depends on VDS.
      - row gain at vcm 0, every corner
-     - to be measured
+     - met: gain at common mode 0 within 19.978 to 20.036 V/V at every corner
    * - R24
      - With weak-inversion lower devices, their mismatch reaches the input at about 2.9 mV
        sigma against about 0.95 mV allowed.
      - high
      - Weak-inversion pairs over lower stacks of about 400 um2, and larger upper devices.
      - row offset at every corner
-     - to be measured
+     - offset sigma 0.70 to 0.78 mV (tt) with the contributors listed below the table; met on
+       every sample in the running state
    * - R25
      - A part with -3 mV offset at VSENSE -5 mV puts OUT at 0.04 V, where the output stage
        gains about 2. With a first-stage gain of about 470 the gain reads 19.46 V/V.
      - high
      - First-stage gain raised to about 2500 at ff_hot (for example regulated cascodes at B).
      - row gain_mismatch at ff_hot, -5 mV; row aol
-     - to be measured
+     - aol 98.3 dB at ff_hot (first-stage gain with the regulated cascode at B); gain_mismatch at
+       ff_hot, -5 mV, 19.858 to 20.095 V/V (met)
    * - R26
      - The gain budget at ff_hot, common mode 0, -5 mV adds to 1.6 % against 1.5 %. The W100
        L10 pairs put a pole near 230 kHz on FB.
@@ -244,4 +271,5 @@ and R15 as well, so they are measured again with it.
      - Tails of about 1000 um2 each and the first-stage gain of R25 bring it to about 1.0 %.
        The phase margin is checked with the larger pairs.
      - rows gain_mismatch, phase_margin; make crossings
-     - to be measured
+     - phase_margin met (69.4 deg); gain_mismatch met at ff_hot and sf_hot, missed by 0.02 V/V at
+       tt (35 mV), pending

@@ -13,11 +13,14 @@ resistance at self-cascode headroom. Every tail, fold source and the input stage
 QFG-SC mirrors; their quasi-floating nodes (QP for the pMOS, QN for the nMOS load) are set to
 their levels in a timed window at enable and held by a biased set device after it.
 
-State: first cut. Every block is on transistors (hand-written SPICE, sg13_lv devices, rhigh,
-cap_cmim, the control in the kit's sg13g2 standard cells at transistor level) and the whole
-amplifier does its job at the typical corner. Not built yet: the Verilog-A model, the logic's
-bench and flow, the drawn and extracted input stage, and the datasheet; rows missed at the hot
-and cold corners are listed in signoff/pending (below).
+State: the input stage redesigned for the corners and mismatch, and drawn. Every block is on
+transistors (hand-written SPICE, sg13_lv devices, rhigh, cap_cmim, the control in the kit's
+sg13g2 standard cells at transistor level); the input stage and its load (apamir_front) are drawn
+and extracted, and the whole run simulates that extracted netlist. Every row of the
+specification but the model's and the logic's is met at the four corners, except gain_mismatch
+(0.02 V/V short at tt, full scale) and one mismatch run of offset that finds no running DC
+state; both stand in signoff/pending (below) with their figures. Not built yet: the Verilog-A
+model, the logic's bench and flow, and the datasheet.
 
 ## Block diagram
 
