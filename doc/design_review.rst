@@ -15,9 +15,9 @@ Severity is graded as follows:
 
 Rows are named as in signoff/apamir.toml and the limits file it includes, and tests as in
 tests/. The state column gives the figures of the whole run ``signoff run signoff/apamir.toml``
-of 2026-12-25 (corners tt, ss_cold, ff_hot and sf_hot, with apamir_front's extracted netlist
-and every other block on its schematic), the run behind the README's table, unless it names
-another.
+of 2026-12-25 on a clean clone, as CI runs it (corners tt, ss_cold, ff_hot and sf_hot, with
+apamir_front's extracted netlist and every other block on its schematic), the run behind the
+README's table, unless it names another.
 
 The input stage was redesigned for R16 to R26: weak-inversion pairs of eight W=12.5 L=10 units a
 device with their bodies on VDD (doc/failures.md, items 14 and 17), tails of four strings of two
@@ -194,9 +194,9 @@ upper devices M6A, M6B                 0.00
      - high
      - Offset brought to about 3 mV at 3 sigma (R24). The swing near VSS is taken up in R25.
      - row offset at every corner; row gain_mismatch
-     - offset met on every sample in the running state (mean magnitude plus 3 sigma 2.62 mV at worst, tt at
-       0.3 V); one ss_cold run with no running state (R18), pending; the near-VSS swing as
-       R25
+     - offset met on every sample in the running state (mean magnitude plus 3 sigma 2.56 mV at
+       worst, sf_hot); 3 of 240 runs with no running state (R18), pending; the near-VSS swing
+       as R25
    * - R18
      - DC benches started from hints taken at tt. Away from tt the .op fell back to source
        stepping and could land in the latch's half-on state (14 of 60 sf_hot samples).
@@ -213,8 +213,8 @@ upper devices M6A, M6B                 0.00
      - medium
      - The lock holds offset at all four corners.
      - row offset
-     - the row holds the four corners; met there on every sample in the running state (2.30 to
-       2.62 mV), pending for one ss_cold run (R18)
+     - the row holds the four corners; met there on every sample in the running state (2.16 to
+       2.56 mV), pending for 3 of 240 runs with no running state (R18)
    * - R20
      - apamir_dda's comment gave the pairs as W=8 L=8. The devices are W=5 L=10.
      - low
@@ -254,7 +254,7 @@ upper devices M6A, M6B                 0.00
      - high
      - Weak-inversion pairs over lower stacks of about 400 um2, and larger upper devices.
      - row offset at every corner
-     - offset sigma 0.70 to 0.78 mV (tt) with the contributors listed below the table; met on
+     - offset sigma 0.66 to 0.78 mV over the corners with the contributors listed below the table; met on
        every sample in the running state
    * - R25
      - A part with -3 mV offset at VSENSE -5 mV puts OUT at 0.04 V, where the output stage

@@ -71,43 +71,49 @@ ff_hot (1.32 V, 85 C) and sf_hot (1.08 V, 85 C), with fixed-seed mismatch where 
 
 <!-- results: begin -->
 From the whole run `signoff run signoff/apamir.toml` of 2026-12-25; every figure is signoff's,
-from the schematic (every analog block on transistors, estimated wire loads). Written by
-`python3 -m apamir.table` (make table).
+with the extracted netlist of apamir_front (drawn and extracted, its wiring capacitance included) and every other analog block on its schematic, with estimated wire loads. Written by `python3 -m apamir.table` (make table).
 
 | row | limit | worst | where | state | from |
 |---|---|---|---|---|---|
-| function_tt | at most 2 | 0.16478 % of span | tt | met | schematic |
-| function | at most 2 | 2.0836 % of span | ff_hot | missed, pending | schematic |
-| gain | at least 19.7, at most 20.3 | 18.156 V/V | ff_hot vcm=0 | missed, pending | schematic |
-| aol | at least 70 | 76.341 dB | ff_hot | met | schematic |
-| offset | at least -6, at most 6 | 5.1349 mV | tt vcm=0, 3sigma of 30 samples | met | schematic |
-| phase_margin | at least 50 | 69.635 deg | ss_cold vsense=0.035 | met | schematic |
-| enable_settling | at most 1 | 0.0040964 % | ss_cold | met | schematic |
-| offset_testmode | at most 1 | 0.023 mV | ff_hot | met | schematic |
-| supply_current | at most 12 | 6.3277 uA | tt | met | schematic |
+| function_tt | at most 2 | 0.17336 % of span | tt | met | extracted apamir_front |
+| function | at most 2 | 0.69605 % of span | ff_hot | met | extracted apamir_front |
+| gain | at least 19.7, at most 20.3 | 20.037 V/V | ff_hot vcm=0.15 | met | extracted apamir_front |
+| aol | at least 70 | 98.26 dB | ff_hot | met | extracted apamir_front |
+| offset | at least -6, at most 6 | - | - | not measured, pending | - |
+| phase_margin | at least 50 | 69.39 deg | ff_hot vsense=0.035 | met | extracted apamir_front |
+| enable_settling | at most 1 | 0.03106 % | sf_hot | met | extracted apamir_front |
+| offset_testmode | at most 1 | 0.004 mV | ff_hot | met | extracted apamir_front |
+| supply_current | at most 12 | 6.5466 uA | tt | met | extracted apamir_front |
 | model_gain | at most 0.5 | - | - | not measured, pending | - |
-| noise | at most 150 | 410.26 nV/rtHz | sf_hot | missed (stretch row, gates nothing) | schematic |
-| cmrr | at least 80 | 48.759 dB | ff_hot | missed (stretch row, gates nothing) | schematic |
-| tail_copy | no limit | 0.99998 A/A | tt | measured (stretch row, no limit) | schematic |
+| noise | at most 150 | 174.89 nV/rtHz | sf_hot | missed (stretch row, gates nothing) | extracted apamir_front |
+| cmrr | at least 80 | 76.51 dB | sf_hot | missed (stretch row, gates nothing) | extracted apamir_front |
+| tail_copy | no limit | 0.99993 A/A | tt | measured (stretch row, no limit) | extracted apamir_front |
 | logic_bench | at most 0 | - | - | not measured, pending | - |
 | logic_slack | at least 0 | - | - | not measured, pending | - |
 | logic_routed | at most 0 | - | - | not measured, pending | - |
 | gain_mismatch | at least 19.7, at most 20.3 | - | - | not measured, pending | - |
-| ref_current | at most 0.35 | 0.33285 uA | ff_hot | met | schematic |
-| headroom | at least 0 | -33.918 mV | ff_hot | missed, pending | schematic |
-| hold_balance | at most 10 | 0.35008 mV | sf_hot | met | schematic |
-| qfg_set | at most 10 | 0.0043571 mV | ff_hot | met | schematic |
-| qfg_set_p | at most 10 | 0.10323 mV | ss_cold | met | schematic |
-| qfg_held | at most 10 | 0.045315 mV | ss_cold | met | schematic |
-| qfg_held_p | at most 10 | 0.34827 mV | sf_hot | met | schematic |
-| set_window | at least 40, at most 90 | 47.995 us | ff_hot | met | schematic |
-| iref_pin_low | at least -0.05 | 0.616 V | ss_cold | met | schematic |
-| iref_pin_high | at most 1.37 | 1.3538 V | ff_hot | met | schematic |
-| powerup_set | at most 10 | 0.003685 mV | ss_cold | met | schematic |
-| enpulse_settling | at most 1 | 0.0040811 % | ss_cold wpulse=2e-06 | met | schematic |
-| enpulse_window | at least 40 | 58.385 us | ss_cold wpulse=5e-09 | met | schematic |
-| tail_copy_5pct | at least 0.95, at most 1.05 | 0.99992 A/A | sf_hot | met | schematic |
+| headroom_ss_hot | at least 0 | 20.903 mV | ss_cold temp=85 | met | extracted apamir_front |
+| ref_current | at most 0.35 | 0.33082 uA | ff_hot | met | extracted apamir_front |
+| headroom | at least 0 | 17.425 mV | ff_hot | met | extracted apamir_front |
+| hold_balance | at most 10 | 0.12549 mV | sf_hot | met | extracted apamir_front |
+| qfg_set | at most 10 | 0.0066002 mV | ff_hot | met | extracted apamir_front |
+| qfg_set_p | at most 10 | 0.08299 mV | ss_cold | met | extracted apamir_front |
+| qfg_held | at most 10 | 0.040699 mV | sf_hot | met | extracted apamir_front |
+| qfg_held_p | at most 10 | 0.10635 mV | ff_hot | met | extracted apamir_front |
+| set_window | at least 40, at most 90 | 50.505 us | ff_hot | met | extracted apamir_front |
+| iref_pin_low | at least -0.05 | 0.61604 V | ss_cold | met | extracted apamir_front |
+| iref_pin_high | at most 1.37 | 1.3393 V | ff_hot | met | extracted apamir_front |
+| powerup_set | at most 10 | 0.067998 mV | ss_cold | met | extracted apamir_front |
+| enpulse_settling | at most 1 | 6.4973e-05 % | ss_cold wpulse=5e-07 | met | extracted apamir_front |
+| enpulse_window | at least 40 | 61.317 us | ss_cold wpulse=2.5e-08 | met | extracted apamir_front |
+| tail_copy_5pct | at least 0.95, at most 1.05 | 0.99982 A/A | sf_hot | met | extracted apamir_front |
 <!-- results: end -->
+
+offset and gain_mismatch have no figure of signoff's in that run, because 3 of 240 and 2 of 180
+of their mismatch runs found no running DC state (review finding R18, signoff/pending). Over the
+runs that did, read from the same run's logs here and not by signoff: offset |mean| + 3 sigma
+at most 2.56 mV (sf_hot; limit 6 mV), and gain_mismatch down to 19.68 V/V at tt, VSENSE 35 mV
+(limit 19.7 V/V), 19.745 V/V at ff_hot and 19.705 V/V at sf_hot.
 
 Plots from the same run (`make plots`, by `python3 -m apamir.plots`), all from the schematic at
 tt: the enable transient (doc/img/enable.png), the quasi-floating nodes against their levels

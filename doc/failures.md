@@ -262,3 +262,24 @@ schematic (every block on transistors, estimated wire loads), from the run named
   signoff/apamir.toml gain --corner tt,ss_cold,ff_hot,sf_hot --samples 0`). A corner beyond
   the four (the crossings) takes its process's hints at another temperature and may still need
   stepping.
+- Still open (signoff/pending, dc_solve): in the whole run of 2026-12-25, 38 of 240 offset runs
+  and 13 of 196 gain runs under mismatch, at tt and ss_cold, went through gmin or source
+  stepping, and five of them on to ngspice's transient fallback. One of these (offset, ss_cold,
+  common mode 0.3 V, sample 13) landed in the set window's state with the bias off: QSET and
+  TEMPTY high, the timer capacitor at 0.06 V, IREF at -0.26 V, OUT at 1.0 V, read as 39.8 mV of
+  offset. Its own exact solution as hints solves directly, the nominal hints do not, and no
+  single block's hints set right was enough (single decks). The offset bench now checks the
+  running state as the gain bench does and prints no value from another state.
+
+## 19. The headroom and tail-copy benches lost the tails' devices on the redrawn front
+
+- Seen: `signoff sim signoff/apamir.toml headroom itail --corner tt`: "apamir.extracted:
+  Xdda.XT1A1: 0 um of W matched by its nets".
+- Cause: the four strings of each tail are alike, so the extraction's match could not tell
+  their midpoints apart and left them Magic's names (net_...), and the devices on them matched
+  no schematic net. The headroom deck also read nodes below the front by their schematic names
+  (xdda.xt1), which the flat extracted netlist spells xdda_xt1.
+- Fix: apamir.extracted names each such net after the schematic net that its devices single out
+  (a string's upper unit, on its own tail node, before the lower units that all strings share),
+  and rewrites the deck's node names for a flat front (tests in test_extracted.py). headroom
+  and itail then ran at the four corners on the extracted front.
