@@ -90,12 +90,19 @@ def verdict(status):
 def read_crossing(runs, name, by_about):
     """{row name: (limit, unit, worst, where, verdict, netlist)} and the benches of one crossing."""
     spec = Path(runs) / name / "spec"
+    # signoff's status says "on the schematic" while a cell runs extracted; the run's netlists
+    # folder tells which cells were extracted (their files lack ".schematic")
+    folder = Path(runs) / name / "netlists"
+    drawn = sorted(p.name[:-len(".spice")] for p in folder.glob("*.spice")
+                   if not p.name.endswith(".schematic.spice")) if folder.is_dir() else []
     results = {}
     for line in read_table(spec / "table.md"):
         about = line["Row"]
         if about not in by_about:
             raise TableError(f"{spec / 'table.md'}: no row of the configuration has the about text {about!r}")
         state, netlist = verdict(line["Status"])
+        if drawn and netlist:
+            netlist = "extracted " + ", ".join(drawn)
         worst = line["Worst"]
         if state != "no value":
             try:

@@ -111,7 +111,10 @@ def netlists(spec):
     folder = Path(spec).parent / "netlists"
     if not folder.is_dir():
         raise MeasureError(f"{folder}: no netlists folder, so the netlists of the run are unknown")
-    drawn = sorted(p.name[:-len(".spice")] for p in folder.glob("*.spice") if not p.name.endswith(".schematic.spice"))
+    files = sorted(folder.glob("*.spice"))
+    if not files:
+        raise MeasureError(f"{folder}: no netlist in the netlists folder")
+    drawn = sorted(p.name[:-len(".spice")] for p in files if not p.name.endswith(".schematic.spice"))
     return "extracted " + ", ".join(drawn) if drawn else "schematic"
 
 

@@ -15,8 +15,10 @@ in signoff/pending), missed (a stretch row, which gates nothing), measured
 (a stretch row with no limit), or not measured, and the netlists the figure comes from:
 "schematic" where every block ran on its schematic, or "extracted CELL" where
 the run simulated CELL's extracted netlist (a file DIR/netlists/CELL.spice,
-beside the other blocks' CELL.schematic.spice). Nothing is recomputed here:
-every figure is signoff's.
+beside the other blocks' CELL.schematic.spice). signoff's own status words
+say "on the schematic" for every row (it names the top level, which has no
+layout); this column is read from the netlists folder instead. Nothing else
+is recomputed here: every figure is signoff's.
 
 A missing file, a table line that does not parse, or a row of the table
 that no configuration row's `about` names, stops the script with exit status
@@ -123,7 +125,10 @@ def extracted_cells(run):
     folder = Path(run) / "netlists"
     if not folder.is_dir():
         raise TableError(f"{folder}: no netlists folder, so the netlists of the run are unknown")
-    return sorted(p.name[:-len(".spice")] for p in folder.glob("*.spice") if not p.name.endswith(".schematic.spice"))
+    files = sorted(folder.glob("*.spice"))
+    if not files:
+        raise TableError(f"{folder}: no netlist in the netlists folder")
+    return sorted(p.name[:-len(".spice")] for p in files if not p.name.endswith(".schematic.spice"))
 
 
 def render(table, rows, pending, date, extracted=()):

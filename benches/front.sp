@@ -30,6 +30,7 @@ Apamir front bench: gain of the input stage into its QFG-SC load
 .include ../ip/apamir_div.spice
 .param vdd=1.2 vcm=0.1
 
+* SOURCES
 vvdd vdd 0 {vdd}
 iiref pb 0 1u
 riref pb 0 100Meg
@@ -63,6 +64,7 @@ xtgi icopy itest ion ionb vdd 0 apamir_tg
 vitest itests 0 0.6
 ritest itest itests 1k
 
+* DUT
 xdut vdd 0 pb qp qn g1p g1n fb ref a b icopy apamir_front
 
 * B follows A in DC and AC, so that the operating point is solved once. A moves by about 0.15 of
@@ -83,6 +85,7 @@ lservo servo bo 1e12
 vbo bac 0 dc 0 ac 0
 cbo bac bo 1
 
+* CONTROL
 .control
 set num_threads=1
 op

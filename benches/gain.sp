@@ -1,8 +1,7 @@
 Apamir gain bench: closed-loop gain over the input range
 * gain = (OUT(v) - OUT(0)) / v, printed once for each of v = -5, 5, 15, 25 and 35 mV, from one
-* .op a point with INN at {vcm}, as specification section 12 asks: OUT(0) as the origin leaves
-* the offset out. iref_ua (the divider's current out of REF) and idd_ua at 35 mV. opstate.txt
-* (every node at VSENSE 0) is the source of apamir_nodeset.inc (make nodeset); the post
+* .op a point with INN at {vcm}, as Apamir specification, section 12 asks: OUT(0) as the origin
+* leaves the offset out. iref_ua (the divider's current out of REF) and idd_ua at 35 mV. The post
 * "python3 -m apamir.post gain" prints gain_worst from gains.txt.
 
 * SOURCES
@@ -30,6 +29,7 @@ foreach vs 0 -5m 5m 15m 25m 35m
   setplot $first
   op
   if $vs eq 0
+    * every node at VSENSE 0, a listing for reading the operating point
     set width=400
     print all > opstate.txt
   end

@@ -24,9 +24,9 @@ device with their bodies on VDD (doc/failures.md, items 14 and 17), tails of fou
 W=16 L=8 units, lower stacks of 100 minimum-length segments, a regulated cascode at B, and DC
 hints at each corner's own running state (R18, doc/failures.md, item 18).
 
-Offset contributors (R17, R24): the standard deviation of the offset at tt, common mode 0, 30
-fixed seeds, with the mismatch of one group at a time and none elsewhere (offset bench,
-schematic, on the previous pair version, two W=100 L=10 units a device in wells on the tails;
+Offset contributors (R17, R24), a one-off study whose decks are not kept: the standard deviation
+of the offset at tt, common mode 0, 30 fixed seeds, with the mismatch of one group at a time and
+none elsewhere (offset bench, schematic, on the previous pair version, two W=100 L=10 units a device in wells on the tails;
 the other groups are unchanged since). With the pairs of 12.5 um units and every block's
 mismatch, the whole run on the extracted front gives 0.70 mV at the same point.
 
@@ -121,7 +121,8 @@ upper devices M6A, M6B                 0.00
      - Common-centroid tails of unit instances, a 1050 um2 divider unit, and a mismatch row of
        the project's own.
      - row gain_mismatch (30 samples, tt, ff_hot, sf_hot)
-     - missed at tt by 0.02 V/V (19.68 V/V at 35 mV, 29 samples), pending; see R25 and R26
+     - missed at tt (19.674 V/V) and sf_hot (19.6999 V/V), 0.3 V, worst
+       point 35 mV, pending; see R25 and R26
    * - R10
      - A long-L common source in moderate inversion had low gm and a large gate on B, giving
        PM 45 to 55 deg at full scale on ff_hot and triode at OUT 0.1 V.
@@ -143,7 +144,8 @@ upper devices M6A, M6B                 0.00
      - medium
      - Every L is 10 um or less. Longer devices are series stacks.
      - every bench run (signoff counts parameter-limit warnings against the run)
-     - shown (no parameter-range warning in the whole run's logs)
+     - shown: no L or W range warning in the whole run's logs (the rhigh and rppd models' vmax
+       warnings appear in runs that stepped)
    * - R13
      - An EN-low pulse shorter than the timer cap's discharge gave no new set window, so the
        mirrors ran starved for seconds at -20 C.
@@ -171,7 +173,8 @@ upper devices M6A, M6B                 0.00
      - high
      - gain_mismatch runs at tt, ff_hot and sf_hot. The budget is split again in R25 and R26.
      - row gain_mismatch
-     - missed at tt by 0.02 V/V (19.68 V/V at 35 mV), pending; see R25 and R26
+     - missed at tt (19.674 V/V) and sf_hot (19.6999 V/V), pending; see
+       R25 and R26
    * - case 2
      - An EN-low pulse shorter than the timer's 50 ns discharge might start no new set window.
      - medium
@@ -205,9 +208,10 @@ upper devices M6A, M6B                 0.00
        levels, and no fallback.
      - the whole run, every sample measured and no fallback note; make nodeset; tests in
        test_nodeset.py
-     - partly met, pending (dc_solve): every bench's .op at every corner solves directly without
-       mismatch; under mismatch 51 of 436 runs need gmin or source stepping and 5
-       ngspice's transient fallback
+     - partly met, pending (dc_solve): without mismatch the .op of gain, aol, stability, cmrr,
+       noise, hold, testmode, enpulse and headroom solves directly at every corner; enable, itail
+       and the shutdown starts still step; under mismatch 51 of 420 runs need gmin or source
+       stepping, and 5 of them end in ngspice's transient fallback
    * - R19
      - The offset row was locked at tt only.
      - medium
@@ -230,8 +234,8 @@ upper devices M6A, M6B                 0.00
        The case is kept as a row.
      - headroom at ss_hot_low (make crossings, doc/crossings.rst); a row of its own with the
        redesign
-     - met: headroom_ss_hot 20.9 mV (ss, 85 C, 1.08 V, row of its own); make crossings at
-       ss_hot_low in doc/crossings.rst
+     - met: headroom_ss_hot 20.9 mV (ss, 85 C, 1.08 V, row of its own), and 20.9 mV at ss_hot_low
+       in make crossings (doc/crossings.rst); ss_cold_high and sf_cold find no running .op (R18)
    * - R22
      - Weak-inversion lower devices leave node A no room when hot. At ff, 85 C, 1.5 uA, the
        room for XA is -176 mV with W50 L1.5 x7.
@@ -239,8 +243,8 @@ upper devices M6A, M6B                 0.00
      - Moderate-inversion lower stacks of minimum-length segments. XA held at 0.17 to 0.20 V
        at ff_hot, so the VQN level's errors must shrink to fit.
      - row headroom at every corner; make crossings
-     - met: headroom 17.4 mV at worst (ff_hot), XA and XB 0.15 to 0.17 V at ff_hot (headroom
-       bench)
+     - met: headroom 17.4 mV at worst (ff_hot); XA and XB at 0.188 V at ff_hot, 0.149 V at
+       ss_cold, 0.17 to 0.18 V at tt and sf_hot (headroom bench, extracted front)
    * - R23
      - Moderate-inversion W5 L10 pairs need a VSG of at least 0.47 V for gm1/gm2 within 0.3 %
        at ff, 85 C, while the tail allows at most 0.48 V at ss, 85 C, 1.08 V.
@@ -254,7 +258,7 @@ upper devices M6A, M6B                 0.00
      - high
      - Weak-inversion pairs over lower stacks of about 400 um2, and larger upper devices.
      - row offset at every corner
-     - offset sigma 0.66 to 0.78 mV over the corners with the contributors listed below the table; met on
+     - offset sigma 0.66 to 0.78 mV over the corners with the contributors listed above the table; met on
        every sample in the running state
    * - R25
      - A part with -3 mV offset at VSENSE -5 mV puts OUT at 0.04 V, where the output stage
@@ -271,5 +275,5 @@ upper devices M6A, M6B                 0.00
      - Tails of about 1000 um2 each and the first-stage gain of R25 bring it to about 1.0 %.
        The phase margin is checked with the larger pairs.
      - rows gain_mismatch, phase_margin; make crossings
-     - phase_margin met (69.4 deg); gain_mismatch met at ff_hot and sf_hot, missed by 0.02 V/V at
-       tt (35 mV), pending
+     - phase_margin met (69.4 deg); gain_mismatch met at ff_hot (19.728 V/V), missed at tt
+       (19.674 V/V) and sf_hot (19.6999 V/V), pending

@@ -180,3 +180,16 @@ def test_limits_and_margin():
     assert crossings.margin(-5.0, 0.0, None) == -5.0
     with pytest.raises(TableError):
         crossings.limits("between 1 and 2")
+
+
+def test_extracted_cell_of_the_runs_named(project):
+    _crossing(project / "runs", "hot", "19.75", "-54.572")
+    _crossing(project / "runs", "cold", "20.28", "31.3")
+    for name in ("cold", "hot"):
+        folder = project / "runs" / name / "netlists"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "apamir_front.spice").write_text("* extracted\n")
+        (folder / "apamir_out.schematic.spice").write_text("* schematic\n")
+    assert _run(project) == 0
+    text = (project / "crossings.rst").read_text()
+    assert "from the extracted apamir_front" in text and "from the schematic" not in text

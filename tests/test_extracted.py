@@ -172,3 +172,24 @@ def test_nodes_below_the_front_rewritten_flat():
 def test_nodes_kept_on_a_hierarchical_front():
     line = "let v1 = v(xdut.xamp.xfront.xdda.xt1)\n"
     assert extracted.rewrite(line, {}, flat=False) == line
+
+
+def test_unlabelled_midpoints_named_in_the_other_order(tmp_path):
+    # the string on X2 drawn with the name that sorts last
+    drawn_text = STRINGS_DRAWN.replace("net_1", "net_9")
+    schematic = devices(tmp_path, STRINGS, "s.sp")
+    drawn = devices(tmp_path, drawn_text, "e.sp")
+    renamed = extracted.unlabelled_nets(schematic, drawn)
+    assert renamed["net_9"] == "xdda_tc"
+    assert sorted((renamed["net_2"], renamed["net_3"])) == ["xdda_ta", "xdda_tb"]
+
+
+def test_net_that_cannot_be_named_leaves_its_devices_unmatched(tmp_path):
+    # a drawn string whose upper unit sits on the wrong tail node: no pairing names its midpoint
+    schematic = devices(tmp_path, STRINGS, "s.sp")
+    drawn = devices(tmp_path, STRINGS_DRAWN.replace("X5 net_3 PB X1", "X5 net_3 PB X2"), "e.sp")
+    renamed = extracted.unlabelled_nets(schematic, drawn)
+    for device in drawn:
+        device.nets = [renamed.get(n.lower(), n) for n in device.nets]
+    with pytest.raises(extracted.RunError, match="matched by its nets"):
+        extracted.device_map(schematic, drawn)

@@ -178,3 +178,19 @@ def test_main_missing_file_fails_and_writes_nothing(tmp_path, capsys):
 def test_main_bad_spec_fails(tmp_path):
     assert nodeset.main(["--out", str(tmp_path / "a"), "--amp-out", str(tmp_path / "b"), "xx:0:x"]) == 1
     assert nodeset.main(["--out", str(tmp_path / "a"), "--amp-out", str(tmp_path / "b"), "tt:0.1:x"]) == 1
+
+
+def test_device_inner_node_gets_no_extracted_twin():
+    assert nodeset.front_names("xdut.xamp.xfront.xload.xcqn.1") == ["xdut.xamp.xfront.xload.xcqn.1"]
+    assert nodeset.front_names("xdut.xamp.xfront.x37.1") == ["xdut.xamp.xfront.x37.1"]
+    assert nodeset.front_names("xdut.xamp.xfront.xdda.s1") == ["xdut.xamp.xfront.xdda.s1",
+                                                               "xdut.xamp.xfront.xdda_s1"]
+    assert nodeset.front_names("xdut.xamp.xfront.xa") == ["xdut.xamp.xfront.xa"]
+
+
+def test_common_mode_bins_cover_the_range_without_gaps():
+    edges = nodeset.bins()
+    assert edges[0][0] is None and edges[-1][1] is None
+    assert [c for _, _, c in edges] == pytest.approx([0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3])
+    for (_, upper, _), (lower, _, _) in zip(edges, edges[1:]):
+        assert upper == lower

@@ -45,3 +45,17 @@ def test_run_without_netlists_folder_fails(tmp_path):
     (tmp_path / "spec").mkdir()
     with pytest.raises(plots.MeasureError, match="no netlists folder"):
         plots.netlists(tmp_path / "spec")
+
+
+def test_empty_netlists_folder_fails(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "netlists").mkdir()
+    with pytest.raises(plots.MeasureError, match="no netlist"):
+        plots.netlists(tmp_path / "spec")
+
+
+def test_schematic_only_run_says_schematic(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "apamir_front.schematic.spice").write_text("* schematic\n")
+    assert plots.netlists(tmp_path / "spec") == "schematic"

@@ -116,3 +116,13 @@ def test_escaped_bar_kept_in_cell():
     assert table._cells("| a \\| b | c |") == ["a | b", "c"]
     with pytest.raises(TableError):
         table.read_table("/nonexistent/table.md")
+
+
+def test_empty_netlists_folder_fails(project):
+    (project / "run" / "netlists" / "apamir_out.schematic.spice").unlink()
+    assert _run(project) == 1
+
+
+def test_schematic_only_run_says_schematic(project):
+    assert _run(project) == 0
+    assert "| aol | at least 70 | 76.341 dB | ff_hot | met | schematic |" in (project / "README.md").read_text()

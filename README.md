@@ -4,7 +4,7 @@ Apamir is a micropower current-sense amplifier IP with a fixed gain of 20 V/V, f
 and fuel-gauge path of a power-management chip on IHP SG13G2 (Apamir specification, section 1).
 It amplifies the drop across a low-side shunt, VSENSE = INP - INN from -5 to +35 mV at an input
 common mode of 0 to 0.3 V, as OUT = REF + 20 VSENSE: 0.1 to 0.9 V about a 0.2 V reference, into
-20 pF. It runs from 1.08 to 1.32 V over -20 to 85 C and draws about 6.3 uA (limit 12 uA).
+20 pF. It runs from 1.08 to 1.32 V over -20 to 85 C and draws about 6.5 uA (limit 12 uA).
 
 Its mark is the quasi-floating-gate self-cascode (QFG-SC) mirror (Apamir specification,
 section 2): the upper device of each self-cascode takes its gate through a cap_cmim and a cut-off
@@ -16,10 +16,11 @@ their levels in a timed window at enable and held by a biased set device after i
 State: the input stage redesigned for the corners and mismatch, and drawn. Every block is on
 transistors (hand-written SPICE, sg13_lv devices, rhigh, cap_cmim, the control in the kit's
 sg13g2 standard cells at transistor level); the input stage and its load (apamir_front) are drawn
-and extracted, and the whole run simulates that extracted netlist. Every row of the
-specification but the model's and the logic's is met at the four corners, except gain_mismatch
-(0.02 V/V short at tt, full scale) and one mismatch run of offset that finds no running DC
-state; both stand in signoff/pending (below) with their figures. Not built yet: the Verilog-A
+and extracted, and the whole run simulates that extracted netlist. Every gating row of the
+specification but offset, the model's and the logic's is met at the four corners. Open in
+signoff/pending, with their figures: offset, met on every run in the running state, where 3 of
+240 mismatch runs find no running DC state; the project's own row gain_mismatch (0.026 V/V short at tt, full scale); and the stretch
+rows noise and cmrr, which gate nothing and are missed at sf_hot. Not built yet: the Verilog-A
 model, the logic's bench and flow, and the datasheet.
 
 ## Block diagram
@@ -112,11 +113,12 @@ with the extracted netlist of apamir_front (drawn and extracted, its wiring capa
 offset and gain_mismatch have no figure of signoff's in that run, because 3 of 240 and 2 of 180
 of their mismatch runs found no running DC state (review finding R18, signoff/pending). Over the
 runs that did, read from the same run's logs here and not by signoff: offset |mean| + 3 sigma
-at most 2.56 mV (sf_hot; limit 6 mV), and gain_mismatch down to 19.68 V/V at tt, VSENSE 35 mV
-(limit 19.7 V/V), 19.745 V/V at ff_hot and 19.705 V/V at sf_hot.
+at most 2.56 mV (sf_hot; limit 6 mV), and gain_mismatch, mean - 3 sigma of each run's worst
+point, 19.674 V/V at tt and 19.6999 V/V at sf_hot, both at common mode 0.3 V (limit 19.7 V/V,
+missed), and 19.728 V/V at ff_hot (met).
 
-Plots from the same run (`make plots`, by `python3 -m apamir.plots`), all from the schematic at
-tt: the enable transient (doc/img/enable.png), the quasi-floating nodes against their levels
+Plots from the same run (`make plots`, by `python3 -m apamir.plots`), all at tt, with the
+extracted apamir_front: the enable transient (doc/img/enable.png), the quasi-floating nodes against their levels
 through the set window and after it (doc/img/qfg.png), and the loop gain at VSENSE 0
 (doc/img/loop.png).
 

@@ -177,7 +177,7 @@ schematic (every block on transistors, estimated wire loads), from the run named
 ## 14. Narrow pair units gave pair 1 too little VSG
 
 - Seen: with each pair device as two W=25 L=10 units, pair 1 ran in triode at ff_hot, common
-  mode 0 (VSG 0.30 V, VDS 0.04 V; OUT at 8 mV).
+  mode 0 (VSG 0.30 V, VDS 0.04 V; OUT at 8 mV; schematic).
 - Cause: the kit's pMOS threshold rises with finger width. At 0.5 uA a W=25 L=10 device has
   |VGS| 0.307 V at ff_hot, a W=100 L=10 one 0.367 V (single-device decks), and splitting a
   device into units halves each unit's current as well.
@@ -206,7 +206,7 @@ schematic (every block on transistors, estimated wire loads), from the run named
   netlist, let the run through.
 - Fix: the enable latch is two cross-coupled nand2 with a nand2 for set (rtl/apamir_ctrl.sv and
   ip/apamir_ctrl.spice), the same behaviour with no such node. function at tt then ran with the
-  default tolerances (0.243 % of span).
+  default tolerances (0.243 % of span, schematic).
 
 ## 17. The pairs' W=100 units simulate with a threshold 0.13 V too high
 
@@ -233,8 +233,9 @@ schematic (every block on transistors, estimated wire loads), from the run named
   mode 0, on the extracted front reads gm_ratio 0.999 and rout 2383 Mohm, and `signoff sim
   signoff/apamir_front.toml front --corner ff_hot --schematic` reads 0.999 and 2257 Mohm.
   front_gain there is 88.8 dB extracted and 88.3 dB on the schematic. front_gain is at least
-  84.1 dB over the four corners (ss_cold, extracted). The whole amplifier on this front (gain
-  and headroom at ff_hot, common mode 0, item 8) has not been run again yet.
+  84.1 dB over the four corners (ss_cold, extracted). In the whole amplifier on this front
+  (clean-clone whole run of 2026-12-25) gain is 19.978 to 20.037 V/V and headroom 17.4 mV at
+  worst, ff_hot.
 
 ## 18. DC benches reached the running state only by stepping
 
@@ -263,7 +264,7 @@ schematic (every block on transistors, estimated wire loads), from the run named
   the four (the crossings) takes its process's hints at another temperature and may still need
   stepping.
 - Still open (signoff/pending, dc_solve): in the whole run of 2026-12-25, 38 of 240 offset runs
-  and 13 of 196 gain runs under mismatch, at tt and ss_cold, went through gmin or source
+  and 13 of 180 gain runs under mismatch, at tt and ss_cold, went through gmin or source
   stepping, and five of them on to ngspice's transient fallback. One of these (offset, ss_cold,
   common mode 0.3 V, sample 13) landed in the set window's state with the bias off: QSET and
   TEMPTY high, the timer capacitor at 0.06 V, IREF at -0.26 V, OUT at 1.0 V, read as 39.8 mV of
