@@ -23,7 +23,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from apamir.table import TableError, config_rows, read_table
+from apamir.table import TableError, config_rows, extracted_cells, read_table
 
 CONFIG = "crossings/apamir_crossings.toml"
 GENERATOR = "python3 -m apamir.crossings"
@@ -92,9 +92,7 @@ def read_crossing(runs, name, by_about):
     spec = Path(runs) / name / "spec"
     # signoff's status says "on the schematic" while a cell runs extracted; the run's netlists
     # folder tells which cells were extracted (their files lack ".schematic")
-    folder = Path(runs) / name / "netlists"
-    drawn = sorted(p.name[:-len(".spice")] for p in folder.glob("*.spice")
-                   if not p.name.endswith(".schematic.spice")) if folder.is_dir() else []
+    drawn = extracted_cells(Path(runs) / name) if (Path(runs) / name / "netlists").is_dir() else []
     results = {}
     for line in read_table(spec / "table.md"):
         about = line["Row"]

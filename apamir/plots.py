@@ -25,6 +25,7 @@ import numpy as np
 
 from apamir import measure
 from apamir.measure import MeasureError
+from apamir.table import TableError, extracted_cells
 
 
 def _find(spec, row, point, name):
@@ -108,13 +109,10 @@ def netlists(spec):
     """The words for the run's netlists: the extracted cells, or schematic."""
     if not Path(spec).is_dir():
         raise MeasureError(f"{spec}: no such file (run `signoff run signoff/apamir.toml` first)")
-    folder = Path(spec).parent / "netlists"
-    if not folder.is_dir():
-        raise MeasureError(f"{folder}: no netlists folder, so the netlists of the run are unknown")
-    files = sorted(folder.glob("*.spice"))
-    if not files:
-        raise MeasureError(f"{folder}: no netlist in the netlists folder")
-    drawn = sorted(p.name[:-len(".spice")] for p in files if not p.name.endswith(".schematic.spice"))
+    try:
+        drawn = extracted_cells(Path(spec).parent)
+    except TableError as error:
+        raise MeasureError(str(error)) from None
     return "extracted " + ", ".join(drawn) if drawn else "schematic"
 
 
