@@ -53,17 +53,18 @@ def unlabelled_nets(schematic_devices, run_devices):
     which string's midpoint is which and leaves Magic's names (net_...). Such a net is named
     after a schematic net that the extraction lacks, through a device that has it as its one
     unknown net: the schematic devices and the drawn ones with that device's model, L and other
-    nets are paired in sorted order, the smallest such group first, one group a round. Interchangeable parts are alike, so any such pairing is a
-    valid one, and naming the net (not the device) keeps both devices of a string together.
+    nets are paired in sorted order, the smallest such group first, one group a round.
+    Interchangeable parts are alike, so any such pairing is a valid one, and naming the net (not
+    the device) keeps both devices of a string together.
     """
     def nets_of(devices):
         return {n.lower() for d in devices if d.model != "cap_cmim" for n in d.nets}
 
-    missing = nets_of(schematic_devices) - nets_of(run_devices)
+    schematic_nets, run_nets = nets_of(schematic_devices), nets_of(run_devices)
     renamed = {}
     while True:
-        known = missing - set(renamed.values())
-        unknown = nets_of(run_devices) - nets_of(schematic_devices) - set(renamed)
+        known = schematic_nets - run_nets - set(renamed.values())
+        unknown = run_nets - schematic_nets - set(renamed)
         groups = defaultdict(lambda: (set(), set()))
         for device in schematic_devices:
             nets = [n.lower() for n in device.nets]

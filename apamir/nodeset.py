@@ -168,12 +168,12 @@ def hint_lines(listings):
     # number): plain numbers, in blocks that .if picks by process and common mode.
     front = [name for name in reference if name.startswith(FRONT)]
     for index, process in enumerate(PROCESSES):
-        flat = [n for n in front if level_slope(n, process)[1] == 0.0]
-        moving = [n for n in front if level_slope(n, process)[1] != 0.0]
+        found = {name: level_slope(name, process) for name in front}
+        flat = [n for n in front if found[n][1] == 0.0]
+        moving = [n for n in front if found[n][1] != 0.0]
         lines.append(f".if (apamir_proc == {index})")
         for name in flat:
-            level = level_slope(name, process)[0]
-            lines += [f".nodeset v({each})={level:.6f}" for each in front_names(name)]
+            lines += [f".nodeset v({each})={found[name][0]:.6f}" for each in front_names(name)]
         lines.append(".endif")
         for lower, upper, centre in bins():
             condition = [f"apamir_proc == {index}"]
@@ -183,7 +183,7 @@ def hint_lines(listings):
                 condition.append(f"vcm < {upper:g}")
             lines.append(f".if ({' && '.join(condition)})")
             for name in moving:
-                level, slope, _ = level_slope(name, process)
+                level, slope, _ = found[name]
                 lines += [f".nodeset v({each})={level + slope * centre:.6f}" for each in front_names(name)]
             lines.append(".endif")
     return lines
