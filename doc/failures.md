@@ -284,3 +284,14 @@ schematic (every block on transistors, estimated wire loads), from the run named
   (a string's upper unit, on its own tail node, before the lower units that all strings share),
   and rewrites the deck's node names for a flat front (tests in test_extracted.py). headroom
   and itail then ran at the four corners on the extracted front.
+
+## 20. The gain bench printed gains from a stale operating point
+
+- Seen: comparing the old and the new gain deck at tt, common mode 0.3 V, schematic, with the
+  hints of the previous input stage: the old deck printed 18.21426 V/V three times over, from
+  points whose .op had failed.
+- Cause: each .op makes a new plot, and after a failed one the deck read v(out) from the
+  previous point's plot, so the failed point took the last good OUT.
+- Fix: the six points are one loop that keeps OUT and the state in vectors of the first plot and
+  starts each .op from it; a point whose .op fails or lands outside the running state marks the
+  run bad and no gain is printed (benches/gain.sp).
