@@ -13,7 +13,7 @@ node's level (the extracted front's: the levels differ at ff_hot, with the
 drawn junctions' leakage); a second adds the front's nodes under the
 schematic's names.
 
-Each node of the amplifier (names starting xdut.), and the OUT pin, gets one
+Each node of the amplifier (names starting xdut.), and the OUT and IREF pins, gets one
 `.nodeset` line whose value is picked by the kit's process corner and follows
 the input common mode: a + b * vcm, with a and b for each process from its
 two listings. A level above half that listing's VDD is written from the
@@ -30,7 +30,7 @@ and each 0.05 V bin of the common mode. --amp-out writes the same hints for the 
 instantiate apamir_amp as xdut (xdut.xamp.a becomes xdut.a).
 
 Left out: device-internal nodes (names holding '#'), currents, and the
-bench's own source nodes. A listing that is not a table of numbers under one
+nodes that the bench's sources set. A listing that is not a table of numbers under one
 row of names, one with no vdd, no row or no node of the amplifier, a missing
 process or common mode, or a node that is in one listing and not in another
 stops the script with exit status 1 and nothing is written.
@@ -105,8 +105,13 @@ def merge(nodes, more, origin="listing"):
     return nodes
 
 
+# The pins whose level the amplifier sets, not the bench: IREF is the bias diode's gate, every
+# tail's gate, and is worth a hint as much as any node inside (doc/failures.md, item 21).
+PINS = ("out", "iref")
+
+
 def amp_nodes(nodes):
-    return sorted(name for name in nodes if name.startswith("xdut.") or name == "out")
+    return sorted(name for name in nodes if name.startswith("xdut.") or name in PINS)
 
 
 def term(value, vdd):

@@ -209,9 +209,11 @@ upper devices M6A, M6B                 0.00
      - the whole run, every sample measured and no fallback note; make nodeset; tests in
        test_nodeset.py
      - partly met, pending (dc_solve): without mismatch the .op of gain, aol, stability, cmrr,
-       noise, hold, testmode, enpulse and headroom solves directly at every corner; enable, itail
-       and the shutdown starts still step; under mismatch 51 of 420 runs need gmin or source
-       stepping, and 5 of them end in ngspice's transient fallback
+       noise, hold, testmode, enpulse and headroom solves directly at every corner; in the whole
+       run of 2026-12-25, 51 of 420 mismatch runs stepped, 5 on to the transient fallback. The
+       IREF pin's missing hint was the cause (doc/failures.md, item 21): with it, gain (tt,
+       sf_hot) and offset (tt, ss_cold) under mismatch, itail and headroom_ss_hot solve directly
+       (signoff sim, 2026-12-26). The transients that start in shutdown still step
    * - R19
      - The offset row was locked at tt only.
      - medium

@@ -6,7 +6,8 @@ from apamir import nodeset
 from apamir.nodeset import ListingError
 
 NAMES = ["time", "cm", "inp", "n.xdut.xamp.xbias.xdl1.nsg13_lv_pmos#gp", "out", "vdd", "vvdd#branch",
-         "xdut.xamp.on", "xdut.xamp.qn", "xdut.xamp.qp", "xdut.xamp.xfront.xa", "xdut.xamp.xfront.xdda.s1"]
+         "xdut.xamp.on", "xdut.xamp.qn", "xdut.xamp.qp", "xdut.xamp.xfront.xa", "xdut.xamp.xfront.xdda.s1",
+         "iref"]
 
 
 def table(values, names=NAMES):
@@ -15,16 +16,16 @@ def table(values, names=NAMES):
     return " ".join(names) + "\n" + first + "\n" + " ".join(str(v) for v in values) + "\n"
 
 
-# time cm inp internal out vdd branch on qn qp xa s1
+# time cm inp internal out vdd branch on qn qp xa s1 iref
 LEVELS = {
-    ("tt", 0.0): [2.5e-4, 0, 0, 0.8, 0.201, 1.2, -6e-6, 1.2, 0.50, 0.70, 0.24, 0.44],
-    ("tt", 0.3): [2.5e-4, 0.3, 0.3, 0.8, 0.201, 1.2, -6e-6, 1.2, 0.50, 0.70, 0.24, 0.70],
-    ("ss", 0.0): [2.5e-4, 0, 0, 0.8, 0.199, 1.08, -6e-6, 1.08, 0.55, 0.50, 0.30, 0.49],
-    ("ss", 0.3): [2.5e-4, 0.3, 0.3, 0.8, 0.199, 1.08, -6e-6, 1.08, 0.55, 0.50, 0.30, 0.76],
-    ("ff", 0.0): [2.5e-4, 0, 0, 0.8, 0.204, 1.32, -6e-6, 1.32, 0.45, 0.90, 0.17, 0.38],
-    ("ff", 0.3): [2.5e-4, 0.3, 0.3, 0.8, 0.204, 1.32, -6e-6, 1.32, 0.45, 0.90, 0.17, 0.64],
-    ("sf", 0.0): [2.5e-4, 0, 0, 0.8, 0.199, 1.08, -6e-6, 1.08, 0.52, 0.55, 0.20, 0.37],
-    ("sf", 0.3): [2.5e-4, 0.3, 0.3, 0.8, 0.199, 1.08, -6e-6, 1.08, 0.52, 0.55, 0.20, 0.63],
+    ("tt", 0.0): [2.5e-4, 0, 0, 0.8, 0.201, 1.2, -6e-6, 1.2, 0.50, 0.70, 0.24, 0.44, 0.806],
+    ("tt", 0.3): [2.5e-4, 0.3, 0.3, 0.8, 0.201, 1.2, -6e-6, 1.2, 0.50, 0.70, 0.24, 0.70, 0.806],
+    ("ss", 0.0): [2.5e-4, 0, 0, 0.8, 0.199, 1.08, -6e-6, 1.08, 0.55, 0.50, 0.30, 0.49, 0.616],
+    ("ss", 0.3): [2.5e-4, 0.3, 0.3, 0.8, 0.199, 1.08, -6e-6, 1.08, 0.55, 0.50, 0.30, 0.76, 0.616],
+    ("ff", 0.0): [2.5e-4, 0, 0, 0.8, 0.204, 1.32, -6e-6, 1.32, 0.45, 0.90, 0.17, 0.38, 1.011],
+    ("ff", 0.3): [2.5e-4, 0.3, 0.3, 0.8, 0.204, 1.32, -6e-6, 1.32, 0.45, 0.90, 0.17, 0.64, 1.011],
+    ("sf", 0.0): [2.5e-4, 0, 0, 0.8, 0.199, 1.08, -6e-6, 1.08, 0.52, 0.55, 0.20, 0.37, 0.747],
+    ("sf", 0.3): [2.5e-4, 0.3, 0.3, 0.8, 0.199, 1.08, -6e-6, 1.08, 0.52, 0.55, 0.20, 0.63, 0.747],
 }
 
 
@@ -51,6 +52,14 @@ def test_level_picked_by_process_in_the_kit_order_and_taken_from_the_nearer_rail
         ".nodeset v(xdut.xamp.qp)={apamir_hint(vdd-0.500000, 0.500000, vdd-0.420000, vdd-0.530000)}"
     assert nodeset_line(lines, "xdut.xamp.qn") == \
         ".nodeset v(xdut.xamp.qn)={apamir_hint(0.500000, vdd-0.530000, 0.450000, 0.520000)}"
+
+
+def test_iref_pin_hinted_and_the_sources_nodes_left_out():
+    lines = nodeset.hint_lines(listings())
+    # 0.806 of 1.2, 0.616 of 1.08, 1.011 of 1.32 and 0.747 of 1.08: all above half the supply
+    assert nodeset_line(lines, "iref") == \
+        ".nodeset v(iref)={apamir_hint(vdd-0.394000, vdd-0.464000, vdd-0.309000, vdd-0.333000)}"
+    assert not [line for line in lines if line.startswith((".nodeset v(cm)", ".nodeset v(inp)"))]
 
 
 def test_process_parameter_and_hint_function_come_first():
@@ -118,7 +127,7 @@ def test_garbled_value_fails():
 
 def test_short_row_fails():
     text = " ".join(NAMES) + "\n1 2 3\n"
-    with pytest.raises(ListingError, match="3 values for 12 names"):
+    with pytest.raises(ListingError, match="3 values for 13 names"):
         nodeset.read_listing(text)
 
 

@@ -271,6 +271,7 @@ schematic (every block on transistors, estimated wire loads), from the run named
   offset. Its own exact solution as hints solves directly, the nominal hints do not, and no
   single block's hints set right was enough (single decks). The offset bench now checks the
   running state as the gain bench does and prints no value from another state.
+- Closed for every DC bench and mismatch run by item 21 (the IREF pin's hint).
 
 ## 19. The headroom and tail-copy benches lost the tails' devices on the redrawn front
 
@@ -295,3 +296,74 @@ schematic (every block on transistors, estimated wire loads), from the run named
 - Fix: the six points are one loop that keeps OUT and the state in vectors of the first plot and
   starts each .op from it; a point whose .op fails or lands outside the running state marks the
   run bad and no gain is printed (benches/gain.sp).
+
+## 21. The hints left out the IREF pin, so mismatch samples stepped
+
+- Seen: the whole run of 2026-12-25 (item 18): 51 of 420 mismatch runs at tt and ss_cold went
+  through gmin or source stepping, five on to ngspice's transient fallback. The itail bench (TM_ITAIL
+  high) stepped at every corner; once IREF was hinted it went on to the transient fallback at tt
+  and read a tail copy of 0.959 A/A from a state that was not the test mode's.
+- Cause: the hints covered every node below xdut and the OUT pin, but not the IREF pin, which is
+  the bias diode's drain and the gate of every tail, fold source and pull-up. It started from 0 V,
+  every PB leg full on, far from the rest of the hinted state. Found on one gain run (tt, common
+  mode 0, sample 1) by hinting its own solution and putting back the nominal hints a group at a
+  time (single decks, not kept): the nominal hints of every node converged directly as long as
+  IREF had one, and without IREF alone the run stepped. The itail bench's hints are of the normal
+  mode, with ICOPY at VDD and the test switch off.
+- Fix: apamir.nodeset hints the IREF pin as it does OUT (the pins whose level the amplifier sets);
+  benches/itail.sp puts the test mode's levels on ION, IONB and ICOPY after the hints. gain at tt
+  and sf_hot and offset at tt and ss_cold, all samples (gain at ss_cold not run again), and
+  itail at the four corners and headroom_ss_hot then solved every .op directly (`signoff sim
+  signoff/apamir.toml BENCH --corner C`; no stepping note in any run.log).
+- Still stepping: the transients that start in shutdown (function, supply, enable's transient,
+  powerup's at VDD 0) solve their first point by dynamic gmin stepping (signoff/pending,
+  dc_solve).
+
+## 22. The gain's spread under mismatch grew with the input
+
+- Seen: the whole run of 2026-12-25 on the extracted front: gain_mismatch (mean - 3 sigma of
+  each run's point farthest from 20 V/V) 19.674 V/V at tt and 19.6999 V/V at sf_hot, common mode
+  0.3 V, against 19.7. The spread of the gain grew from 0.04 V/V sigma at -5 mV to 0.10 V/V at
+  35 mV.
+- Cause: the DDA balances gm1 f(VSENSE + Vos1) against gm2 f(FB - REF + Vos2), with f the
+  weak-inversion pairs' tanh of about 2nUT (67 mV). An offset current dI of the load shifts the
+  balance by dI/gm, which grows as cosh^2 along the tanh: the gain at VSENSE then errs by about
+  (dI/I) VSENSE/2nUT, half a percent for each 1 % of dI/I at 35 mV. A run with the mismatch of
+  one group at a time (tt, common mode 0.3 V, 20 fixed seeds, schematic, single decks not kept,
+  the kit's mm_ok=0 on every other device) gave at 35 mV, with stacks of 746 um2: lower stacks
+  0.068 V/V sigma, tails 0.040, divider 0.027, fold sources 0.025, regulator 0.009, pairs
+  0.0005. The tails and the divider set a constant part (0.034 and 0.027 at -5 mV too); the
+  stacks, whose offset current is the load's, the part that grows.
+- Attempts (mean - 3 sigma and mean + 3 sigma of gain_worst, 30 samples, `signoff sim
+  signoff/apamir.toml gain --corner C --schematic` unless named):
+  1. stacks of 100 segments W=29 (377 um2 a side), as drawn: 19.674 at tt (extracted front,
+     whole run of 2026-12-25);
+  2. 140 segments W=41 (746 um2): tt 19.738 and 20.299, met by 0.001 at the top; the stacks'
+     share fell by a quarter, and the mean moved up 0.02;
+  3. 200 segments W=58 (1508 um2, W/L 2.2 as before): tt 19.763 and 20.236, sf_hot 19.785 and
+     20.240, ff_hot 19.799 and 20.203; phase margin 63.9 deg at ff_hot, headroom 20.3 mV at worst.
+     Drawn as two parallel stacks of W=29 a side (a W=58 device put N+ 32.6 um from the nearest
+     tie, against LU.b's 20 um): `signoff run signoff/apamir_front.toml` ended SIGNOFF PASS (area
+     61796 um2, front_gain 84.1 dB worst), and a whole run on that extracted front gave
+     gain_mismatch 19.795 to 20.191 V/V at worst with all 180 runs measured, offset |mean| +
+     3 sigma at most 1.42 mV, and every DC bench solving directly; the same study gave the stacks
+     0.041 V/V sigma at 35 mV. But its transients stopped at the control's edges (item 23):
+     function at tt and sf_hot, enable at sf_hot and enpulse at ss_cold gave no value, so it is
+     not the design here.
+- Still open (signoff/pending): the stacks stay at 377 um2 until the transients of item 23 run
+  on the larger ones; attempt 3 is the fix for this row.
+
+## 23. Open: transients stopped at the control's edges on node INP
+
+- Seen: with the stacks of item 22's attempt 3, in whole runs on the extracted front: function at
+  tt stopped at 68.4 us, the end of the set window, and enpulse at ss_cold for the pulses of
+  100 ns, 500 ns and 2 us at 5.045 us, as EN fell: "Timestep too small ... trouble with node
+  inp". With 1 pF on each input pin, function and enable at sf_hot stopped at 61.7 us (the set
+  window's end there) and enpulse's 2 us pulse at 70.8 us. The same kind of stop is seen on this
+  design outside the signed-off runs: enpulse at tt (3 of 6 pulses, at 5.045 us) and function at
+  ss_cold with the schematic front (at 75 us).
+- Tried, on single decks of the failing enpulse run: method=gear, reltol=1e-4, chgtol=1e-16,
+  trtol=1, gmin=1e-15 and itl4=100 all stopped at the same instant; 1 pF on INP and INN let that
+  run through but moved the stops to other edges (above). The step collapses where the control
+  switches the set devices or the bias, and ngspice names INP, held by 5 ohm; the cause is not
+  found yet.
