@@ -197,9 +197,8 @@ upper devices M6A, M6B                 0.00
      - high
      - Offset brought to about 3 mV at 3 sigma (R24). The swing near VSS is taken up in R25.
      - row offset at every corner; row gain_mismatch
-     - offset met on every sample in the running state (mean magnitude plus 3 sigma 2.56 mV at
-       worst, sf_hot); 3 of 240 runs with no running state (R18), pending; the near-VSS swing
-       as R25
+     - offset met on all 240 runs (mean magnitude plus 3 sigma 2.56 mV at worst, sf_hot;
+       clean-clone whole run of 2026-12-26, with the IREF hint of R18); the near-VSS swing as R25
    * - R18
      - DC benches started from hints taken at tt. Away from tt the .op fell back to source
        stepping and could land in the latch's half-on state (14 of 60 sf_hot samples).
@@ -211,16 +210,16 @@ upper devices M6A, M6B                 0.00
      - partly met, pending (dc_solve): without mismatch the .op of gain, aol, stability, cmrr,
        noise, hold, testmode, enpulse and headroom solves directly at every corner; in the whole
        run of 2026-12-25, 51 of 420 mismatch runs stepped, 5 on to the transient fallback. The
-       IREF pin's missing hint was the cause (doc/failures.md, item 21): with it, gain (tt,
-       sf_hot) and offset (tt, ss_cold) under mismatch, itail and headroom_ss_hot solve directly
-       (signoff sim, 2026-12-26). The transients that start in shutdown still step
+       IREF pin's missing hint was the cause (doc/failures.md, item 21): with it, in the
+       clean-clone whole run of 2026-12-26, every DC bench and all 420 mismatch runs solve
+       directly, itail with its test-mode hints. The transients that start in shutdown still step
    * - R19
      - The offset row was locked at tt only.
      - medium
      - The lock holds offset at all four corners.
      - row offset
-     - the row holds the four corners; met there on every sample in the running state (2.16 to
-       2.56 mV), pending for 3 of 240 runs with no running state (R18)
+     - the row holds the four corners; met there on all 240 runs (2.56 mV at worst, clean-clone
+       whole run of 2026-12-26)
    * - R20
      - apamir_dda's comment gave the pairs as W=8 L=8. The devices are W=5 L=10.
      - low

@@ -17,12 +17,12 @@ State: the input stage redesigned for the corners and mismatch, and drawn. Every
 transistors (hand-written SPICE, sg13_lv devices, rhigh, cap_cmim, the control in the kit's
 sg13g2 standard cells at transistor level); the input stage and its load (apamir_front) are drawn
 and extracted, and the whole run simulates that extracted netlist. Every gating row of the
-specification but offset, the model's and the logic's is met at the four corners in the whole
-run of 2026-12-25, where 3 of 240 offset runs found no running DC state; the DC hints now include
-the IREF pin, and those corners' offset runs all solve directly and meet the row (signoff sim at
-tt and ss_cold, 2026-12-26). Open in signoff/pending, with their figures: the project's own row
-gain_mismatch (0.033 V/V short at tt, full scale; larger lower stacks meet it but their
-transients stop at the control's edges, doc/failures.md, items 22 and 23). The stretch rows
+specification but the model's and the logic's is met at the four corners. The DC hints now
+include the IREF pin: in the clean-clone whole run of 2026-12-26 every mismatch run solves its
+.op directly, offset is met on all 240 (|mean| + 3 sigma 2.56 mV at worst, sf_hot; limit 6 mV),
+and gain_mismatch is measured on all 180. Open in signoff/pending, with their figures: the
+project's own row gain_mismatch (19.667 V/V at tt, full scale, against 19.7; larger lower stacks
+meet it but their transients stop at the control's edges, doc/failures.md, items 22 and 23). The stretch rows
 noise and cmrr, which gate nothing, are missed at sf_hot. Not built yet: the Verilog-A
 model, the logic's bench and flow, and the datasheet.
 
