@@ -74,7 +74,7 @@ review's findings: doc/design_review.rst), at the corners tt (1.2 V, 27 C), ss_c
 ff_hot (1.32 V, 85 C) and sf_hot (1.08 V, 85 C), with fixed-seed mismatch where a row asks.
 
 <!-- results: begin -->
-From the whole run `signoff run signoff/apamir.toml` of 2026-12-25; every figure is signoff's,
+From the whole run `signoff run signoff/apamir.toml` of 2026-12-26; every figure is signoff's,
 with the extracted netlist of apamir_front (drawn and extracted, its wiring capacitance included) and every other analog block on its schematic, with estimated wire loads. Written by `python3 -m apamir.table` (make table).
 
 | row | limit | worst | where | state | from |
@@ -83,44 +83,41 @@ with the extracted netlist of apamir_front (drawn and extracted, its wiring capa
 | function | at most 2 | 0.69605 % of span | ff_hot | met | extracted apamir_front |
 | gain | at least 19.7, at most 20.3 | 20.037 V/V | ff_hot vcm=0.15 | met | extracted apamir_front |
 | aol | at least 70 | 98.26 dB | ff_hot | met | extracted apamir_front |
-| offset | at least -6, at most 6 | - | - | not measured, pending | - |
+| offset | at least -6, at most 6 | -2.5583 mV | sf_hot vcm=0, 3sigma of 30 samples | met | extracted apamir_front |
 | phase_margin | at least 50 | 69.39 deg | ff_hot vsense=0.035 | met | extracted apamir_front |
-| enable_settling | at most 1 | 0.03106 % | sf_hot | met | extracted apamir_front |
+| enable_settling | at most 1 | 0.031048 % | sf_hot | met | extracted apamir_front |
 | offset_testmode | at most 1 | 0.004 mV | ff_hot | met | extracted apamir_front |
 | supply_current | at most 12 | 6.5466 uA | tt | met | extracted apamir_front |
 | model_gain | at most 0.5 | - | - | not measured, pending | - |
 | noise | at most 150 | 174.89 nV/rtHz | sf_hot | missed (stretch row, gates nothing) | extracted apamir_front |
-| cmrr | at least 80 | 76.51 dB | sf_hot | missed (stretch row, gates nothing) | extracted apamir_front |
-| tail_copy | no limit | 0.99993 A/A | tt | measured (stretch row, no limit) | extracted apamir_front |
+| cmrr | at least 80 | 76.511 dB | sf_hot | missed (stretch row, gates nothing) | extracted apamir_front |
+| tail_copy | no limit | 0.99994 A/A | tt | measured (stretch row, no limit) | extracted apamir_front |
 | logic_bench | at most 0 | - | - | not measured, pending | - |
 | logic_slack | at least 0 | - | - | not measured, pending | - |
 | logic_routed | at most 0 | - | - | not measured, pending | - |
-| gain_mismatch | at least 19.7, at most 20.3 | - | - | not measured, pending | - |
+| gain_mismatch | at least 19.7, at most 20.3 | 19.667 V/V | tt vcm=0.3, 3sigma of 30 samples | missed, pending | extracted apamir_front |
 | headroom_ss_hot | at least 0 | 20.903 mV | ss_cold temp=85 | met | extracted apamir_front |
 | ref_current | at most 0.35 | 0.33082 uA | ff_hot | met | extracted apamir_front |
 | headroom | at least 0 | 17.425 mV | ff_hot | met | extracted apamir_front |
 | hold_balance | at most 10 | 0.12549 mV | sf_hot | met | extracted apamir_front |
-| qfg_set | at most 10 | 0.0066002 mV | ff_hot | met | extracted apamir_front |
-| qfg_set_p | at most 10 | 0.08299 mV | ss_cold | met | extracted apamir_front |
-| qfg_held | at most 10 | 0.040699 mV | sf_hot | met | extracted apamir_front |
-| qfg_held_p | at most 10 | 0.10635 mV | ff_hot | met | extracted apamir_front |
-| set_window | at least 40, at most 90 | 50.505 us | ff_hot | met | extracted apamir_front |
+| qfg_set | at most 10 | 0.0066089 mV | ff_hot | met | extracted apamir_front |
+| qfg_set_p | at most 10 | 0.082989 mV | ss_cold | met | extracted apamir_front |
+| qfg_held | at most 10 | 0.040695 mV | sf_hot | met | extracted apamir_front |
+| qfg_held_p | at most 10 | 0.10632 mV | ff_hot | met | extracted apamir_front |
+| set_window | at least 40, at most 90 | 50.506 us | ff_hot | met | extracted apamir_front |
 | iref_pin_low | at least -0.05 | 0.61604 V | ss_cold | met | extracted apamir_front |
 | iref_pin_high | at most 1.37 | 1.3393 V | ff_hot | met | extracted apamir_front |
-| powerup_set | at most 10 | 0.067998 mV | ss_cold | met | extracted apamir_front |
-| enpulse_settling | at most 1 | 6.4973e-05 % | ss_cold wpulse=5e-07 | met | extracted apamir_front |
-| enpulse_window | at least 40 | 61.317 us | ss_cold wpulse=2.5e-08 | met | extracted apamir_front |
-| tail_copy_5pct | at least 0.95, at most 1.05 | 0.99982 A/A | sf_hot | met | extracted apamir_front |
+| powerup_set | at most 10 | 0.068 mV | ss_cold | met | extracted apamir_front |
+| enpulse_settling | at most 1 | 6.4305e-05 % | ss_cold wpulse=5e-07 | met | extracted apamir_front |
+| enpulse_window | at least 40 | 61.316 us | ss_cold wpulse=2.5e-08 | met | extracted apamir_front |
+| tail_copy_5pct | at least 0.95, at most 1.05 | 0.9999 A/A | sf_hot | met | extracted apamir_front |
 <!-- results: end -->
 
-offset and gain_mismatch have no figure of signoff's in that run, because 3 of 240 and 2 of 180
-of their mismatch runs found no running DC state (review finding R18, signoff/pending). Over the
-runs that did, read from the same run's logs here and not by signoff: offset |mean| + 3 sigma
-at most 2.56 mV (sf_hot; limit 6 mV), and gain_mismatch, mean - 3 sigma of each run's worst
-point, 19.674 V/V at tt and 19.6999 V/V at sf_hot, both at common mode 0.3 V (limit 19.7 V/V,
-missed), and 19.728 V/V at ff_hot (met).
+That run is the clean-clone `.ci/run` of 2026-12-26 (commit 22e6cb0). Every one of its 240
+offset and 180 gain mismatch runs solved its .op directly; gain_mismatch is missed at tt, common
+mode 0.3 V (signoff/pending).
 
-Plots from the same run (`make plots`, by `python3 -m apamir.plots`), all at tt, with the
+Plots from the whole run of 2026-12-25 on the same design (`make plots`, by `python3 -m apamir.plots`), all at tt, with the
 extracted apamir_front: the enable transient (doc/img/enable.png), the quasi-floating nodes against their levels
 through the set window and after it (doc/img/qfg.png), and the loop gain at VSENSE 0
 (doc/img/loop.png).
