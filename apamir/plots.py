@@ -7,8 +7,11 @@ reads, under DIR (default build/signoff/apamir/spec, the folders that
     enable/tt/enable.txt             time, v(out), v(en), v(ref)   (bench enable)
     enable/tt/qfg.txt                time, QN, VQN, QP, VQP, QSET  (bench enable)
     stability/tt_vsense_0/loop.txt   frequency, tloop, beta      (bench stability)
-and writes doc/img/enable.png, doc/img/qfg.png and doc/img/loop.png (small
-PNGs, committed with this generator). Each plot's title names its bench and
+    noise/CORNER/noise.txt           frequency, inoise_spectrum  (bench noise)
+    mirror/tt/mirror.txt             v-sweep (VSD), iqfg, isc    (bench mirror)
+    offset/*_sample_*/run.log        vos_mv = number             (bench offset)
+and writes doc/img/enable.png, qfg.png, loop.png, noise.png, mirror.png and
+offset.png (small PNGs, committed with this generator). Each plot's title names its bench and
 corner, and the netlists of the run: "extracted apamir_front" where the run
 simulated that cell's extracted netlist (its file in DIR/../netlists), else
 "schematic".
@@ -18,6 +21,7 @@ the script with exit status 1 and no plot is written.
 """
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -26,6 +30,8 @@ import numpy as np
 from apamir import measure
 from apamir.measure import MeasureError
 from apamir.table import TableError, extracted_cells
+
+CORNERS = ("tt", "ss_cold", "ff_hot", "sf_hot")
 
 
 def _find(spec, row, point, name):
@@ -105,6 +111,90 @@ def loop_plot(plt, spec, out, view):
     plt.close(fig)
 
 
+def noise_plot(plt, spec, out, view):
+    fig, ax = _figure(plt)
+    for corner in CORNERS:
+        path = _find(spec, "noise", corner, "noise.txt")
+        f, v = measure.read_wrdata(path, scale="frequency")
+        ax.loglog(f, 1e9 * np.abs(measure.vector(v, "inoise_spectrum", path)), lw=1.2, label=corner)
+    ax.axvline(1e3, color="k", lw=0.5, ls=":")
+    ax.set_xlabel("frequency [Hz]")
+    ax.set_ylabel("input noise [nV/rtHz]")
+    ax.set_title(f"Input-referred noise at VSENSE 20 mV (bench noise, {view})", fontsize=10)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out / "noise.png")
+    plt.close(fig)
+
+
+def mirror_plot(plt, spec, out, view):
+    path = _find(spec, "mirror", "tt", "mirror.txt")
+    vsd, v = measure.read_wrdata(path, scale="v-sweep")
+    fig, ax = _figure(plt)
+    ax.plot(1e3 * vsd, 1e9 * measure.vector(v, "iqfg", path), lw=1.5, label="QFG-SC (upper gate on QP)")
+    ax.plot(1e3 * vsd, 1e9 * measure.vector(v, "isc", path), lw=1.5, label="plain self-cascode (upper gate on PB)")
+    ax.set_xlabel("VSD of the source [mV]")
+    ax.set_ylabel("output current [nA]")
+    ax.set_title("Fold source, QFG-SC against plain self-cascode (bench mirror, tt, schematic)", fontsize=10)
+    ax.legend(fontsize=8, loc="lower right")
+    fig.tight_layout()
+    fig.savefig(out / "mirror.png")
+    plt.close(fig)
+
+
+def offsets(spec):
+    """{(corner, common mode): [vos_mv of each sample]} from the offset bench's run logs."""
+    folders = sorted(Path(spec, "offset").glob("*_sample_*"))
+    if not folders:
+        raise MeasureError(f"{Path(spec, 'offset')}: no sample folders (run `signoff run signoff/apamir.toml` first)")
+    found = {}
+    for folder in folders:
+        match = re.fullmatch(r"(\w+?)_vcm_([\d.]+)_sample_\d+", folder.name)
+        if not match:
+            raise MeasureError(f"{folder}: not a sample folder of the offset bench")
+        values = printed(folder / "run.log", "vos_mv")
+        if len(values) != 1:
+            raise MeasureError(f"{folder / 'run.log'}: vos_mv printed {len(values)} times, expected once")
+        found.setdefault((match.group(1), match.group(2)), []).extend(values)
+    return found
+
+
+def printed(path, name):
+    """Every value printed as 'name = number' in a run log."""
+    try:
+        text = Path(path).read_text(encoding="ascii", errors="replace")
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    values = []
+    for line in text.splitlines():
+        left, equal, right = line.partition("=")
+        if equal and left.strip() == name:
+            try:
+                value = float(right.strip())
+            except ValueError:
+                raise MeasureError(f"{path}: {name} is not a number: {right.strip()!r}") from None
+            if not np.isfinite(value):
+                raise MeasureError(f"{path}: {name} is {right.strip()}")
+            values.append(value)
+    return values
+
+
+def offset_plot(plt, spec, out, view):
+    found = offsets(spec)
+    fig, ax = _figure(plt)
+    every = np.concatenate([np.asarray(v) for v in found.values()])
+    bins = np.linspace(np.floor(every.min()), np.ceil(every.max()), 25)
+    stacked = [(f"{corner}, vcm {vcm} V", found[(corner, vcm)]) for corner, vcm in sorted(found)]
+    ax.hist([v for _, v in stacked], bins=bins, stacked=True, label=[k for k, _ in stacked])
+    ax.set_xlabel("input offset [mV]")
+    ax.set_ylabel("samples")
+    ax.set_title(f"Offset, {len(every)} fixed-seed mismatch runs (bench offset, {view})", fontsize=10)
+    ax.legend(fontsize=6, ncol=2)
+    fig.tight_layout()
+    fig.savefig(out / "offset.png")
+    plt.close(fig)
+
+
 def netlists(spec):
     """The words for the run's netlists: the extracted cells, or schematic."""
     if not Path(spec).is_dir():
@@ -128,7 +218,7 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     try:
         view = netlists(args.spec)
-        for plot in (enable_plot, qfg_plot, loop_plot):
+        for plot in (enable_plot, qfg_plot, loop_plot, noise_plot, mirror_plot, offset_plot):
             plot(plt, args.spec, out, view)
     except MeasureError as error:
         print(f"apamir.plots: {error}", file=sys.stderr)

@@ -15,8 +15,11 @@ xdut vdd 0 inp inn ref out iref en tm_ofs tm_itail itest apamir
 .option sparse
 .control
 set num_threads=1
-noise v(out) vsense dec 20 100 10k
+set wr_singlescale
+set wr_vecnames
+noise v(out) vsense dec 20 10 1meg
 setplot noise1
+wrdata noise.txt inoise_spectrum
 let at_1k = abs(frequency - 1k) lt 1
 let en_nv = 1e9*mean(inoise_spectrum*at_1k)/mean(at_1k)
 print en_nv
