@@ -23,7 +23,7 @@ LAYOUT_GDS := build/layout/apamir_front.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: help test pytest function sim venv clean nodeset plots table crossings layout layout-png
+.PHONY: help test pytest function sim venv clean nodeset plots table datasheet crossings layout layout-png
 
 help:
 	@echo "make test                      pytest and the layout, then signoff run on each configuration in signoff/"
@@ -35,6 +35,7 @@ help:
 	@echo "make nodeset                   benches/apamir_nodeset*.inc from the settle bench at each corner"
 	@echo "make plots                     doc/img from the last whole run"
 	@echo "make table                     the README's table from the last whole run"
+	@echo "make datasheet                 doc/datasheet.md's characteristics and pending rows from the last whole run"
 	@echo "make crossings                 the short benches at every crossing, then doc/crossings.rst"
 	@echo "make venv, make clean"
 
@@ -96,6 +97,9 @@ plots: venv
 
 table: venv
 	python3 -m apamir.table --run build/signoff/apamir --readme README.md
+
+datasheet: venv
+	python3 -m apamir.datasheet --run build/signoff/apamir --datasheet doc/datasheet.md
 
 # Not part of CI. signoff sim exits 1 when a row is missed, which is expected
 # here; the table shows it. Any other status stops the target.

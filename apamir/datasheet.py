@@ -1,0 +1,174 @@
+"""The datasheet's table of electrical characteristics, from the last whole sign-off run.
+
+    python3 -m apamir.datasheet [--run DIR] [--datasheet doc/datasheet.md]
+
+reads DIR/spec/table.md (each row's least and greatest value over the corners and points) and
+DIR/spec/values.csv (each value with its corner, for the typical column: the median of the
+values at tt), with the configuration's rows for their `about` text, and writes the table
+between the datasheet's lines `<!-- characteristics: begin -->` and `<!-- characteristics: end -->`,
+and signoff/pending, word for word, between `<!-- pending: begin -->` and `<!-- pending: end -->`.
+The source column names the netlists of the run, from DIR/netlists, as apamir.table does.
+
+A missing file, a line that does not parse, or a characteristic whose row the run lacks stops
+the script with exit status 1, and the datasheet is left as it was.
+"""
+
+import argparse
+import csv
+import datetime
+import statistics
+import sys
+from pathlib import Path
+
+from apamir.table import TableError, config_rows, extracted_cells, read_table
+
+BEGIN = "<!-- characteristics: begin -->"
+END = "<!-- characteristics: end -->"
+PENDING_BEGIN = "<!-- pending: begin -->"
+PENDING_END = "<!-- pending: end -->"
+
+# row, parameter, conditions, typical column (False for a row whose figure is a statistic)
+CHARACTERISTICS = [
+    ("gain", "Closed-loop gain", "VSENSE -5 to +35 mV, common mode 0, 0.15 and 0.3 V", True),
+    ("gain_mismatch", "Closed-loop gain, mean -/+ 3 sigma", "30 mismatch samples, common mode 0 and 0.3 V, "
+     "tt, ff_hot and sf_hot", False),
+    ("function", "Output error in a transient", "VSENSE -5, 0, 20, 35 mV, share of the 0.8 V span", True),
+    ("offset", "Input offset, mean -/+ 3 sigma", "30 mismatch samples, common mode 0 and 0.3 V", False),
+    ("aol", "Open-loop DC gain", "VSENSE 20 mV", True),
+    ("phase_margin", "Phase margin", "gain of 20, 20 pF load, VSENSE -5, 0 and 35 mV", True),
+    ("enable_settling", "Error 200 us after EN rises", "VSENSE 20 mV, share of the final OUT - REF", True),
+    ("set_window", "Set window after EN rises", "", True),
+    ("offset_testmode", "TM_OFS reading against the zero-input output", "VSENSE -5 and +35 mV applied", True),
+    ("supply_current", "Supply current", "tt, 1.2 V, 27 C, VSENSE 35 mV", True),
+    ("ref_current", "REF pin current", "VSENSE 35 mV", True),
+    ("tail_copy", "ITEST against tail 1's current", "TM_ITAIL high, ITEST at 0.6 V", True),
+    ("noise", "Input noise density at 1 kHz", "VSENSE 20 mV", True),
+    ("cmrr", "DC common-mode rejection", "common mode 0 to 0.3 V", True),
+    ("model_gain", "Model's closed-loop gain against the transistors'", "same loop, sources and points", True),
+    ("qfgsc_rout", "QFG-SC fold source's output resistance over a plain self-cascode's", "VSD 0.3 V", True),
+    ("qfgsc_compliance", "QFG-SC fold source's compliance", "99 % of its current at VSD 0.6 V", True),
+]
+
+# Rows whose bench simulates no drawn block, or the model beside the transistors
+SOURCES = {
+    "qfgsc_rout": "schematic (bias block and fold source)",
+    "qfgsc_compliance": "schematic (bias block and fold source)",
+    "model_gain": "model against the transistors, {view}",
+}
+
+
+def typical(values_path, names):
+    """{row: median of its values at tt} from signoff's values.csv."""
+    try:
+        handle = open(values_path, newline="")
+    except OSError as error:
+        raise TableError(f"{values_path}: {error}") from None
+    with handle:
+        reader = csv.DictReader(handle)
+        need = {"row", "where", "value"}
+        if not need <= set(reader.fieldnames or ()):
+            raise TableError(f"{values_path}: the header lacks {', '.join(sorted(need - set(reader.fieldnames or ())))}")
+        at_tt = {}
+        for number, line in enumerate(reader, 2):
+            if line["row"] not in names or line["where"].split()[0] != "tt":
+                continue
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise TableError(f"{values_path}, line {number}: value {line['value']!r} is not a number") from None
+            at_tt.setdefault(line["row"], []).append(value)
+    return {name: statistics.median(values) for name, values in at_tt.items()}
+
+
+def _number(text):
+    return f"{float(text):.4g}"
+
+
+def render(table, rows, typ, date, extracted):
+    by_about = {about: name for name, about, _ in rows}
+    found = {}
+    for line in table:
+        if line["Row"] not in by_about:
+            raise TableError(f"no row of the configuration has the about text {line['Row']!r}")
+        found[by_about[line["Row"]]] = line
+    view = "extracted " + ", ".join(extracted) if extracted else "schematic"
+    out = [f"From the whole run `signoff run signoff/apamir.toml` of {date} at the corners tt, ss_cold, "
+           "ff_hot and sf_hot (min and max over them, typ the median at tt). "
+           "Written by `python3 -m apamir.datasheet` (make datasheet).", "",
+           "| parameter | conditions | min | typ | max | unit | limit | source |",
+           "|---|---|---|---|---|---|---|---|"]
+    for name, parameter, conditions, with_typ in CHARACTERISTICS:
+        if name not in found:
+            raise TableError(f"the run has no row {name}")
+        line = found[name]
+        if line["Worst"] in ("", "-"):
+            low = mid = high = "not measured"
+        else:
+            low, high = _number(line["Least"]), _number(line["Greatest"])
+            mid = _number(typ[name]) if with_typ and name in typ else "-"
+        source = SOURCES.get(name, "{view}").format(view=view)
+        out.append(f"| {parameter} | {conditions or '-'} | {low} | {mid} | {high} | {line['Unit']} | "
+                   f"{line['Limit'] or 'none'} | {source} |")
+    return "\n".join(out)
+
+
+def pending_block(path):
+    """The pending list as a Markdown block, each row's key and reason word for word."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise TableError(f"{path}: {error}") from None
+    lines = [line.strip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("#")]
+    out = []
+    for line in lines:
+        key, _, reason = line.partition(" ")
+        if not reason.strip():
+            raise TableError(f"{path}: the row {key} gives no reason")
+        out.append(f"- `{key}`: {reason.strip()}")
+    return "\n".join(out) if out else "Nothing: every row is met and every part is built."
+
+
+def replace_between(body, begin, end, text, where):
+    if body.count(begin) != 1 or body.count(end) != 1 or body.index(begin) > body.index(end):
+        raise TableError(f"{where}: needs one line {begin} and, after it, one line {end}")
+    head, rest = body.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n{text}\n{end}{tail}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m apamir.datasheet", description=__doc__.splitlines()[0])
+    parser.add_argument("--run", default="build/signoff/apamir")
+    parser.add_argument("--config", default="signoff/apamir.toml")
+    parser.add_argument("--datasheet", default="doc/datasheet.md")
+    parser.add_argument("--pending", default="signoff/pending")
+    args = parser.parse_args(argv)
+    try:
+        table_path = Path(args.run) / "spec" / "table.md"
+        table = read_table(table_path)
+        for line in table:
+            if line["Worst"] not in ("", "-"):
+                for column in ("Least", "Greatest"):
+                    try:
+                        float(line[column])
+                    except (KeyError, ValueError):
+                        raise TableError(f"{table_path}: {column} of {line['Row']!r} is not a number") from None
+        date = datetime.date.fromtimestamp(table_path.stat().st_mtime).isoformat()
+        typ = typical(Path(args.run) / "spec" / "values.csv", {name for name, *_ in CHARACTERISTICS})
+        text = render(table, config_rows(args.config), typ, date, extracted_cells(args.run))
+        sheet = Path(args.datasheet)
+        try:
+            body = sheet.read_text()
+        except OSError as error:
+            raise TableError(f"{sheet}: {error}") from None
+        body = replace_between(body, BEGIN, END, text, sheet)
+        body = replace_between(body, PENDING_BEGIN, PENDING_END, pending_block(args.pending), sheet)
+        sheet.write_text(body)
+    except TableError as error:
+        print(f"apamir.datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

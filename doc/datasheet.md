@@ -1,0 +1,135 @@
+# Apamir datasheet
+
+Apamir is a micropower current-sense amplifier with a fixed gain of 20 V/V for the charger and
+fuel-gauge path of a power-management chip on IHP SG13G2. It amplifies the drop across a
+low-side shunt, VSENSE = INP - INN from -5 to +35 mV at an input common mode of 0 to 0.3 V, and
+drives OUT = REF + 20 VSENSE, 0.1 to 0.9 V about a 0.2 V reference, into 20 pF. It runs from 1.08
+to 1.32 V over -20 to 85 C and draws about 6.5 uA.
+
+The input stage is a differential-difference amplifier of two matched pMOS pairs in weak
+inversion. Pair 1 sees the shunt and pair 2 compares the feedback tap FB with REF, so the loop
+holds FB - REF = INP - INN and the rhigh divider (19 units over 1) sets the gain. The stage's
+tails, its fold sources and its nMOS load are quasi-floating-gate self-cascode (QFG-SC) mirrors.
+The upper device of each takes its gate through a MIM capacitor and a set device, which lowers
+its effective threshold so that both devices saturate. We get near-cascode output resistance at
+self-cascode headroom, which is what lets the input pairs work at an input common mode of 0 V
+from a 1.08 V supply. A Miller-compensated class-A stage drives OUT.
+
+## Block diagram
+
+```
+   TM_OFS TM_ITAIL EN                     VDD
+      |      |      |                      |
+    +--------------------+  QSET, ENB   +---------------------------+
+    | control logic      |------------->| bias: QFG-SC diode, levels |<-- IREF (1 uA sink)
+    | (sg13g2 cells)     |<-- TDONE ----| VQN VQP, set timer          |
+    +--------------------+              +---------------------------+
+       | switch controls                    PB, QP, QN
+       v                                     |
+ INP --[tg n]--+                   +-------------------------+
+ INN --[tg t]--+-- G1P ----------->| input stage (drawn):    |
+ INN --[tg d]----- G1N ----------->| two pMOS pairs, QFG-SC  |--[tg i]--> ITEST
+ REF ----------------------------->| tails and folded load   |
+ FB  ----------------------------->|                         |
+  ^                                +-------------------------+
+  |                                             | B
+  +--[rhigh divider 19:1]<--------- OUT <--[class-A stage, Cc, Rz]
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, ground |
+| INP, INN | input | shunt sense, INN on the ground side; INN 0 to 0.3 V, INP - INN -5 to +35 mV |
+| REF | input | 0.2 V reference; it sinks or sources the divider's current, at most 0.35 uA |
+| OUT | output | REF + 20 (INP - INN), 0.1 to 0.9 V, 20 pF load |
+| IREF | input | 1 uA drawn out of the pin by the chip's reference sink while EN is high |
+| EN | input | high: on; low: shutdown, with OUT held at REF through the divider |
+| TM_OFS | input | test mode: pair 1 sees INN on both gates, so OUT = REF + 20 Vos |
+| TM_ITAIL | input | test mode: a 1:1 copy of the input stage's tail current leaves ITEST |
+| ITEST | output | the tail copy, into a tester pin held at 0.4 to 0.8 V |
+
+## Modes
+
+| EN | TM_OFS | TM_ITAIL | state |
+|---|---|---|---|
+| 0 | x | x | shutdown: bias off, OUT at REF through the divider, leakage only |
+| 1 | 0 | 0 | normal: OUT = REF + 20 VSENSE |
+| 1 | 1 | x | offset reading: INP is disconnected and draws leakage only, OUT = REF + 20 Vos |
+| 1 | x | 1 | tail copy: 1 uA more from VDD leaves ITEST |
+
+Test-mode pins are static and need no new set window. The logic switches INP off before it
+connects INN to pair 1's gate, and back, so the shunt is never shorted through the switches.
+
+After EN rises, every quasi-floating gate is tied to its level for the set window (40 to 90 us,
+from an on-chip timer), then released and held by a biased set device. The output is within 1 %
+of its final value 200 us after EN rises, at every corner. An EN-low pulse of any width that
+reaches the logic starts a full window, and power-up with EN already high needs no help.
+
+## Requirements on the chip
+
+| item | requirement |
+|---|---|
+| supply | 1.08 to 1.32 V; below 1.08 V the chip's undervoltage lockout must hold EN low |
+| IREF | a 1 uA sink that is on while EN is high and off while EN is low, with edges of about 1 us |
+| REF | 0.2 V from at most 1 kohm; it carries up to 0.35 uA of divider current either way |
+| shunt | low side, a few ohms from each of INP and INN to the shunt's ends; the sense lines are Kelvin connected |
+| EN, TM_OFS, TM_ITAIL | CMOS levels of the 1.2 V domain; EN edges of 100 ns were used in every run |
+| OUT | at most 20 pF; the phase margin is given at 20 pF |
+
+## Electrical characteristics
+
+Every figure is a whole-run figure. The input stage and its load ran as their extracted layout
+(drawn in a klayout.db script and extracted with its wiring capacitance), every other block as
+its schematic with estimated wire loads.
+
+<!-- characteristics: begin -->
+<!-- characteristics: end -->
+
+## Curves
+
+The gain error against the input, from the model with its parameters fitted to block runs at
+each corner (`make linearity`, doc/linearity.rst):
+
+![gain error](img/gain_error.png)
+
+Enable at VSENSE 20 mV and the quasi-floating gates against their levels through the set window
+(bench enable, tt):
+
+![enable](img/enable.png)
+
+![quasi-floating gates](img/qfg.png)
+
+Loop gain and phase of the gain-of-20 loop at VSENSE 0 with 20 pF (bench stability, tt):
+
+![loop gain](img/loop.png)
+
+Offset over the fixed-seed mismatch runs at every corner and at common mode 0 and 0.3 V (bench
+offset):
+
+![offset](img/offset.png)
+
+Input-referred noise density at VSENSE 20 mV (bench noise, every corner):
+
+![noise](img/noise.png)
+
+The technique. The fold source of the input stage's load as a QFG-SC (upper gate on QP) and as
+a plain self-cascode of the same devices (upper gate on PB), with PB and QP from the bias block
+(bench mirror, tt, schematic). The QFG-SC gives its full current from about 0.15 V and an output
+resistance an order of magnitude higher:
+
+![QFG-SC against self-cascode](img/mirror.png)
+
+The drawn input stage, two pMOS pairs in common-centroid quads in their own wells, the QFG-SC
+tails and the folded load:
+
+![layout](img/apamir_front_layout.png)
+
+## Not met
+
+The rows below stand in the project's pending list, word for word. A row of the specification
+that is not met is printed in every sign-off run with its best figure.
+
+<!-- pending: begin -->
+<!-- pending: end -->
