@@ -371,11 +371,11 @@ schematic (every block on transistors, estimated wire loads), from the run named
   enpulse --corner tt, 2026-12-26), cut to 5.3 us. The stop is not INP's. With INP driven by a
   source, ngspice names INN instead, the next node in the netlist that no source sets. The stop
   stays at 5.045 us with reltol 1e-2, vntol 1e-4 and abstol 1e-9, with the sparse solver, with
-  bypass off, gmin 1e-11, pivtol 1e-10, 50 ohm from the shunt to INP, a 97 ns EN edge and
-  1.1 kohm in EN's source. The
-  solutions at 5.04 us with 10 ns and 1 ns steps agree within 15 uV on every node. With a
-  largest step of 9 ns or 5 ns the same deck runs through, and the whole bench at tt with 5 ns
-  runs all six pulses (at about 1.8 times the CPU time).
+  bypass off, gmin 1e-11, pivtol 1e-10, 50 ohm from the shunt to INP, 1 pF on INP alone, a
+  97 ns EN edge and 1.1 kohm in EN's source. The solutions at 5.04 us with 10 ns and 1 ns steps
+  agree within 15 uV on every node. With a largest step of 9 ns or 5 ns the same deck runs
+  through, and the whole bench at tt with 5 ns runs all six pulses (at about 1.8 times the CPU
+  time).
 - So the step from 5.035 us to 5.045 us fails, and every shorter step from the same accepted
   point fails as well, down to 1.25e-20 s. A solver that keeps a device's state from the failed
   Newton attempt (an OSDI model's limiting state, for example) would act so. That is a reading,
