@@ -23,7 +23,7 @@ LAYOUT_GDS := build/layout/apamir_front.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: help test pytest function sim venv clean nodeset plots table crossings layout layout-png
+.PHONY: help test pytest function sim venv clean nodeset plots table crossings layout layout-png logic
 
 help:
 	@echo "make test                      pytest and the layout, then signoff run on each configuration in signoff/"
@@ -31,6 +31,7 @@ help:
 	@echo "make layout                    build/layout/apamir_front.gds and its own rule figures"
 	@echo "make layout-png                doc/img/apamir_front_layout.png from that GDS"
 	@echo "make function                  the whole amplifier's transient at tt"
+	@echo "make logic                     the control logic's reset test and its bench around the model"
 	@echo "make sim BENCH=name CORNER=tt  one bench at one corner"
 	@echo "make nodeset                   benches/apamir_nodeset*.inc from the settle bench at each corner"
 	@echo "make plots                     doc/img from the last whole run"
@@ -80,6 +81,9 @@ pytest: venv
 
 function: venv
 	signoff sim $(CONFIG) function --corner tt
+
+logic: venv model
+	signoff sim $(CONFIG) logic --corner tt --out build/logic
 
 nodeset: venv layout
 	for c in tt ss_cold ff_hot sf_hot; do \
