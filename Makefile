@@ -23,7 +23,7 @@ LAYOUT_GDS := build/layout/apamir_front.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: help test pytest function sim venv clean nodeset plots table crossings layout layout-png logic
+.PHONY: help test pytest function sim venv clean nodeset plots table crossings layout layout-png
 
 help:
 	@echo "make test                      pytest and the layout, then signoff run on each configuration in signoff/"
@@ -82,6 +82,7 @@ pytest: venv
 function: venv
 	signoff sim $(CONFIG) function --corner tt
 
+.PHONY: logic
 logic: venv model
 	signoff sim $(CONFIG) logic --corner tt --out build/logic
 

@@ -410,12 +410,12 @@ def model_checks(s, time, waves, end):
         seen.add("copy on" if copy else "copy off")
         if copy:
             passed = ITEST_RANGE[0] <= isource <= ITEST_RANGE[1]
-            expected_text = f"{ITEST_RANGE[0] * 1e6:.1f} to {ITEST_RANGE[1] * 1e6:.1f} uA out of the pin"
+            detail = (f"{isource * 1e6:.4f} uA, expected {ITEST_RANGE[0] * 1e6:.1f} to "
+                      f"{ITEST_RANGE[1] * 1e6:.1f} uA out of the pin")
         else:
             passed = abs(isource) <= ITEST_OFF
-            expected_text = f"at most {ITEST_OFF * 1e9:.0f} nA"
-        checks.append(Check(f"ITEST at {_us(at)}, tail copy {'on' if copy else 'off'}", passed,
-                            f"{isource * 1e6:.4f} uA, expected {expected_text}"))
+            detail = f"{isource * 1e9:.3f} nA, expected at most {ITEST_OFF * 1e9:.0f} nA"
+        checks.append(Check(f"ITEST at {_us(at)}, tail copy {'on' if copy else 'off'}", passed, detail))
     for state in ("shutdown", "normal", "offset mode", "copy on", "copy off"):
         if state not in seen:
             checks.append(Check(f"model in {state}", False,
