@@ -517,7 +517,9 @@ def write_deck(folder, osdi, vdd, header):
 def run_spice(folder, deck):
     output = _run(["ngspice", "-b", str(deck)], folder, "ngspice", "ngspice.log")
     log = (Path(folder) / "ngspice.log").read_text()
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.I)]
+    # An instance or model parameter that the model lacks is only warned about, and ignored.
+    errors = [line for line in log.splitlines()
+              if re.search(r"\berror\b|unrecognized parameter", line, re.I)]
     if errors:
         raise RunError(f"ngspice: {errors[0]}")
     return output
