@@ -21,9 +21,11 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYOUT_GDS := build/layout/apamir_front.gds
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+# The stock OpenROAD flow, for the flow bench, where this machine keeps it
+export FLOW_HOME ?= /opt/orfs/flow
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: help test pytest function sim venv clean nodeset plots table crossings layout layout-png
+.PHONY: help test pytest function sim venv clean nodeset plots table crossings layout layout-png flow ctrl-spice
 
 help:
 	@echo "make test                      pytest and the layout, then signoff run on each configuration in signoff/"
@@ -36,6 +38,8 @@ help:
 	@echo "make plots                     doc/img from the last whole run"
 	@echo "make table                     the README's table from the last whole run"
 	@echo "make crossings                 the short benches at every crossing, then doc/crossings.rst"
+	@echo "make flow                      rtl/apamir_ctrl.sv through the stock OpenROAD flow, its slack and violations"
+	@echo "make ctrl-spice                ip/apamir_ctrl.spice from the netlist of the last make flow"
 	@echo "make venv, make clean"
 
 test: pytest layout
@@ -116,6 +120,13 @@ crossings: venv
 	done
 	python3 -m apamir.crossings table --config $(CROSSINGS) --runs build/crossings --out doc/crossings.rst
 	echo "make crossings: wrote doc/crossings.rst"
+
+flow:
+	python3 -m apamir.flow --work build/flow
+
+ctrl-spice:
+	python3 ip/apamir_ctrl_spice.py build/flow/results/ihp-sg13g2/apamir_ctrl/base/1_2_yosys.v \
+	  --out ip/apamir_ctrl.spice
 
 sim: venv
 	@if [ -z "$(BENCH)" ]; then echo "usage: make sim BENCH=name [CORNER=tt]" >&2; exit 2; fi
