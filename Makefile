@@ -25,7 +25,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export FLOW_HOME ?= /opt/orfs/flow
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: help test pytest function sim venv clean nodeset plots table crossings layout layout-png flow ctrl-spice
+.PHONY: help test pytest function sim venv clean nodeset plots table crossings layout layout-png flow ctrl-equiv
 
 help:
 	@echo "make test                      pytest and the layout, then signoff run on each configuration in signoff/"
@@ -39,7 +39,7 @@ help:
 	@echo "make table                     the README's table from the last whole run"
 	@echo "make crossings                 the short benches at every crossing, then doc/crossings.rst"
 	@echo "make flow                      rtl/apamir_ctrl.sv through the stock OpenROAD flow, its slack and violations"
-	@echo "make ctrl-spice                ip/apamir_ctrl.spice from the netlist of the last make flow"
+	@echo "make ctrl-equiv                ip/apamir_ctrl.spice against the netlist of the last make flow, by Yosys"
 	@echo "make venv, make clean"
 
 test: pytest layout
@@ -124,9 +124,8 @@ crossings: venv
 flow:
 	python3 -m apamir.flow --work build/flow
 
-ctrl-spice:
-	python3 ip/apamir_ctrl_spice.py build/flow/results/ihp-sg13g2/apamir_ctrl/base/1_2_yosys.v \
-	  --out ip/apamir_ctrl.spice
+ctrl-equiv:
+	python3 -m apamir.ctrl_equiv build/flow/results/ihp-sg13g2/apamir_ctrl/base/1_2_yosys.v
 
 sim: venv
 	@if [ -z "$(BENCH)" ]; then echo "usage: make sim BENCH=name [CORNER=tt]" >&2; exit 2; fi

@@ -6,13 +6,12 @@
 DIR defaults to $SIGNOFF_DIR/flow, else build/flow. Figures go to stdout as `name = number`:
 slack_ns, the worst of the setup and hold slacks at the slow and fast corners from
 flow/report.tcl, and violations, the detailed router's violations plus the unrouted nets. The
-run must also carry the 5% derate, constrain every output, route the netlist that synthesis
-wrote, and give back ip/apamir_ctrl.spice exactly from that netlist. Anything missing, garbled
-or different exits with status 1, said on stderr.
+run must also carry the 5% derate, constrain every output, reach every switch control through
+the delay cells, and synthesise the same logic as ip/apamir_ctrl.spice (apamir.ctrl_equiv).
+Anything missing, garbled or different exits with status 1, said on stderr.
 """
 
 import argparse
-import importlib.util
 import math
 import os
 import re
@@ -20,6 +19,8 @@ import resource
 import subprocess
 import sys
 from pathlib import Path
+
+from apamir import ctrl_equiv
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = "apamir_ctrl"
@@ -29,7 +30,6 @@ DELAYS = ("max", "min")
 DERATE = {"early": 0.95, "late": 1.05}
 NO_PATH = 1e20  # OpenSTA's slack where nothing is constrained is about 1e30
 CONTROL_SPICE = ROOT / "ip" / "apamir_ctrl.spice"
-GENERATOR = ROOT / "ip" / "apamir_ctrl_spice.py"
 
 _SLACK = re.compile(r"worst_slack (\S+) (\S+) (\S+)$")
 _COUNT = re.compile(r"(unrouted_nets|unconstrained_outputs|untimed_switches) (\d+)$")
@@ -101,37 +101,6 @@ def check_derate(sdc_text):
             raise FlowError(f"the SDC does not derate {edge} paths by exactly {value}")
 
 
-def _load_generator():
-    spec = importlib.util.spec_from_file_location("apamir_ctrl_spice", GENERATOR)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-generator = _load_generator()
-
-
-def _connections(instances):
-    return sorted((name, cell, sorted(pins.items())) for cell, name, pins in instances)
-
-
-def check_netlists(synthesised, routed, committed, cells):
-    """The routed cells must be the synthesised ones, and the committed SPICE the generator's."""
-    try:
-        module, ports, instances = generator.read_netlist(synthesised)
-        routed_module, routed_ports, routed_instances = generator.read_netlist(routed)
-        written = generator.spice(module, ports, instances, cells)
-    except generator.NetlistError as error:
-        raise FlowError(str(error)) from None
-    if (routed_module, sorted(routed_ports), _connections(routed_instances)) != \
-            (module, sorted(ports), _connections(instances)):
-        raise FlowError("the routed netlist (6_final.v) is not the synthesised one (1_2_yosys.v): "
-                        "the flow changed cells or their connections")
-    if committed != written:
-        raise FlowError("ip/apamir_ctrl.spice is not what ip/apamir_ctrl_spice.py writes from this "
-                        "run's 1_2_yosys.v: write it again with make ctrl-spice")
-
-
 def _read(path):
     try:
         return Path(path).read_text()
@@ -151,12 +120,10 @@ def figures(work):
                         "cells, so their break before make is not timed")
     check_derate(_read(results / "6_final.sdc"))
     violations = router_violations(_read(logs / "5_2_route.log"), _read(reports / "5_route_drc.rpt"))
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise FlowError("PDK_ROOT is not set: the kit's cell pins can't be read")
-    cells = generator.kit_pins(_read(Path(pdk, generator.KIT_CELLS)))
-    check_netlists(_read(results / "1_2_yosys.v"), _read(results / "6_final.v"),
-                   _read(CONTROL_SPICE), cells)
+    try:
+        ctrl_equiv.check(results / "1_2_yosys.v", CONTROL_SPICE, Path(work, "ctrl_equiv"))
+    except ctrl_equiv.EquivError as error:
+        raise FlowError(f"ip/apamir_ctrl.spice against the flow's netlist: {error}") from None
     return min(slacks.values()), violations + counts["unrouted_nets"], slacks
 
 
