@@ -378,5 +378,8 @@ schematic (every block on transistors, estimated wire loads), from the run named
   time).
 - So the step from 5.035 us to 5.045 us fails, and every shorter step from the same accepted
   point fails as well, down to 1.25e-20 s. A solver that keeps a device's state from the failed
-  Newton attempt (an OSDI model's limiting state, for example) would act so. That is a reading,
-  not a finding: the device has not been named.
+  Newton attempt (an OSDI model's limiting state, for example) would act so. With `set ngdebug`
+  ngspice says why: "non-convergence, node inp is nan", so a device returns NaN and the node
+  named is merely the first that no source sets. The rhigh and rppd resistors (the r3_cmc model)
+  are not the cause: with every one of them replaced by a plain resistor of its value the deck
+  stops at the same instant. That leaves the PSP MOS model; the device has not been named.
