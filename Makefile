@@ -23,7 +23,7 @@ LAYOUT_GDS := build/layout/apamir_front.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: help test pytest function sim venv clean nodeset plots table crossings layout layout-png
+.PHONY: help test pytest function sim venv clean nodeset plots table crossings layout layout-png model linearity
 
 help:
 	@echo "make test                      pytest and the layout, then signoff run on each configuration in signoff/"
@@ -36,6 +36,9 @@ help:
 	@echo "make plots                     doc/img from the last whole run"
 	@echo "make table                     the README's table from the last whole run"
 	@echo "make crossings                 the short benches at every crossing, then doc/crossings.rst"
+	@echo "make model                     build/model/apamir.osdi from model/apamir.va (OpenVAF)"
+	@echo "make linearity                 the model bench at each corner, then the model's full input-range sweep:"
+	@echo "                               doc/linearity.rst, doc/img/gain_error.png, model_bandwidth.png, model_step.png"
 	@echo "make venv, make clean"
 
 test: pytest layout
@@ -116,6 +119,24 @@ crossings: venv
 	done
 	python3 -m apamir.crossings table --config $(CROSSINGS) --runs build/crossings --out doc/crossings.rst
 	echo "make crossings: wrote doc/crossings.rst"
+
+model: build/model/apamir.osdi
+
+build/model/apamir.osdi: model/apamir.va
+	mkdir -p build/model
+	openvaf model/apamir.va -o $@
+
+# Not part of CI. signoff sim exits 1 when a row is missed, which the document records; any
+# other status stops the target, and apamir.linearity stops where a corner has no fitted card.
+linearity: venv layout
+	rm -rf build/linearity
+	status=0
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot,sf_hot -j $(JOBS) --out build/linearity || status=$$?
+	if [ "$$status" -gt 1 ]; then
+	  echo "make linearity: signoff sim stopped with status $$status" >&2
+	  exit 1
+	fi
+	python3 -m apamir.linearity --runs build/linearity --rst doc/linearity.rst --img doc/img
 
 sim: venv
 	@if [ -z "$(BENCH)" ]; then echo "usage: make sim BENCH=name [CORNER=tt]" >&2; exit 2; fi
