@@ -37,6 +37,7 @@ TUNE_RUNS = 6
 BANDWIDTH_TOLERANCE = 2e-3   # relative
 OFFSET_TOLERANCE = 2e-6      # V, input-referred
 START_CC = 2e-12             # F, the schematic's Miller capacitor
+RAIL_MARGIN = 0.05           # V, how far beyond the supply the model's OUT may lie
 # Parameters that keep the model's own defaults at every corner; the fit sets all others.
 FIXED = ("cm_fit", "iref_nom", "vswing", "cb", "rz", "vsat_copy", "vlogic", "ron_off")
 
@@ -334,6 +335,10 @@ def main(argv=None):
         # MODEL: offset and Miller capacitance refined on the model's own runs
         for run in range(1, TUNE_RUNS + 1):
             model, (freq, response) = model_run(folder, header, osdi, params, run)
+            outside = sorted(p for p, v in model.items() if not -RAIL_MARGIN <= v[0] <= vdd + RAIL_MARGIN)
+            if outside:
+                raise RunError(f"the model's .op at common mode {outside[0][0]:g} V, input {outside[0][1] * 1e3:g} mV "
+                               f"puts OUT outside the supply (model_loop_va{run}.log)")
             bw_model = modelfit.bandwidth(freq, response)
             model_zero = {cm: model[(cm, 0.0)][:2] for cm in COMMON_MODES}
             reached = modelfit.fit_offset(params, model_zero)

@@ -6,7 +6,7 @@ Input stage (both pairs swept together, each in turn 10 mV ahead of the other):
     I1(cm) = I1 (1 + k_I (cm - cm_fit)),  W1(cm) = W1 (1 + k_W (cm - cm_fit))
 with an offset pair (a, c) of each common mode, which the model takes from the closed loop.
 Output stage, with u = ut (EKV, the stack as one device) and the pull-up as a current source:
-    i_sink = Is [F((vb - Vt) / (n u)) - F((vb - Vt - n vout) / (n u))] (1 + vout / Va)
+    i_sink = Is [F((vb - Vt) / (n u)) - F((vb - Vt - n vout) / (n u))] exp(vout / Va)
     F(x) = ln(1 + exp(x / 2))^2
     i_pull = Ipull (1 - exp(-(VDD - vout) / Vsat))
 Divider: FB - REF = k (OUT - REF), current (OUT - REF) / R.
@@ -181,7 +181,7 @@ def ekv_term(x):
 
 def sink_current(p, vb, vout, ut):
     is_cs, vt, n, va = p
-    return is_cs * (ekv_term((vb - vt) / (n * ut)) - ekv_term((vb - vt - n * vout) / (n * ut))) * (1 + vout / va)
+    return is_cs * (ekv_term((vb - vt) / (n * ut)) - ekv_term((vb - vt - n * vout) / (n * ut))) * np.exp(vout / va)
 
 
 def fit_sink(vb, vout, current, ut):

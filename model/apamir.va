@@ -18,21 +18,21 @@ module apamir_va(VDD, VSS, INP, INN, REF, OUT, IREF, EN, TM_OFS, TM_ITAIL, ITEST
     parameter real vos_cm = 932.57e-9;                  // change of vos per volt of INN
     parameter real rb = 1.9284e9 from (0:inf);          // front's output resistance at B
     parameter real vb_rest = 463.54e-3;                 // B with both pairs balanced
-    parameter real gb = 161.55e-12 from [0:inf);        // leakage from B to VSS
+    parameter real gb = 161.54e-12 from [0:inf);        // leakage from B to VSS
     parameter real ifold = 503.71e-9 from (0:inf);      // most current pushed into B
     parameter real b_low = 54.044e-3;                   // B's lowest level, pulled
     parameter real vswing = 10e-3 from (0:inf);         // softness of the floor at b_low
     parameter real cb = 0.3e-12 from [0:inf);
-    parameter real cc = 2.0225e-12 from (0:inf);        // Miller capacitance, OUT to NZ
+    parameter real cc = 2.023e-12 from (0:inf);         // Miller capacitance, OUT to NZ
     parameter real rz = 25e3 from [0:inf);              // its nulling resistor, NZ to B
 
     // OUTPUT STAGE
     parameter real ipull = 1.5391e-6 from (0:inf);      // pull-up current
     parameter real vsat_pull = 38.747e-3 from (0:inf);
-    parameter real is_cs = 715.48e-9 from (0:inf);      // common source, EKV specific current
-    parameter real vt_cs = 433.64e-3;
-    parameter real n_cs = 1.3012 from (0:inf);
-    parameter real va_cs = 4.7951 from (0:inf);
+    parameter real is_cs = 712.35e-9 from (0:inf);      // common source, EKV specific current
+    parameter real vt_cs = 433.28e-3;
+    parameter real n_cs = 1.2983 from (0:inf);
+    parameter real va_cs = 5.3609 from (0:inf);
     parameter real ut = 25.865e-3 from (0:inf);         // thermal voltage of the fit's corner
 
     // DIVIDER
@@ -90,7 +90,7 @@ module apamir_va(VDD, VSS, INP, INN, REF, OUT, IREF, EN, TM_OFS, TM_ITAIL, ITEST
         vg = V(B, VSS);
         vd = V(OUT, VSS);
         isink = is_cs * (ekv((vg - vt_cs) / (n_cs * ut)) - ekv((vg - vt_cs - n_cs * vd) / (n_cs * ut)));
-        I(OUT, VSS) <+ isink * (1 + vd / va_cs);
+        I(OUT, VSS) <+ isink * limexp(vd / va_cs);
         I(VDD, OUT) <+ en * ipull * (1 - limexp(-V(VDD, OUT) / vsat_pull));
 
         // DIVIDER
