@@ -130,7 +130,7 @@ def run_corner(runs, corner):
     return sweeps, (freq, response), (time, step)
 
 
-def plot(results, img):
+def plot(results, bounds, img):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -145,7 +145,7 @@ def plot(results, img):
             error = (np.array([p[1] for p in points]) / 20 - 1) * 100
             axes.plot(v, error, STYLES[cm], color=COLOURS[corner], lw=1,
                       label=f"{corner}, INN {cm:g} V")
-    for bound in result["bounds"]:
+    for bound in bounds:
         axes.axhline((bound / 20 - 1) * 100, color="grey", lw=0.8)
     axes.set_xlabel("VSENSE (mV)")
     axes.set_ylabel("gain error (%)")
@@ -298,11 +298,11 @@ def main(argv=None):
             points = {cm: judge(v, out, *bounds) for cm, (v, out) in sweeps.items()}
             settle = (settling_time(time, step, STEP_EDGES[0], STEP_EDGES[1]),
                       settling_time(time, step, STEP_EDGES[1], time[-1]))
-            results[corner] = {"points": points, "bounds": bounds, "response": (freq, response),
+            results[corner] = {"points": points, "response": (freq, response),
                                "bandwidth": modelfit.bandwidth(freq, response), "step": (time, step),
                                "settle": settle}
         img.mkdir(parents=True, exist_ok=True)
-        plot(results, img)
+        plot(results, bounds, img)
         write_rst(args.rst, results, bounds, agreement, commit())
     except (OSError, MeasureError, model.RunError) as error:
         print(f"apamir.linearity: {error}", file=sys.stderr)

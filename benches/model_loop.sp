@@ -1,8 +1,9 @@
 Apamir model bench: the closed loop, on transistors or on the model
 * Run by python3 -m apamir.model twice: on the whole amplifier (after the corner's header and the
 * run's netlists), then with model=1 and the DUT section below replaced by the Verilog-A model's
-* instance of the fitted .model card apamir_fit. The sources, loads and input points are the same. Each point is one .op, at
-* VSENSE = 0, -5, 5, 15, 25 and 35 mV and INN = 0.15, 0 and 0.3 V, and prints a line
+* instance of the fitted .model card apamir_fit. The sources, loads and input points are the
+* same. Each point is one .op, at VSENSE = 0, -5, 5, 15, 25 and 35 mV and INN = 0.15, 0 and
+* 0.3 V, and prints a line
 *   point VCM VSENSE OUT REF IDD IREF BAD
 * (volts and amperes, IDD drawn from VDD; BAD is 1 where the transistors' .op is not the running
 * state, the gain bench's test). loop_ac.txt holds OUT against a 1 V AC input at VSENSE 15 mV,

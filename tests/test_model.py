@@ -386,3 +386,15 @@ def test_model_pins(tmp_path):
     assert tail[2] - idd == pytest.approx(tail[3], rel=0.01)
     shutdown = states["shutdown"]
     assert abs(shutdown[0] - shutdown[1]) < 1e-3 and shutdown[2] < 50e-9
+
+
+def test_plots_are_written(tmp_path):
+    v = np.arange(-5e-3, 35.1e-3, 5e-3)
+    freq = np.logspace(2, 7, 101)
+    time = np.linspace(0, 220e-6, 201)
+    results = {"tt": {"points": {0.15: linearity.judge(v, 0.2 + 20 * v, 19.7, 20.3)},
+                      "response": (freq, 20 / (1 + 1j * freq / 66e3)), "bandwidth": 66e3,
+                      "step": (time, np.where(time > 20e-6, 0.9, 0.2)), "settle": (20e-6, 8e-6)}}
+    linearity.plot(results, (19.7, 20.3), tmp_path)
+    for name in ("gain_error.png", "model_bandwidth.png", "model_step.png"):
+        assert (tmp_path / name).stat().st_size > 1000
