@@ -25,10 +25,10 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export FLOW_HOME ?= /opt/orfs/flow
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: help test pytest function sim venv clean nodeset plots table datasheet crossings layout layout-png flow ctrl-equiv
+.PHONY: help test pytest function sim venv clean nodeset plots table datasheet crossings layout layout-png flow ctrl-equiv model linearity
 
 help:
-	@echo "make test                      pytest and the layout, then signoff run on each configuration in signoff/"
+	@echo "make test                      pytest, the layout and the model, then signoff run on each configuration in signoff/"
 	@echo "make pytest                    the tests of the Python measurements"
 	@echo "make layout                    build/layout/apamir_front.gds and its own rule figures"
 	@echo "make layout-png                doc/img/apamir_front_layout.png from that GDS"
@@ -42,9 +42,12 @@ help:
 	@echo "make crossings                 the short benches at every crossing, then doc/crossings.rst"
 	@echo "make flow                      rtl/apamir_ctrl.sv through the stock OpenROAD flow, its slack and violations"
 	@echo "make ctrl-equiv                ip/apamir_ctrl.spice against the netlist of the last make flow, by Yosys"
+	@echo "make model                     build/model/apamir.osdi from model/apamir.va (OpenVAF)"
+	@echo "make linearity                 the model bench at each corner, then the model's full input-range sweep:"
+	@echo "                               doc/linearity.rst, doc/img/gain_error.png, model_bandwidth.png, model_step.png"
 	@echo "make venv, make clean"
 
-test: pytest layout
+test: pytest layout model
 	@if [ -z "$(CONFIGS)" ]; then
 	  echo "make test: signoff/ holds no configuration besides limits files: nothing was signed off" >&2
 	  exit 1
@@ -135,6 +138,24 @@ flow:
 
 ctrl-equiv:
 	python3 -m apamir.ctrl_equiv build/flow/results/ihp-sg13g2/apamir_ctrl/base/1_2_yosys.v
+
+model: build/model/apamir.osdi
+
+build/model/apamir.osdi: model/apamir.va
+	mkdir -p build/model
+	openvaf model/apamir.va -o $@
+
+# Not part of CI. signoff sim exits 1 when a row is missed, which the document records; any
+# other status stops the target, and apamir.linearity stops where a corner has no fitted card.
+linearity: venv layout
+	rm -rf build/linearity
+	status=0
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot,sf_hot -j $(JOBS) --out build/linearity || status=$$?
+	if [ "$$status" -gt 1 ]; then
+	  echo "make linearity: signoff sim stopped with status $$status" >&2
+	  exit 1
+	fi
+	python3 -m apamir.linearity --runs build/linearity --rst doc/linearity.rst --img doc/img
 
 sim: venv
 	@if [ -z "$(BENCH)" ]; then echo "usage: make sim BENCH=name [CORNER=tt]" >&2; exit 2; fi
