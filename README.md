@@ -152,6 +152,33 @@ line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fail
 signoff/pending, the list of rows not met and parts not built, with the reason for each; CI
 prints it in every run.
 
+## Model
+
+model/apamir.va is a Verilog-A model of the whole amplifier, compiled with OpenVAF (`make
+model`), with the pins of ip/apamir.spice. The input stage is two tanh pairs into the Miller
+node, gm1 (INP - INN + Vos) - gm2 (FB - REF), the output stage an EKV common source against the
+pull-up, then the divider, the supply current, shutdown through EN and both test modes. Its
+parameters default to their tt fit. The bench model (apamir/model.py) runs the front and the
+output stage as blocks at each corner, with the front's extracted netlist, fits the parameters
+with numpy and scipy, and runs the model and the transistors in the same closed loop at 15
+points. It prints gain_agree_pct (row model_gain, at most 0.5 %) and the model's own gain
+gm1 / (gm2 kdiv) (row model_gain_vv, held to the gain row's bounds, which the planted fault
+div_bottom_unit_short moves). `make linearity` sweeps the model over the whole input range at
+every corner, outside CI, into doc/linearity.rst.
+
+## Control logic
+
+rtl/apamir_ctrl.sv is the source. ip/apamir_ctrl.spice maps it by hand onto the kit's cells, and
+the bench flow proves it the same logic as the flow's synthesised netlist with Yosys (apamir/
+ctrl_equiv.py). The same bench takes the control through the kit's stock OpenROAD flow
+(flow/flow.sh, `make flow`) at the slow and fast Liberty corners with a 5 % derate. Its SDC has
+no clock: every input reaches every output within 10 ns, and TM_OFS's direct paths to the
+switch controls must arrive before its paths through the two delay cells, which is the break
+before make. The bench logic (`make logic`) runs a reset test of the RTL in Icarus, which fails
+on any unknown output once EN is low, and a self-checking bench in which the RTL, through
+ngspice's d_cosim, drives the model's EN and test pins with a continuous-time set timer beside
+it. The bench bbm measures the same break before make on the control's transistors.
+
 ## Drawn input stage
 
 The input stage and its load (apamir_front) are drawn by layout/apamir_front.py, a klayout.db
