@@ -94,6 +94,12 @@ each corner (`make linearity`, doc/linearity.rst):
 
 ![gain error](img/gain_error.png)
 
+The closed-loop response and a full-scale input step with 20 pF, from the same fitted models:
+
+![closed-loop bandwidth](img/model_bandwidth.png)
+
+![step response](img/model_step.png)
+
 Enable at VSENSE 20 mV and the quasi-floating gates against their levels through the set window
 (bench enable, tt):
 
@@ -125,6 +131,25 @@ The drawn input stage, two pMOS pairs in common-centroid quads in their own well
 tails and the folded load:
 
 ![layout](img/apamir_front_layout.png)
+
+## Behavioural model
+
+model/apamir.va (module apamir_va) has the pins of the transistor-level top level in the same
+order. Its parameters default to the fit at tt; the model bench writes the fitted card of each
+corner in its run folder (apamir_fit.inc). In ngspice:
+
+```
+.control
+pre_osdi apamir.osdi
+.endc
+Namp vdd 0 inp inn ref out iref en tm_ofs tm_itail itest apamir_va
+.model apamir_va apamir_va
+```
+
+The model carries the gain with the pairs' tanh compression, the offset and its change with
+common mode, the Miller pole, the output swing, the supply current, shutdown and both test
+modes. It has no noise and no mismatch, and its enable is immediate: the set window and the
+quasi-floating gates are not modelled, so enable timing must be taken from the curves above.
 
 ## Not met
 
