@@ -13,18 +13,20 @@ resistance at self-cascode headroom. Every tail, fold source and the input stage
 QFG-SC mirrors; their quasi-floating nodes (QP for the pMOS, QN for the nMOS load) are set to
 their levels in a timed window at enable and held by a biased set device after it.
 
-State: the input stage redesigned for the corners and mismatch, and drawn. Every block is on
-transistors (hand-written SPICE, sg13_lv devices, rhigh, cap_cmim, the control in the kit's
-sg13g2 standard cells at transistor level); the input stage and its load (apamir_front) are drawn
-and extracted, and the whole run simulates that extracted netlist. Every gating row of the
-specification but the model's and the logic's is met at the four corners. The DC hints now
-include the IREF pin: in the clean-clone whole run of 2026-12-26 every mismatch run solves its
-.op directly, offset is met on all 240 (|mean| + 3 sigma 2.56 mV at worst, sf_hot; limit 6 mV),
-and gain_mismatch is measured on all 180. Open in signoff/pending, with their figures: the
-project's own row gain_mismatch (19.667 V/V at tt, full scale, against 19.7; larger lower stacks
-meet it but their transients stop at the control's edges, doc/failures.md, items 22 and 23). The stretch rows
-noise and cmrr, which gate nothing, are missed at sf_hot. Not built yet: the Verilog-A
-model, the logic's bench and flow, and the datasheet.
+State: every part of the specification is built. Every block is on transistors (hand-written
+SPICE, sg13_lv devices, rhigh, cap_cmim, the control in the kit's sg13g2 standard cells at
+transistor level); the input stage and its load (apamir_front) are drawn and extracted, and the
+whole run simulates that extracted netlist. The Verilog-A model takes its parameters from block
+runs at each corner and agrees with the transistors' closed-loop gain within 0.21 % (limit 0.5 %);
+the control logic passes its reset test and its bench around the model in Icarus, and goes
+through the stock OpenROAD flow routed with no violation and 0.098 ns of slack at the slow and
+fast corners with a 5 % derate. Every gating row of the specification is met at the four corners,
+offset on all 240 mismatch runs (|mean| + 3 sigma 2.56 mV at worst, sf_hot; limit 6 mV). The
+datasheet is doc/datasheet.md. Open in signoff/pending, with its figure: the project's own row
+gain_mismatch (19.667 V/V at tt, full scale, against 19.7), after three recorded attempts; larger
+lower stacks meet it but their transients stop where a device model returns NaN at the
+control's edges (doc/failures.md, items 22 and 23). The stretch rows noise and cmrr, which gate
+nothing, are missed at sf_hot.
 
 ## Block diagram
 
@@ -88,13 +90,13 @@ with the extracted netlist of apamir_front (drawn and extracted, its wiring capa
 | enable_settling | at most 1 | 0.031048 % | sf_hot | met | extracted apamir_front |
 | offset_testmode | at most 1 | 0.004 mV | ff_hot | met | extracted apamir_front |
 | supply_current | at most 12 | 6.5466 uA | tt | met | extracted apamir_front |
-| model_gain | at most 0.5 | - | - | not measured, pending | - |
+| model_gain | at most 0.5 | 0.20303 % | ff_hot | met | extracted apamir_front |
 | noise | at most 150 | 174.89 nV/rtHz | sf_hot | missed (stretch row, gates nothing) | extracted apamir_front |
 | cmrr | at least 80 | 76.511 dB | sf_hot | missed (stretch row, gates nothing) | extracted apamir_front |
 | tail_copy | no limit | 0.99994 A/A | tt | measured (stretch row, no limit) | extracted apamir_front |
-| logic_bench | at most 0 | - | - | not measured, pending | - |
-| logic_slack | at least 0 | - | - | not measured, pending | - |
-| logic_routed | at most 0 | - | - | not measured, pending | - |
+| logic_bench | at most 0 | 0 | tt | met | extracted apamir_front |
+| logic_slack | at least 0 | 0.098 ns | tt | met | extracted apamir_front |
+| logic_routed | at most 0 | 0 | tt | met | extracted apamir_front |
 | gain_mismatch | at least 19.7, at most 20.3 | 19.667 V/V | tt vcm=0.3, 3sigma of 30 samples | missed, pending | extracted apamir_front |
 | headroom_ss_hot | at least 0 | 20.903 mV | ss_cold temp=85 | met | extracted apamir_front |
 | ref_current | at most 0.35 | 0.33082 uA | ff_hot | met | extracted apamir_front |
@@ -111,20 +113,15 @@ with the extracted netlist of apamir_front (drawn and extracted, its wiring capa
 | enpulse_settling | at most 1 | 6.4305e-05 % | ss_cold wpulse=5e-07 | met | extracted apamir_front |
 | enpulse_window | at least 40 | 61.316 us | ss_cold wpulse=2.5e-08 | met | extracted apamir_front |
 | tail_copy_5pct | at least 0.95, at most 1.05 | 0.9999 A/A | sf_hot | met | extracted apamir_front |
+| qfgsc_rout | at least 5 | 6.4126 x | sf_hot | met | extracted apamir_front |
+| qfgsc_compliance | at most 200 | 165.91 mV | sf_hot | met | extracted apamir_front |
+| break_before_make | at least 0.3 | 0.6022 ns | ff_hot | met | extracted apamir_front |
+| model_gain_vv | at least 19.7, at most 20.3 | 19.992 V/V | ff_hot | met | extracted apamir_front |
 <!-- results: end -->
 
-That run is the clean-clone `.ci/run` of 2026-12-26 (commit 22e6cb0). Every one of its 240
-offset and 180 gain mismatch runs solved its .op directly; gain_mismatch is missed at tt, common
-mode 0.3 V (signoff/pending).
-
-Plots from the whole run of 2026-12-25 on the same design (`make plots`, by `python3 -m apamir.plots`), all at tt, with the
-extracted apamir_front: the enable transient (doc/img/enable.png), the quasi-floating nodes against their levels
-through the set window and after it (doc/img/qfg.png), and the loop gain at VSENSE 0
-(doc/img/loop.png).
-
-![enable](doc/img/enable.png)
-![qfg](doc/img/qfg.png)
-![loop](doc/img/loop.png)
+The run behind the table is named in its first line. The datasheet's curves (doc/datasheet.md,
+`make plots`, by `python3 -m apamir.plots`) come from the same run, except the model's, which come
+from `make linearity` (doc/linearity.rst).
 
 ## Use
 

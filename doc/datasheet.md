@@ -85,6 +85,27 @@ Every figure is a whole-run figure. The input stage and its load ran as their ex
 its schematic with estimated wire loads.
 
 <!-- characteristics: begin -->
+From the whole run `signoff run signoff/apamir.toml` of 2026-12-26 at the corners tt, ss_cold, ff_hot and sf_hot (min and max over them, typ the median at tt). Written by `python3 -m apamir.datasheet` (make datasheet).
+
+| parameter | conditions | min | typ | max | unit | limit | source |
+|---|---|---|---|---|---|---|---|
+| Closed-loop gain | VSENSE -5 to +35 mV, common mode 0, 0.15 and 0.3 V | 19.98 | 20 | 20.04 | V/V | at least 19.7, at most 20.3 | extracted apamir_front |
+| Closed-loop gain, mean -/+ 3 sigma | 30 mismatch samples, common mode 0 and 0.3 V, tt, ff_hot and sf_hot | 19.67 | - | 20.29 | V/V | at least 19.7, at most 20.3 | extracted apamir_front |
+| Output error in a transient | VSENSE -5, 0, 20, 35 mV, share of the 0.8 V span | 0.09001 | 0.1734 | 0.696 | % of span | at most 2 | extracted apamir_front |
+| Input offset, mean -/+ 3 sigma | 30 mismatch samples, common mode 0 and 0.3 V | -2.558 | - | 2.3 | mV | at least -6, at most 6 | extracted apamir_front |
+| Open-loop DC gain | VSENSE 20 mV | 98.26 | 120 | 120 | dB | at least 70 | extracted apamir_front |
+| Phase margin | gain of 20, 20 pF load, VSENSE -5, 0 and 35 mV | 69.39 | 75.06 | 84.17 | deg | at least 50 | extracted apamir_front |
+| Error 200 us after EN rises | VSENSE 20 mV, share of the final OUT - REF | 1.796e-05 | 5.287e-05 | 0.03105 | % | at most 1 | extracted apamir_front |
+| Set window after EN rises | - | 50.51 | 58.32 | 65.12 | us | at least 40, at most 90 | extracted apamir_front |
+| TM_OFS reading against the zero-input output | VSENSE -5 and +35 mV applied | 0 | 0 | 0.004 | mV | at most 1 | extracted apamir_front |
+| Supply current | tt, 1.2 V, 27 C, VSENSE 35 mV | 6.547 | 6.547 | 6.547 | uA | at most 12 | extracted apamir_front |
+| REF pin current | VSENSE 35 mV | 0.1543 | 0.2145 | 0.3308 | uA | at most 0.35 | extracted apamir_front |
+| ITEST against tail 1's current | TM_ITAIL high, ITEST at 0.6 V | 0.9999 | 0.9999 | 1 | A/A | no limit | extracted apamir_front |
+| Input noise density at 1 kHz | VSENSE 20 mV | 139.7 | 152.6 | 174.9 | nV/rtHz | at most 150 | extracted apamir_front |
+| DC common-mode rejection | common mode 0 to 0.3 V | 76.51 | 96.04 | 102.6 | dB | at least 80 | extracted apamir_front |
+| Model's closed-loop gain against the transistors' | same loop, sources and points | 0.05068 | 0.05887 | 0.203 | % | at most 0.5 | model against the transistors, extracted apamir_front |
+| QFG-SC fold source's output resistance over a plain self-cascode's | VSD 0.3 V | 6.413 | 12.97 | 15.25 | x | at least 5 | schematic (bias block and fold source) |
+| QFG-SC fold source's compliance | 99 % of its current at VSD 0.6 V | 131 | 146.2 | 165.9 | mV | at most 200 | schematic (bias block and fold source) |
 <!-- characteristics: end -->
 
 ## Curves
@@ -157,4 +178,7 @@ The rows below stand in the project's pending list, word for word. A row of the 
 that is not met is printed in every sign-off run with its best figure.
 
 <!-- pending: begin -->
+- `apamir:spec:gain_mismatch`: 19.667 V/V at tt, common mode 0.3 V (limit 19.7 to 20.3; mean - 3 sigma of gain_worst, each run's point farthest from 20 V/V, 30 samples), 3 of 12 corner and common-mode values outside, all 180 runs measured (clean-clone whole run of 2026-12-26 on the extracted front). Cause: the load's offset current along the weak-inversion pairs' tanh, most of it the lower stacks' (doc/failures.md, item 22). Attempts on the schematic: stacks of 746 um2, tt 19.738 and 20.299; of 1508 um2, tt 19.763, sf_hot 19.785, ff_hot 19.799; drawn and run whole on the extracted front, 19.795 to 20.191 V/V, met, but its transients stop at the control's edges (doc/failures.md, item 23), so the stacks stay at 377 um2 until that is found
+- `dc_solve`: review finding R18: the IREF pin had no hint (doc/failures.md, item 21). With it, in the clean-clone whole run of 2026-12-26, every .op of the DC benches at the four corners (gain, aol, stability, cmrr, noise, hold, testmode, enpulse, itail with its test-mode hints, headroom, headroom_ss_hot) and all 420 mismatch runs of offset and gain solve directly, with no stepping and no fallback note. Still stepping: the first point of the transients that start in shutdown (function and enable's transient by gmin stepping at the four corners, and source stepping too at sf_hot; supply; powerup's at VDD 0), since the hints are of the running state; and the crossings ss_cold_high and sf_cold, whose hints are of another temperature or supply
+- `crossings`: make crossings on the redesigned front of 2026-12-25 (doc/crossings.rst, extracted front): every row with a value is met at every crossing (headroom 17.4 mV at worst, ff_hot_low; gain 19.944 to 20.064 V/V; phase margin 69.1 deg at ss_cold_fast_rc), but at ss_cold_high and sf_cold the .op of gain and enable fails or lands outside the running state (the hints are of ss at -20 C, 1.08 V and of sf at 85 C), so gain, enable and their rows have no value there; the hints pick a process, not a temperature or a supply (dc_solve)
 <!-- pending: end -->
