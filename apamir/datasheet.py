@@ -20,7 +20,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from apamir.table import TableError, config_rows, extracted_cells, read_table
+from apamir.table import TableError, config_rows, extracted_cells, read_table, source_of
 
 BEGIN = "<!-- characteristics: begin -->"
 END = "<!-- characteristics: end -->"
@@ -45,16 +45,12 @@ CHARACTERISTICS = [
     ("noise", "Input noise density at 1 kHz", "VSENSE 20 mV", True),
     ("cmrr", "DC common-mode rejection", "common mode 0 to 0.3 V", True),
     ("model_gain", "Model's closed-loop gain against the transistors'", "same loop, sources and points", True),
-    ("qfgsc_rout", "QFG-SC fold source's output resistance over a plain self-cascode's", "VSD 0.3 V", True),
-    ("qfgsc_compliance", "QFG-SC fold source's compliance", "99 % of its current at VSD 0.6 V", True),
+    ("qfgsc_rout", "QFG-SC source's output resistance over a plain self-cascode's",
+     "the fold source's devices, VSD 0.3 V", True),
+    ("qfgsc_compliance", "QFG-SC source's compliance", "the fold source's devices, 99 % of its current at VSD 0.6 V",
+     True),
 ]
 
-# Rows whose bench simulates no drawn block, or the model beside the transistors
-SOURCES = {
-    "qfgsc_rout": "schematic (bias block and fold source)",
-    "qfgsc_compliance": "schematic (bias block and fold source)",
-    "model_gain": "model against the transistors, {view}",
-}
 
 
 def typical(values_path, names):
@@ -106,7 +102,7 @@ def render(table, rows, typ, date, extracted):
         else:
             low, high = _number(line["Least"]), _number(line["Greatest"])
             mid = _number(typ[name]) if with_typ and name in typ else "-"
-        source = SOURCES.get(name, "{view}").format(view=view)
+        source = source_of(name, view)
         out.append(f"| {parameter} | {conditions or '-'} | {low} | {mid} | {high} | {line['Unit']} | "
                    f"{line['Limit'] or 'none'} | {source} |")
     return "\n".join(out)
@@ -126,6 +122,18 @@ def pending_block(path):
             raise TableError(f"{path}: the row {key} gives no reason")
         out.append(f"- `{key}`: {reason.strip()}")
     return "\n".join(out) if out else "Nothing: every row is met and every part is built."
+
+
+def stretch_misses(table, rows):
+    """Lines for the stretch rows that the run missed, each with its worst figure."""
+    stretch = {about: name for name, about, is_stretch in rows if is_stretch}
+    out = []
+    for line in table:
+        name = stretch.get(line["Row"])
+        if name and line["Status"].lower().startswith("missed"):
+            out.append(f"- `{name}` (stretch row, gates nothing): missed, {line['Worst']} {line['Unit']} at "
+                       f"{line['Where']} ({line['Limit']})")
+    return out
 
 
 def replace_between(body, begin, end, text, where):
@@ -162,7 +170,9 @@ def main(argv=None):
         except OSError as error:
             raise TableError(f"{sheet}: {error}") from None
         body = replace_between(body, BEGIN, END, text, sheet)
-        body = replace_between(body, PENDING_BEGIN, PENDING_END, pending_block(args.pending), sheet)
+        misses = "\n".join(stretch_misses(table, config_rows(args.config)))
+        block = pending_block(args.pending) + ("\n" + misses if misses else "")
+        body = replace_between(body, PENDING_BEGIN, PENDING_END, block, sheet)
         sheet.write_text(body)
     except TableError as error:
         print(f"apamir.datasheet: {error}", file=sys.stderr)

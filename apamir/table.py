@@ -35,8 +35,27 @@ BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
 
 
+# Rows whose bench simulates no drawn block, or no transistors at all; every other row's figure
+# comes from the run's netlists, {view}.
+SOURCES = {
+    "logic_bench": "RTL in Icarus around the model",
+    "logic_slack": "stock OpenROAD flow on the RTL",
+    "logic_routed": "stock OpenROAD flow on the RTL",
+    "model_gain": "model against the transistors, {view}",
+    "model_gain_vv": "model fitted to block runs, {view}",
+    "qfgsc_rout": "schematic (bias block and the fold source's devices)",
+    "qfgsc_compliance": "schematic (bias block and the fold source's devices)",
+    "break_before_make": "schematic (control and switches)",
+}
+
+
 class TableError(ValueError):
     """Input from which no table can be written."""
+
+
+def source_of(name, view):
+    """Where a row's figure comes from: SOURCES' words for it, else the run's netlists."""
+    return SOURCES.get(name, "{view}").format(view=view)
 
 
 def config_rows(config):
@@ -151,7 +170,7 @@ def render(table, rows, pending, date, extracted=()):
             raise TableError(f"no row of the configuration has the about text {about!r}")
         name, stretch = by_about[about]
         status = line["Status"]
-        netlist = source if line["Worst"] not in ("", "-") else "-"
+        netlist = source_of(name, source) if line["Worst"] not in ("", "-") else "-"
         worst = f"{line['Worst']} {line['Unit']}".strip() if line["Worst"] not in ("", "-") else "-"
         out.append(f"| {name} | {line['Limit']} | {worst} | {line['Where'] or '-'} | "
                    f"{state(status, name, stretch, pending)} | {netlist} |")

@@ -1,7 +1,9 @@
-Apamir mirror bench: the QFG-SC fold source against a plain self-cascode
-* Output current against output voltage of apamir_load's fold source (two W=10 L=10 lower units
-* on PB, W=4 L=0.3 upper on QP) and of the same devices with the upper gate on PB, the plain
-* self-cascode. PB and QP come from the bias block, held in its running state (set window over).
+Apamir mirror bench: the QFG-SC technique against a plain self-cascode
+* Output current against output voltage of a QFG-SC source built here from the devices of
+* apamir_load's fold source (two W=10 L=10 lower units on PB, W=4 L=0.3 upper on QP), and of the
+* same devices with the upper gate on PB, the plain self-cascode. The bench characterises the
+* technique on the bias block's real PB and QP, held in its running state (set window over); it
+* does not read apamir_load's own wiring, which the gain, aol and headroom rows judge.
 * rout_ratio: the QFG-SC's output resistance over the plain one's, at VSD 0.3 V.
 * compliance_mv: the smallest VSD at which each source gives 99 % of its current at VSD 0.6 V.
 

@@ -153,7 +153,8 @@ upper devices M6A, M6B                 0.00
      - A strong nMOS empties the timer cap within 50 ns, and the Schmitt output is reset in
        shutdown.
      - rows enpulse_settling, enpulse_window (5 ns to 2 us, ss_cold); at RTL level, row
-       logic_bench (EN-low pulses of 2.9 ns to 2 us, each latched and followed by a full window)
+       logic_bench (EN-low pulses of 2.9 ns to 2 us, each latched; a window of 51.6 to 60 us after
+       each EN rise that was held to the window's end)
      - met (window 61.3 us or more, error 6.5e-5 % at worst)
    * - R14
      - With the IREF path open in shutdown, the bench's constant sink drove the pin to -100 V.

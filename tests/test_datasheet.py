@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "apamir.toml"
 
 
-def _run(tmp_path, least="1.5", greatest="3", skip=()):
+def _run(tmp_path, least="1.5", greatest="3", skip=(), missed=()):
     spec = tmp_path / "run" / "spec"
     spec.mkdir(parents=True)
     lines = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
@@ -20,7 +20,7 @@ def _run(tmp_path, least="1.5", greatest="3", skip=()):
         if name in skip:
             continue
         lines.append(f"| {about.replace('|', chr(92) + '|')} | at most 9 | {greatest} | mV | ff_hot | {least} | "
-                     f"{greatest} | met on the schematic |")
+                     f"{greatest} | {'missed' if name in missed else 'met'} on the schematic |")
         values += [f"{name},tt vcm=0,2.5,mV,schematic", f"{name},tt vcm=0.3,1.5,mV,schematic",
                    f"{name},tt vcm=0.15,2.0,mV,schematic", f"{name},ff_hot,3,mV,schematic"]
     (spec / "table.md").write_text("\n".join(lines) + "\n")
@@ -89,3 +89,18 @@ def test_pending_row_without_reason_fails(tmp_path, capsys):
     (tmp_path / "pending").write_text("model\n")
     assert datasheet.main(argv) == 1
     assert "gives no reason" in capsys.readouterr().err
+
+
+def test_missed_stretch_row_listed_under_not_met(tmp_path):
+    argv, sheet = _run(tmp_path, missed={"noise", "gain"})
+    assert datasheet.main(argv) == 0
+    text = sheet.read_text()
+    assert "- `noise` (stretch row, gates nothing): missed, 3 mV at ff_hot (at most 9)" in text
+    assert "`gain` (stretch row" not in text
+
+
+def test_mirror_row_names_its_own_source(tmp_path):
+    argv, sheet = _run(tmp_path)
+    assert datasheet.main(argv) == 0
+    line = next(l for l in sheet.read_text().splitlines() if l.startswith("| QFG-SC source's compliance"))
+    assert line.endswith("| schematic (bias block and the fold source's devices) |")

@@ -126,3 +126,10 @@ def test_empty_netlists_folder_fails(project):
 def test_schematic_only_run_says_schematic(project):
     assert _run(project) == 0
     assert "| aol | at least 70 | 76.341 dB | ff_hot | met | schematic |" in (project / "README.md").read_text()
+
+
+def test_rows_without_transistors_name_their_own_source():
+    assert table.source_of("logic_bench", "extracted apamir_front") == "RTL in Icarus around the model"
+    assert table.source_of("model_gain", "extracted apamir_front") == "model against the transistors, extracted apamir_front"
+    assert table.source_of("aol", "extracted apamir_front") == "extracted apamir_front"
+    assert table.source_of("aol", "schematic") == "schematic"

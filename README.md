@@ -25,8 +25,9 @@ offset on all 240 mismatch runs (|mean| + 3 sigma 2.56 mV at worst, sf_hot; limi
 datasheet is doc/datasheet.md. Open in signoff/pending, with its figure: the project's own row
 gain_mismatch (19.667 V/V at tt, full scale, against 19.7), after three recorded attempts; larger
 lower stacks meet it but their transients stop where a device model returns NaN at the
-control's edges (doc/failures.md, items 22 and 23). The stretch rows noise and cmrr, which gate
-nothing, are missed at sf_hot.
+control's edges (doc/failures.md, items 22 and 23). The stretch rows, which gate nothing, are
+missed: noise at tt, ff_hot and sf_hot (174.9 nV/rtHz at worst, against 150) and cmrr at sf_hot
+(76.5 dB, against 80).
 
 ## Block diagram
 
@@ -153,7 +154,7 @@ prints it in every run.
 
 model/apamir.va is a Verilog-A model of the whole amplifier, compiled with OpenVAF (`make
 model`), with the pins of ip/apamir.spice. The input stage is two tanh pairs into the Miller
-node, gm1 (INP - INN + Vos) - gm2 (FB - REF), the output stage an EKV common source against the
+node, gm2 (FB - REF) against gm1 (INP - INN + Vos), the output stage an EKV common source against the
 pull-up, then the divider, the supply current, shutdown through EN and both test modes. Its
 parameters default to their tt fit. The bench model (apamir/model.py) runs the front and the
 output stage as blocks at each corner, with the front's extracted netlist, fits the parameters

@@ -48,7 +48,7 @@ from a 1.08 V supply. A Miller-compensated class-A stage drives OUT.
 | EN | input | high: on; low: shutdown, with OUT held at REF through the divider |
 | TM_OFS | input | test mode: pair 1 sees INN on both gates, so OUT = REF + 20 Vos |
 | TM_ITAIL | input | test mode: a 1:1 copy of the input stage's tail current leaves ITEST |
-| ITEST | output | the tail copy, into a tester pin held at 0.4 to 0.8 V |
+| ITEST | output | the tail copy, into a tester pin held at 0.4 to 0.8 V (characterised at 0.6 V) |
 
 ## Modes
 
@@ -75,7 +75,7 @@ reaches the logic starts a full window, and power-up with EN already high needs 
 | IREF | a 1 uA sink that is on while EN is high and off while EN is low, with edges of about 1 us |
 | REF | 0.2 V from at most 1 kohm; it carries up to 0.35 uA of divider current either way |
 | shunt | low side, a few ohms from each of INP and INN to the shunt's ends; the sense lines are Kelvin connected |
-| EN, TM_OFS, TM_ITAIL | CMOS levels of the 1.2 V domain; EN edges of 100 ns were used in every run |
+| EN, TM_OFS, TM_ITAIL | CMOS levels of the 1.2 V domain, driven through 1 kohm; the benches use 100 ns edges, and 1 ns for EN-low pulses of up to 50 ns |
 | OUT | at most 20 pF; the phase margin is given at 20 pF |
 
 ## Electrical characteristics
@@ -141,9 +141,9 @@ Input-referred noise density at VSENSE 20 mV (bench noise, every corner):
 
 ![noise](img/noise.png)
 
-The technique. The fold source of the input stage's load as a QFG-SC (upper gate on QP) and as
-a plain self-cascode of the same devices (upper gate on PB), with PB and QP from the bias block
-(bench mirror, tt, schematic). The QFG-SC gives its full current from about 0.15 V and an output
+The technique. A source of the devices of the input stage's fold source, as a QFG-SC (upper gate
+on QP) and as a plain self-cascode (upper gate on PB), with PB and QP from the bias block (bench
+mirror, tt, schematic). The QFG-SC gives its full current from about 0.15 V and an output
 resistance an order of magnitude higher:
 
 ![QFG-SC against self-cascode](img/mirror.png)
@@ -174,8 +174,9 @@ quasi-floating gates are not modelled, so enable timing must be taken from the c
 
 ## Not met
 
-The rows below stand in the project's pending list, word for word. A row of the specification
-that is not met is printed in every sign-off run with its best figure.
+The rows below stand in the project's pending list, word for word, followed by the stretch rows
+that the run missed. A row of the specification that is not met is printed in every sign-off run
+with its best figure.
 
 <!-- pending: begin -->
 - `apamir:spec:gain_mismatch`: 19.667 V/V at tt, common mode 0.3 V (limit 19.7 to 20.3; mean - 3 sigma of gain_worst, each run's point farthest from 20 V/V, 30 samples), 3 of 12 corner and common-mode values outside, all 180 runs measured (clean-clone whole run of 2026-12-26 on the extracted front). Cause: the load's offset current along the weak-inversion pairs' tanh, most of it the lower stacks' (doc/failures.md, item 22). Attempts on the schematic: stacks of 746 um2, tt 19.738 and 20.299; of 1508 um2, tt 19.763, sf_hot 19.785, ff_hot 19.799; drawn and run whole on the extracted front, 19.795 to 20.191 V/V, met, but its transients stop at the control's edges (doc/failures.md, item 23), so the stacks stay at 377 um2 until that is found
