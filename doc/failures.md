@@ -383,3 +383,61 @@ schematic (every block on transistors, estimated wire loads), from the run named
   named is merely the first that no source sets. The rhigh and rppd resistors (the r3_cmc model)
   are not the cause: with every one of them replaced by a plain resistor of its value the deck
   stops at the same instant. That leaves the PSP MOS model; the device has not been named.
+
+## 24. Events lost through d_cosim
+
+- Seen: in the logic bench under the planted fault tg_t_without_delay (TON = TM_OFS), the waveform
+  missed TON's rise at 560 us but showed the one at 1850 us.
+- Cause: with an output assigned straight from an input, Icarus merges the two nets, and the
+  co-simulation shim misses some of their changes.
+- Fix: every output of the co-simulation top leaves through a buf primitive
+  (benches/logic_cosim.sv).
+
+## 25. The kit's Verilog cells switch tg n and tg t at the same instant
+
+- Seen: the logic bench's break-before-make checks read a gap of 0 ns on the unpatched RTL.
+- Cause: the kit's Verilog cell models carry zero delays, so the two delay cells on TM_OFS did
+  nothing in Icarus.
+- Fix: apamir/liberty.py writes an SDF file of each arc's least delay from the kit's fast
+  Liberty (about 0.24 ns a delay cell), which gives a gap of 0.48 ns.
+
+## 26. Icarus reads an array element's bit as unknown
+
+- Seen: the reset test counted unknown outputs where the waveform showed none.
+- Cause: Icarus returns 1 for `$isunknown` of a bit of an array element.
+- Fix: the element is copied to a vector before the test (benches/logic_reset.sv).
+
+## 27. The flow stopped on the RTL's dont_touch
+
+- Seen: the flow's synthesis step stopped with "Error: synth_odb.tcl, 4 stoi".
+- Cause: OpenROAD reads an instance's dont_touch attribute as an integer, and the RTL gave "true".
+- Fix: `dont_touch = 1` in rtl/apamir_ctrl.sv.
+
+## 28. The control's SPICE written from the flow's netlist stopped ss_cold transients
+
+- Seen: with ip/apamir_ctrl.spice written from the flow's synthesised netlist by a short
+  generator and the hints regenerated (`make nodeset`), enpulse at ss_cold stopped with
+  "Timestep too small" at 4 of 6 pulses and function at ss_cold at 75.16 us. Every mismatch
+  sample was drawn anew too, since the control is the first instance of apamir_amp (gain_mismatch
+  at tt 20.356 V/V, offset 3.43 mV at ff_hot).
+- Cause: the stop of item 23, which a small change of the netlist moves onto these runs.
+- Fix: the hand-mapped SPICE stays, and the bench flow proves it the same logic as the flow's
+  netlist with Yosys (apamir/ctrl_equiv.py), the latch loop cut at ON. The delay cells are
+  buffers to Yosys, so the break before make is held by the flow's delayed-path check and the bbm
+  bench.
+
+## 29. A planted divider fault stopped every hinted deck
+
+- Seen: the first model fault (the divider's top leg one unit short) made every deck stop on its
+  .nodeset lines.
+- Cause: the missing unit removed a divider node that the hints name.
+- Fix: the planted fault leaves the bottom unit at its old length (div_bottom_unit_short), which
+  keeps every node and moves the gain to about 21.2 V/V.
+
+## 30. The model solved an operating point with OUT near -5 V
+
+- Seen: the model bench's model .op landed with OUT about 5 V below VSS at one corner.
+- Cause: the common source's length modulation, written as (1 + VDS / VA), turned negative below
+  VDS = -VA and made a second solution.
+- Fix: the modulation is exp(VDS / VA), positive at any OUT, and the bench rejects a model .op
+  with OUT beyond the rails.
