@@ -403,8 +403,8 @@ schematic (every block on transistors, estimated wire loads), from the run named
 
 ## 26. Icarus reads an array element's bit as unknown
 
-- Seen: the reset test counted unknown outputs where the waveform showed none.
-- Cause: Icarus returns 1 for `$isunknown` of a bit of an array element.
+- Seen: in the reset test, `$isunknown` of a bit of an array element read 1 for a known value.
+- Cause: Icarus evaluates `$isunknown` on such a bit select as unknown.
 - Fix: the element is copied to a vector before the test (benches/logic_reset.sv).
 
 ## 27. The flow stopped on the RTL's dont_touch
@@ -436,7 +436,7 @@ schematic (every block on transistors, estimated wire loads), from the run named
 
 ## 30. The model solved an operating point with OUT near -5 V
 
-- Seen: the model bench's model .op landed with OUT about 5 V below VSS at one corner.
+- Seen: a model .op of the model bench landed with OUT near -5 V.
 - Cause: the common source's length modulation, written as (1 + VDS / VA), turned negative below
   VDS = -VA and made a second solution.
 - Fix: the modulation is exp(VDS / VA), positive at any OUT, and the bench rejects a model .op
