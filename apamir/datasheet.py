@@ -20,7 +20,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from apamir.table import TableError, config_rows, extracted_cells, read_table, source_of
+from apamir.table import TableError, config_rows, extracted_cells, read_table, replace_between, source_of
 
 BEGIN = "<!-- characteristics: begin -->"
 END = "<!-- characteristics: end -->"
@@ -134,14 +134,6 @@ def stretch_misses(table, rows):
             out.append(f"- `{name}` (stretch row, gates nothing): missed, {line['Worst']} {line['Unit']} at "
                        f"{line['Where']} ({line['Limit']})")
     return out
-
-
-def replace_between(body, begin, end, text, where):
-    if body.count(begin) != 1 or body.count(end) != 1 or body.index(begin) > body.index(end):
-        raise TableError(f"{where}: needs one line {begin} and, after it, one line {end}")
-    head, rest = body.split(begin)
-    _, tail = rest.split(end)
-    return f"{head}{begin}\n{text}\n{end}{tail}"
 
 
 def main(argv=None):

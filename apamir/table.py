@@ -177,6 +177,15 @@ def render(table, rows, pending, date, extracted=()):
     return "\n".join(out)
 
 
+def replace_between(body, begin, end, text, where):
+    """body with the lines between its one line `begin` and its one line `end` replaced by text."""
+    if body.count(begin) != 1 or body.count(end) != 1 or body.index(begin) > body.index(end):
+        raise TableError(f"{where}: needs one line {begin} and, after it, one line {end}")
+    head, rest = body.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n{text}\n{end}{tail}"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m apamir.table", description=__doc__.splitlines()[0])
     parser.add_argument("--run", default="build/signoff/apamir")
@@ -195,11 +204,7 @@ def main(argv=None):
             body = readme.read_text()
         except OSError as error:
             raise TableError(f"{readme}: {error}") from None
-        if body.count(BEGIN) != 1 or body.count(END) != 1 or body.index(BEGIN) > body.index(END):
-            raise TableError(f"{readme}: needs one line {BEGIN} and, after it, one line {END}")
-        head, rest = body.split(BEGIN)
-        _, tail = rest.split(END)
-        readme.write_text(f"{head}{BEGIN}\n{text}\n{END}{tail}")
+        readme.write_text(replace_between(body, BEGIN, END, text, readme))
     except TableError as error:
         print(f"apamir.table: {error}", file=sys.stderr)
         return 1
