@@ -91,13 +91,13 @@ with the extracted netlist of apamir_front (drawn and extracted, its wiring capa
 | enable_settling | at most 1 | 0.031048 % | sf_hot | met | extracted apamir_front |
 | offset_testmode | at most 1 | 0.004 mV | ff_hot | met | extracted apamir_front |
 | supply_current | at most 12 | 6.5466 uA | tt | met | extracted apamir_front |
-| model_gain | at most 0.5 | 0.20303 % | ff_hot | met | extracted apamir_front |
+| model_gain | at most 0.5 | 0.20303 % | ff_hot | met | model against the transistors, extracted apamir_front |
 | noise | at most 150 | 174.89 nV/rtHz | sf_hot | missed (stretch row, gates nothing) | extracted apamir_front |
 | cmrr | at least 80 | 76.511 dB | sf_hot | missed (stretch row, gates nothing) | extracted apamir_front |
 | tail_copy | no limit | 0.99994 A/A | tt | measured (stretch row, no limit) | extracted apamir_front |
-| logic_bench | at most 0 | 0 | tt | met | extracted apamir_front |
-| logic_slack | at least 0 | 0.098 ns | tt | met | extracted apamir_front |
-| logic_routed | at most 0 | 0 | tt | met | extracted apamir_front |
+| logic_bench | at most 0 | 0 | tt | met | RTL in Icarus around the model |
+| logic_slack | at least 0 | 0.098 ns | tt | met | stock OpenROAD flow on the RTL |
+| logic_routed | at most 0 | 0 | tt | met | stock OpenROAD flow on the RTL |
 | gain_mismatch | at least 19.7, at most 20.3 | 19.667 V/V | tt vcm=0.3, 3sigma of 30 samples | missed, pending | extracted apamir_front |
 | headroom_ss_hot | at least 0 | 20.903 mV | ss_cold temp=85 | met | extracted apamir_front |
 | ref_current | at most 0.35 | 0.33082 uA | ff_hot | met | extracted apamir_front |
@@ -114,13 +114,14 @@ with the extracted netlist of apamir_front (drawn and extracted, its wiring capa
 | enpulse_settling | at most 1 | 6.4305e-05 % | ss_cold wpulse=5e-07 | met | extracted apamir_front |
 | enpulse_window | at least 40 | 61.316 us | ss_cold wpulse=2.5e-08 | met | extracted apamir_front |
 | tail_copy_5pct | at least 0.95, at most 1.05 | 0.9999 A/A | sf_hot | met | extracted apamir_front |
-| qfgsc_rout | at least 5 | 6.4126 x | sf_hot | met | extracted apamir_front |
-| qfgsc_compliance | at most 200 | 165.91 mV | sf_hot | met | extracted apamir_front |
-| break_before_make | at least 0.3 | 0.6022 ns | ff_hot | met | extracted apamir_front |
-| model_gain_vv | at least 19.7, at most 20.3 | 19.992 V/V | ff_hot | met | extracted apamir_front |
+| qfgsc_rout | at least 5 | 6.4126 x | sf_hot | met | schematic (bias block and the fold source's devices) |
+| qfgsc_compliance | at most 200 | 165.91 mV | sf_hot | met | schematic (bias block and the fold source's devices) |
+| break_before_make | at least 0.3 | 0.6022 ns | ff_hot | met | schematic (control and switches) |
+| model_gain_vv | at least 19.7, at most 20.3 | 19.992 V/V | ff_hot | met | model fitted to block runs, extracted apamir_front |
 <!-- results: end -->
 
-The run behind the table is named in its first line. The datasheet's curves (doc/datasheet.md,
+That run is the clean-clone `.ci/run` of 2026-12-26 at commit 35d05bb (12.0 minutes, 67.6 minutes of
+user CPU on 8 cores). The datasheet's curves (doc/datasheet.md,
 `make plots`, by `python3 -m apamir.plots`) come from the same run, except the model's, which come
 from `make linearity` (doc/linearity.rst).
 

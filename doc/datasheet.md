@@ -104,8 +104,8 @@ From the whole run `signoff run signoff/apamir.toml` of 2026-12-26 at the corner
 | Input noise density at 1 kHz | VSENSE 20 mV | 139.7 | 152.6 | 174.9 | nV/rtHz | at most 150 | extracted apamir_front |
 | DC common-mode rejection | common mode 0 to 0.3 V | 76.51 | 96.04 | 102.6 | dB | at least 80 | extracted apamir_front |
 | Model's closed-loop gain against the transistors' | same loop, sources and points | 0.05068 | 0.05887 | 0.203 | % | at most 0.5 | model against the transistors, extracted apamir_front |
-| QFG-SC fold source's output resistance over a plain self-cascode's | VSD 0.3 V | 6.413 | 12.97 | 15.25 | x | at least 5 | schematic (bias block and fold source) |
-| QFG-SC fold source's compliance | 99 % of its current at VSD 0.6 V | 131 | 146.2 | 165.9 | mV | at most 200 | schematic (bias block and fold source) |
+| QFG-SC source's output resistance over a plain self-cascode's | the fold source's devices, VSD 0.3 V | 6.413 | 12.97 | 15.25 | x | at least 5 | schematic (bias block and the fold source's devices) |
+| QFG-SC source's compliance | the fold source's devices, 99 % of its current at VSD 0.6 V | 131 | 146.2 | 165.9 | mV | at most 200 | schematic (bias block and the fold source's devices) |
 <!-- characteristics: end -->
 
 ## Curves
@@ -179,7 +179,9 @@ that the run missed. A row of the specification that is not met is printed in ev
 with its best figure.
 
 <!-- pending: begin -->
-- `apamir:spec:gain_mismatch`: 19.667 V/V at tt, common mode 0.3 V (limit 19.7 to 20.3; mean - 3 sigma of gain_worst, each run's point farthest from 20 V/V, 30 samples), 3 of 12 corner and common-mode values outside, all 180 runs measured (clean-clone whole run of 2026-12-26 on the extracted front). Cause: the load's offset current along the weak-inversion pairs' tanh, most of it the lower stacks' (doc/failures.md, item 22). Attempts on the schematic: stacks of 746 um2, tt 19.738 and 20.299; of 1508 um2, tt 19.763, sf_hot 19.785, ff_hot 19.799; drawn and run whole on the extracted front, 19.795 to 20.191 V/V, met, but its transients stop at the control's edges (doc/failures.md, item 23), so the stacks stay at 377 um2 until that is found
-- `dc_solve`: review finding R18: the IREF pin had no hint (doc/failures.md, item 21). With it, in the clean-clone whole run of 2026-12-26, every .op of the DC benches at the four corners (gain, aol, stability, cmrr, noise, hold, testmode, enpulse, itail with its test-mode hints, headroom, headroom_ss_hot) and all 420 mismatch runs of offset and gain solve directly, with no stepping and no fallback note. Still stepping: the first point of the transients that start in shutdown (function and enable's transient by gmin stepping at the four corners, and source stepping too at sf_hot; supply; powerup's at VDD 0), since the hints are of the running state; and the crossings ss_cold_high and sf_cold, whose hints are of another temperature or supply
+- `apamir:spec:gain_mismatch`: 19.667 V/V at tt, common mode 0.3 V (limit 19.7 to 20.3; mean - 3 sigma of gain_worst, each run's point farthest from 20 V/V, 30 samples), 3 of 12 corner and common-mode values outside, all 180 runs measured (clean-clone whole run of 2026-12-26 on the extracted front). Cause: the load's offset current along the weak-inversion pairs' tanh, most of it the lower stacks' (doc/failures.md, item 22). Attempts on the schematic: stacks of 746 um2, tt 19.738 and 20.299; of 1508 um2, tt 19.763, sf_hot 19.785, ff_hot 19.799; drawn and run whole on the extracted front, 19.795 to 20.191 V/V, met, but its transients stop at the control's edges, where a device model returns NaN and no shorter step recovers (doc/failures.md, item 23), so the stacks stay at 377 um2
+- `dc_solve`: review finding R18: the IREF pin had no hint (doc/failures.md, item 21). With it, in the clean-clone whole run of 2026-12-26, every .op of the DC benches at the four corners (gain, aol, stability, cmrr, noise, hold, testmode, enpulse, itail with its test-mode hints, headroom, headroom_ss_hot) and all 420 mismatch runs of offset and gain solve directly, with no stepping and no fallback note. Still stepping: the first point of the transients that start in shutdown (function and enable's transient by gmin stepping at the four corners, and source stepping too at sf_hot; supply; powerup's at VDD 0), since the hints are of the running state; the benches mirror and bbm, which run the bias block or the control alone without hints, by gmin stepping at the four corners; and the crossings ss_cold_high and sf_cold, whose hints are of another temperature or supply
 - `crossings`: make crossings on the redesigned front of 2026-12-25 (doc/crossings.rst, extracted front): every row with a value is met at every crossing (headroom 17.4 mV at worst, ff_hot_low; gain 19.944 to 20.064 V/V; phase margin 69.1 deg at ss_cold_fast_rc), but at ss_cold_high and sf_cold the .op of gain and enable fails or lands outside the running state (the hints are of ss at -20 C, 1.08 V and of sf at 85 C), so gain, enable and their rows have no value there; the hints pick a process, not a temperature or a supply (dc_solve)
+- `noise` (stretch row, gates nothing): missed, 174.89 nV/rtHz at sf_hot (at most 150)
+- `cmrr` (stretch row, gates nothing): missed, 76.511 dB at sf_hot (at least 80)
 <!-- pending: end -->
