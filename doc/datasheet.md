@@ -80,9 +80,10 @@ reaches the logic starts a full window, and power-up with EN already high needs 
 
 ## Electrical characteristics
 
-Every figure is a whole-run figure. The input stage and its load ran as their extracted layout
-(drawn in a klayout.db script and extracted with its wiring capacitance), every other block as
-its schematic with estimated wire loads.
+Every figure comes from one whole run, the clean-clone `.ci/run` of 2026-12-26 at commit 35d05bb.
+Unless the source column says otherwise, the input stage and its load ran as their extracted
+layout (drawn in a klayout.db script and extracted with its wiring capacitance), every other block
+as its schematic with estimated wire loads.
 
 <!-- characteristics: begin -->
 From the whole run `signoff run signoff/apamir.toml` of 2026-12-26 at the corners tt, ss_cold, ff_hot and sf_hot (min and max over them, typ the median at tt). Written by `python3 -m apamir.datasheet` (make datasheet).
