@@ -128,15 +128,18 @@ from `make linearity` (doc/linearity.rst).
 ## Use
 
 Two commands do all the set-up and checking on a fresh machine (Debian with the IHP SG13G2 kit
-under PDK_ROOT, ngspice and signoff installed):
+under PDK_ROOT, and ngspice, signoff, OpenVAF, OpenROAD and the stock OpenROAD flow installed):
 
     make function     # the main job: the whole amplifier's transient at tt, with its figures
     .ci/run           # installs what it uses, then the tests: make test
 
 `make test` runs the Python measurements' tests (pytest), builds the input stage's layout
-(`make layout`), then runs `signoff run` whole on each configuration in signoff/, and fails unless each ends SIGNOFF PASS or SIGNOFF OPEN. Other
-targets: `make sim BENCH=name CORNER=tt` (one bench at one corner), `make pytest`,
+(`make layout`) and the model (`make model`), then runs `signoff run` whole on each configuration
+in signoff/, and fails unless each ends SIGNOFF PASS or SIGNOFF OPEN. Other targets: `make sim
+BENCH=name CORNER=tt` (one bench at one corner), `make pytest`, `make logic` (the control's reset
+test and bench), `make flow` (the control through the stock OpenROAD flow), `make ctrl-equiv`,
 `make nodeset` (the DC benches' start-up hints), `make plots`, `make table` (the table above),
+`make datasheet`, `make linearity` (the model's full input-range sweep, outside CI),
 `make crossings` (the short benches at the crossings of the ranges, outside CI) and
 `make layout-png` (the layout picture below); `make help` lists them.
 
