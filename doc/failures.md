@@ -441,3 +441,13 @@ schematic (every block on transistors, estimated wire loads), from the run named
   VDS = -VA and made a second solution.
 - Fix: the modulation is exp(VDS / VA), positive at any OUT, and the bench rejects a model .op
   with OUT beyond the rails.
+
+## 31. The model's step overshot the transistors'
+
+- Seen: the model's full-scale input step at tt peaked at 1.18 V, against 1.09 V in a one-off
+  transistor transient of the same step (its deck not kept).
+- Cause: node B had no swing limit in the model, so it went far below where the real stage stops
+  while OUT slewed.
+- Fix: the most current into B (ifold) and B's floor (b_low) come from two more block runs; the
+  model now peaks at 1.10 V. The floor's sweep first ended at B = 0.1 V, too high for ss_cold,
+  and now runs down to 10 mV.
