@@ -15,12 +15,11 @@ the script with exit status 1, and the datasheet is left as it was.
 
 import argparse
 import csv
-import datetime
 import statistics
 import sys
 from pathlib import Path
 
-from apamir.table import TableError, config_rows, extracted_cells, read_table, replace_between, source_of
+from apamir.table import TableError, config_rows, extracted_cells, read_run, replace_between, source_of
 
 BEGIN = "<!-- characteristics: begin -->"
 END = "<!-- characteristics: end -->"
@@ -144,25 +143,25 @@ def main(argv=None):
     parser.add_argument("--pending", default="signoff/pending")
     args = parser.parse_args(argv)
     try:
-        table_path = Path(args.run) / "spec" / "table.md"
-        table = read_table(table_path)
+        table, date = read_run(args.run)
         for line in table:
             if line["Worst"] not in ("", "-"):
                 for column in ("Least", "Greatest"):
                     try:
                         float(line[column])
                     except (KeyError, ValueError):
-                        raise TableError(f"{table_path}: {column} of {line['Row']!r} is not a number") from None
-        date = datetime.date.fromtimestamp(table_path.stat().st_mtime).isoformat()
+                        raise TableError(f"{Path(args.run) / 'spec' / 'table.md'}: {column} of {line['Row']!r} "
+                                         "is not a number") from None
+        rows = config_rows(args.config)
         typ = typical(Path(args.run) / "spec" / "values.csv", {name for name, *_ in CHARACTERISTICS})
-        text = render(table, config_rows(args.config), typ, date, extracted_cells(args.run))
+        text = render(table, rows, typ, date, extracted_cells(args.run))
         sheet = Path(args.datasheet)
         try:
             body = sheet.read_text()
         except OSError as error:
             raise TableError(f"{sheet}: {error}") from None
         body = replace_between(body, BEGIN, END, text, sheet)
-        misses = "\n".join(stretch_misses(table, config_rows(args.config)))
+        misses = "\n".join(stretch_misses(table, rows))
         block = pending_block(args.pending) + ("\n" + misses if misses else "")
         body = replace_between(body, PENDING_BEGIN, PENDING_END, block, sheet)
         sheet.write_text(body)

@@ -186,6 +186,13 @@ def replace_between(body, begin, end, text, where):
     return f"{head}{begin}\n{text}\n{end}{tail}"
 
 
+def read_run(run):
+    """(table, date) of a whole run: signoff's spec/table.md and the day it was written."""
+    table_path = Path(run) / "spec" / "table.md"
+    table = read_table(table_path)
+    return table, datetime.date.fromtimestamp(table_path.stat().st_mtime).isoformat()
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m apamir.table", description=__doc__.splitlines()[0])
     parser.add_argument("--run", default="build/signoff/apamir")
@@ -194,9 +201,7 @@ def main(argv=None):
     parser.add_argument("--pending", default="signoff/pending")
     args = parser.parse_args(argv)
     try:
-        table_path = Path(args.run) / "spec" / "table.md"
-        table = read_table(table_path)
-        date = datetime.date.fromtimestamp(table_path.stat().st_mtime).isoformat()
+        table, date = read_run(args.run)
         text = render(table, config_rows(args.config), pending_rows(args.pending), date,
                       extracted_cells(args.run))
         readme = Path(args.readme)
