@@ -25,7 +25,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export FLOW_HOME ?= /opt/orfs/flow
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: help test pytest function sim venv clean nodeset plots table datasheet crossings layout layout-png flow ctrl-equiv model linearity
+.PHONY: help test pytest function sim venv clean nodeset plots table datasheet crossings layout layout-png flow ctrl-equiv model linearity logic
 
 help:
 	@echo "make test                      pytest, the layout and the model, then signoff run on each configuration in signoff/"
@@ -90,7 +90,6 @@ pytest: venv
 function: venv
 	signoff sim $(CONFIG) function --corner tt
 
-.PHONY: logic
 logic: venv model
 	signoff sim $(CONFIG) logic --corner tt --out build/logic
 
