@@ -7,17 +7,18 @@
 * and dominates. A kit D latch with D tied high is avoided: its input stage leaves an inner node
 * between two off nMOS, and ngspice stops on that node when the gate closes.
 XONSET SETN TEMPTY EN VDD VSS sg13g2_nand2_1
-XONQ ON SETN ONB VDD VSS sg13g2_nand2_2
+XONQ ON SETN ONB VDD VSS sg13g2_nand2_1
 XONQB ONB EN ON VDD VSS sg13g2_nand2_1
 
 * SHUTDOWN
-* Double drive for the timer's discharge and every shutdown switch
-XENB ENB ON VDD VSS sg13g2_inv_2
+* Single-drive cells throughout. Every load here is a few fF of small gates, and in shutdown at
+* ff_hot a drive-2 cell leaks about 9 to 19 nA against 4 to 9 nA for drive 1.
+XENB ENB ON VDD VSS sg13g2_inv_1
 
 * SET WINDOW
-* QSET = ~(ON & TDONE), double drive for the set switches of every QFG node
-XQS QSET ON TDONE VDD VSS sg13g2_nand2_2
-XQSB QSETB QSET VDD VSS sg13g2_inv_2
+* QSET = ~(ON & TDONE), to the set switches of every QFG node
+XQS QSET ON TDONE VDD VSS sg13g2_nand2_1
+XQSB QSETB QSET VDD VSS sg13g2_inv_1
 
 * INPUT SWITCHES, BREAK BEFORE MAKE
 * TM_OFSD is TM_OFS through two delay cells (u_bbm_dly1/2), about 0.5 ns fast to
@@ -27,10 +28,10 @@ XQSB QSETB QSET VDD VSS sg13g2_inv_2
 * TM_OFS rises and tg t leaves first when it falls.
 XDLY1 TM_OFSD1 TM_OFS VDD VSS sg13g2_dlygate4sd3_1
 XDLY2 TM_OFSD TM_OFSD1 VDD VSS sg13g2_dlygate4sd3_1
-XNON NON TM_OFS TM_OFSD VDD VSS sg13g2_nor2_2
-XNONB NONB NON VDD VSS sg13g2_inv_2
-XTONB TONB TM_OFS TM_OFSD VDD VSS sg13g2_nand2_2
-XTON TON TONB VDD VSS sg13g2_inv_2
+XNON NON TM_OFS TM_OFSD VDD VSS sg13g2_nor2_1
+XNONB NONB NON VDD VSS sg13g2_inv_1
+XTONB TONB TM_OFS TM_OFSD VDD VSS sg13g2_nand2_1
+XTON TON TONB VDD VSS sg13g2_inv_1
 
 * TAIL COPY SWITCH
 XIONB IONB TM_ITAIL ON VDD VSS sg13g2_nand2_1

@@ -80,11 +80,12 @@ XSGN2 SGN QSETB HN VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * SET SWITCHES
 * The nMOS beside each set pMOS carries the set at ss_cold, where the levels lie near the pMOS
-* threshold. L=2 for a low VT.
+* threshold. L=2 for a low VT. W=0.3 is still about 150 kohm at ss_cold, a fraction of a us on
+* QN, and its gate, at VDD through shutdown, tunnels a third of what W=1 did (13 nA at ff_hot).
 XSNP QN SGN VQN VQN sg13_lv_pmos w=0.5u l=1u
-XSNN VQN QSET QN VSS sg13_lv_nmos w=1u l=2u
+XSNN VQN QSET QN VSS sg13_lv_nmos w=0.3u l=2u
 XSPP QPS SGP VQP VQP sg13_lv_pmos w=0.5u l=1u
-XSPN VQP QSET QPS VSS sg13_lv_nmos w=1u l=2u
+XSPN VQP QSET QPS VSS sg13_lv_nmos w=0.3u l=2u
 * About 1 Mohm in series with QP slows its rise at enable (tau 3.5 us), so CQP cannot push PB
 * harder than the IREF sink's 1 uA and the pin stays within the rails
 XRQP QPS QP VSS rhigh w=0.5u l=360u
@@ -98,6 +99,10 @@ XCLA VQN VQN GR VSS sg13_lv_nmos w=0.5u l=0.13u
 * SHUTDOWN
 XSDQ VQN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XSDP VQP ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* GP to VDD while ON is low. With ND at VSS nothing else holds GP, which floated to about 0.55 V
+* and let XMP1 pass several uA through XMUP into VQP, held at VSS by XSDP. L=0.5 keeps its off
+* leakage into GP far below the 50 nA that XMNG sinks in operation.
+XGPS GP ON VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 
 * SET TIMER
 Xtimer VDD VSS CT ENB TDONE TEMPTY apamir_timer

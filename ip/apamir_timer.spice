@@ -44,9 +44,12 @@ XTN1 TDONE SO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 * Pull-up of two 0.15/10 um in series, tens of nA while CT is low
 XEP1 SE  CT SEM VDD sg13_lv_pmos w=0.15u l=10u ng=1 m=1
 XEP0 SEM CT VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 m=1
-* 2/0.5 um, L above minimum for a lower VT. The gate is kept at 1 um2 because its
-* tunnelling current (several nA/um2 at 1.3 V, ff_hot) comes out of the 20 nA on CT.
-XEN1 SE  CT VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+* Two 2/0.5 um in series, L above minimum for a lower VT. Alone, one such device leaked 30 nA
+* with CT empty through shutdown at ff_hot; the stack leaks a third of that. Each gate is kept
+* at 1 um2 because its tunnelling current (several nA/um2 at 1.3 V, ff_hot) comes out of the
+* 20 nA on CT.
+XEN1 SE  CT SEN VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+XEN1B SEN CT VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
 * TEMPTY BUFFER
 * First stage 0.15/2 um keeps its crowbar current near 1 uA while SE moves slowly
@@ -67,4 +70,5 @@ CW6 SE  VSS 10f
 CW7 SEB VSS 5f
 CW8 ENBN VSS 5f
 CW9 SEM VSS 5f
+CW10 SEN VSS 2f
 .ends apamir_timer

@@ -29,7 +29,7 @@ module apamir_ctrl (
   (* keep = 1, dont_touch = 1 *)
   sg13g2_nand2_1 u_on_set (.Y(set_n), .A(TEMPTY), .B(EN));
   (* keep = 1, dont_touch = 1 *)
-  sg13g2_nand2_2 u_on_q (.Y(ON), .A(set_n), .B(on_b));
+  sg13g2_nand2_1 u_on_q (.Y(ON), .A(set_n), .B(on_b));
   (* keep = 1, dont_touch = 1 *)
   sg13g2_nand2_1 u_on_qb (.Y(on_b), .A(EN), .B(ON));
 
