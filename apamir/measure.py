@@ -10,6 +10,9 @@ Loop gain from the two injections of a probe at the break point (Tian):
     Ti = -i_x2 / i_y2      current injection into y: i_y = i_x + i_inj
     T  = (Tv Ti - 1) / (Tv + Ti + 2)
 
+Closed-loop bandwidth (bench bandwidth, file closed.txt):
+    f_3dB = first f where |A| falls through |A(f0)| / sqrt(2)   log-log interpolation
+
 Settling after enable (bench enable, files enable.txt and final.txt):
     t_en  = first rising crossing of EN through VDD/2 after EN was below it
     error = 100 |OUT(t_en + 200 us) - OUT_final| / (OUT_final - REF_final)   [%]
@@ -27,6 +30,7 @@ import numpy as np
 MIN_POINTS = 10     # a record or sweep with fewer samples cannot place a crossing
 MIN_SIGNAL = 10e-3  # V; the least OUT_final - REF_final that an error is referred to
 MAX_STEP_DEG = 90.0  # phase step between two sweep points beyond which unwrapping is a guess
+MAX_LOW_PHASE_DEG = 5.0  # closed-loop phase at the lowest frequency beyond which that point is not DC
 
 _NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 _NONFINITE = re.compile(r"[-+]?(?:nan|inf|infinity)", re.IGNORECASE)
@@ -205,6 +209,39 @@ def tian_loop_gain(vx1, vy1, ix2, iy2):
     if np.any(denominator == 0):
         raise MeasureError("Tv + Ti + 2 is zero: no loop gain follows")
     return (Tv * Ti - 1) / denominator
+
+
+# --------------------------------------------------------------------------
+# Closed-loop bandwidth
+
+def bandwidth(freq, gain):
+    """The first frequency at which |gain| falls 3 dB below its value at the lowest frequency.
+
+    gain is a non-inverting closed-loop response, so its phase at the lowest
+    frequency must be near 0: a sweep that starts above a pole is refused.
+    """
+    freq = _array(freq, "frequency").astype(float)
+    gain = _array(gain, "gain").astype(complex)
+    if len(freq) != len(gain):
+        raise MeasureError(f"frequency has {len(freq)} points, gain has {len(gain)}")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency must be positive and rise strictly")
+    if np.any(gain == 0):
+        raise MeasureError("the gain is exactly zero somewhere: no log of its magnitude")
+    phase = abs(float(np.degrees(np.angle(gain[0]))))
+    if phase > MAX_LOW_PHASE_DEG:
+        raise MeasureError(f"the gain has phase {phase:.1f} deg at the lowest frequency {freq[0]:.4g} Hz: "
+                           "not a non-inverting gain at DC; start the sweep lower or check the sign")
+    magnitude = np.abs(gain)
+    target = magnitude[0] / np.sqrt(2)
+    below = np.flatnonzero(magnitude < target)
+    if len(below) == 0:
+        raise MeasureError(f"|gain| never falls 3 dB below {magnitude[0]:.4g} up to {freq[-1]:.4g} Hz: "
+                           "extend the sweep")
+    i = below[0] - 1
+    low, high = np.log(magnitude[i] / target), np.log(magnitude[i + 1] / target)  # low >= 0 > high
+    x = low / (low - high)
+    return float(np.exp(np.log(freq[i]) + x * (np.log(freq[i + 1]) - np.log(freq[i]))))
 
 
 # --------------------------------------------------------------------------

@@ -7,6 +7,9 @@
         reads DIR/enable.txt: time, v(out), v(en)
               DIR/final.txt:  the .op with EN high, v(out), v(ref), v(en)
         prints settle_err_pct, t_en_us
+    python3 -m apamir.post bandwidth [--dir DIR]
+        reads DIR/closed.txt: frequency, gain (complex, OUT / (INP - INN))
+        prints bw_khz, the -3 dB frequency
     python3 -m apamir.post gain [--dir DIR]
         reads DIR/gains.txt: one row of gain_* columns (the gain at each input point)
         prints gain_worst, the one farthest from 20 V/V
@@ -71,6 +74,12 @@ def loop(args):
     return figures
 
 
+def bandwidth(args):
+    path = _folder(args) / "closed.txt"
+    freq, vectors = measure.read_wrdata(path, scale="frequency")
+    return {"bw_khz": measure.bandwidth(freq, measure.vector(vectors, "gain", path)) / 1e3}
+
+
 def settle(args):
     folder = _folder(args)
     vdd = args.vdd if args.vdd is not None else _env_number("SIGNOFF_VDD")
@@ -109,6 +118,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m apamir.post", description=__doc__.split("\n")[0])
     commands = parser.add_subparsers(dest="command", required=True)
     for name, function, text in (("loop", loop, "phase margin, crossover and open-loop gain from loop.txt"),
+                                 ("bandwidth", bandwidth, "the closed-loop -3 dB frequency from closed.txt"),
                                  ("settle", settle, "settling error after enable from enable.txt and final.txt"),
                                  ("gain", gain, "the gain farthest from 20 V/V from gains.txt")):
         command = commands.add_parser(name, help=text)

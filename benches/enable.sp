@@ -3,7 +3,8 @@ Apamir enable bench: settling after enable
 * enable (EN's DC value high: en_op, out_final, ref_final; final.txt), the transient starts
 * from the pulse's low level in shutdown, EN rises at 10 us (enable.txt). Also the set window
 * (window_us), the quasi-floating gates against their levels 1 us before the window's end and
-* at the end, and the IREF pin's extremes. VSENSE 20 mV.
+* at the end, the IREF pin's extremes, and OUT's lowest and highest value from EN's rise to
+* 200 us after it (out_min_v, out_max_v). VSENSE 20 mV.
 
 * SOURCES
 .include apamir_sources.inc
@@ -48,6 +49,9 @@ meas tran qn_end find dqn at=230u
 meas tran qp_end find dqp at=230u
 meas tran iref_min_v min v(iref) from=0 to=230u
 meas tran iref_max_v max v(iref) from=0 to=230u
+let t_settle = t_en + 200u
+meas tran out_min_v min v(out) from=$&t_en to=$&t_settle
+meas tran out_max_v max v(out) from=$&t_en to=$&t_settle
 let qn_set_mv = 1000*abs(qn_set)
 let qp_set_mv = 1000*abs(qp_set)
 let qn_hold_mv = 1000*abs(qn_end)

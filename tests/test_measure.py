@@ -624,3 +624,105 @@ def test_post_gain_fails(tmp_path, case, message):
     assert done.returncode == 1
     assert done.stdout == ""
     assert message in done.stderr
+
+
+# --------------------------------------------------------------------------
+# closed-loop bandwidth, and the post that prints it
+
+def second_order(f, gain, fn, zeta):
+    s = 2j * np.pi * f / (2 * np.pi * fn)
+    return gain / (s * s + 2 * zeta * s + 1)
+
+
+def second_order_bandwidth(fn, zeta):
+    x = 1 - 2 * zeta ** 2
+    return fn * math.sqrt(x + math.sqrt(x * x + 1))
+
+
+def test_bandwidth_single_pole():
+    # 20 points a decade: the corner falls between points and is interpolated in log-log
+    gain = 20 / (1 + 1j * FREQ / 3.3e4)
+    assert measure.bandwidth(FREQ, gain) == pytest.approx(3.3e4, rel=0.005)
+
+
+@pytest.mark.parametrize("scale", [1.0, 20.0, 0.5])
+def test_bandwidth_is_referred_to_the_low_frequency_gain(scale):
+    # -3 dB below the gain at the lowest frequency, whatever that gain is; a fixed -6 dB or an
+    # absolute level would give sqrt(3) times the pole or another frequency for each scale
+    gain = scale * 20 / (1 + 1j * FREQ / 1e4)
+    assert measure.bandwidth(FREQ, gain) == pytest.approx(1e4, rel=0.005)
+
+
+def test_bandwidth_past_peaking():
+    gain = second_order(FREQ, 20, 5e4, 0.4)
+    assert abs(gain).max() > 20 * 1.3
+    assert measure.bandwidth(FREQ, gain) == pytest.approx(second_order_bandwidth(5e4, 0.4), rel=0.005)
+
+
+def test_bandwidth_first_fall_is_taken():
+    # a notch 26 dB deep at 2 kHz, then a pole at 100 kHz: the notch's flank is the first fall
+    def response(f):
+        s = 1j * f / 2e3
+        return 20 * (1 + 0.1 * s + s * s) / (1 + 2 * s + s * s) / (1 + 1j * f / 1e5)
+    first = brentq(lambda f: abs(response(f)) - 20 / math.sqrt(2), 10, 2e3)
+    assert measure.bandwidth(FREQ, response(FREQ)) == pytest.approx(first, rel=0.01)
+
+
+@pytest.mark.parametrize("gain, message", [
+    (-20 / (1 + 1j * FREQ / 1e4), "not a non-inverting gain"),
+    (20 / (1 + 1j * FREQ / 1e-3), "not a non-inverting gain"),
+    (20 / (1 + 1j * FREQ / 1e9), "never falls 3 dB"),
+    (np.where(FREQ > 1e3, 0, 20 + 0j), "exactly zero"),
+    (np.where(FREQ > 1e3, np.nan, 20 + 0j), "non-finite"),
+    (np.full(5, 20 + 0j), "points"),
+])
+def test_bandwidth_refuses(gain, message):
+    freq = FREQ if len(gain) == len(FREQ) else FREQ[:len(gain)]
+    with pytest.raises(MeasureError, match=message):
+        measure.bandwidth(freq, gain)
+
+
+def test_bandwidth_refuses_falling_frequency():
+    with pytest.raises(MeasureError, match="rise strictly"):
+        measure.bandwidth(FREQ[::-1], 20 / (1 + 1j * FREQ / 1e4))
+
+
+def test_post_bandwidth(tmp_path):
+    write_wrdata(tmp_path / "closed.txt", "frequency", FREQ, [("gain", 20 / (1 + 1j * FREQ / 6.5e4))])
+    done = run_post("bandwidth", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == {"bw_khz": pytest.approx(65, rel=0.005)}
+
+
+def test_post_bandwidth_on_ngspice(tmp_path):
+    folder = ngspice_case("closed_second_order", tmp_path)
+    done = run_post("bandwidth", folder)
+    assert done.returncode == 0, done.stderr
+    # 20 V/V into 1 Mohm from 5 ohm on each side: the input divides by 1e-5 at most
+    assert figures(done.stdout) == {"bw_khz": pytest.approx(second_order_bandwidth(50e3, 0.4) / 1e3, rel=0.002)}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing", "no such file"),
+    ("no_gain", "no column gain"),
+    ("garbled", "not a number"),
+    ("nan", "is nan"),
+    ("wrong_scale", "expected 'frequency'"),
+])
+def test_post_bandwidth_fails(tmp_path, case, message):
+    path = tmp_path / "closed.txt"
+    write_wrdata(path, "frequency", FREQ, [("gain", 20 / (1 + 1j * FREQ / 6.5e4))])
+    if case == "missing":
+        path.unlink()
+    elif case == "no_gain":
+        write_wrdata(path, "frequency", FREQ, [("v(out)", 20 / (1 + 1j * FREQ / 6.5e4))])
+    elif case == "garbled":
+        garble(path, "2.00000000e+01", "2.0000000Oe+01")
+    elif case == "nan":
+        garble(path, "2.00000000e+01", "nan")
+    elif case == "wrong_scale":
+        write_wrdata(path, "time", FREQ, [("gain", 20 / (1 + 1j * FREQ / 6.5e4))])
+    done = run_post("bandwidth", tmp_path)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert message in done.stderr

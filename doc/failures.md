@@ -451,3 +451,17 @@ schematic (every block on transistors, estimated wire loads), from the run named
 - Fix: the most current into B (ifold) and B's floor (b_low) come from two more block runs; the
   model now peaks at 1.10 V. The floor's sweep first ended at B = 0.1 V, too high for ss_cold,
   and now runs down to 10 mV.
+
+## 32. The swing bench's sweep lost Newton at the rail
+
+- Seen: the first swing deck, `signoff sim signoff/apamir.toml swing --corner tt`, swept VSENSE
+  in 1 mV steps from the hinted state. At -10 mV and at +50 mV, where the ideal OUT crosses a
+  rail and the loop opens, the point failed Newton, then gmin and source stepping and the
+  transient fallback, and ngspice abandoned each sweep. The deck still printed the last points
+  reached (18.7 and 21.2 mV) as the swing, and only ngspice's error kept them out of the table.
+- Cause: each .dc point starts from the one before, and as the loop opens a 1 mV step moves the
+  output stage's gate B by up to 0.24 V (sf_hot); the kit's PSP has no voltage limiting to bring
+  Newton back from that far (item 18).
+- Fix: steps of 0.1 mV, which solve directly at the four corners, and the deck prints no figure
+  unless both sweeps reach their ends in the running state. A transient into 20 pF, run once at
+  tt and not kept, ends at the same 4.545 and 9.760 mV.
