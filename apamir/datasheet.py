@@ -9,8 +9,9 @@ between the datasheet's lines `<!-- characteristics: begin -->` and `<!-- charac
 and signoff/pending, word for word, between `<!-- pending: begin -->` and `<!-- pending: end -->`.
 The source column names the netlists of the run, from DIR/netlists, as apamir.table does.
 
-A missing file, a line that does not parse, or a characteristic whose row the run lacks stops
-the script with exit status 1, and the datasheet is left as it was.
+A missing file, a line that does not parse, a characteristic whose row the configuration or the
+run lacks (every such row is named), or a typical column with no value at tt, stops the script
+with exit status 1, and the datasheet is left as it was.
 """
 
 import argparse
@@ -35,10 +36,22 @@ CHARACTERISTICS = [
     ("offset", "Input offset, mean -/+ 3 sigma", "30 mismatch samples, common mode 0 and 0.3 V", False),
     ("aol", "Open-loop DC gain", "VSENSE 20 mV", True),
     ("phase_margin", "Phase margin", "gain of 20, 20 pF load, VSENSE -5, 0 and 35 mV", True),
+    ("bandwidth", "Closed-loop bandwidth (-3 dB)", "VSENSE 20 mV, common mode 0.1 V, 20 pF load", True),
+    ("psrr_dc", "Supply rejection at DC, input-referred", "VSENSE 20 mV, ripple on VDD", True),
+    ("psrr_1k", "Supply rejection at 1 kHz, input-referred", "VSENSE 20 mV, ripple on VDD", True),
+    ("swing_low", "Output swing to VSS (OUT - VSS)", "input overdriven to VSENSE -80 mV, 20 pF load", True),
+    ("swing_high", "Output swing to VDD (VDD - OUT)", "input overdriven to VSENSE +100 mV, 20 pF load", True),
+    ("inp_current", "INP input current, positive into the pin", "normal mode, VSENSE 0 and 35 mV, "
+     "common mode 0 and 0.3 V", True),
+    ("inn_current", "INN input current, positive into the pin", "normal mode, VSENSE 0 and 35 mV, "
+     "common mode 0 and 0.3 V", True),
     ("enable_settling", "Error 200 us after EN rises", "VSENSE 20 mV, share of the final OUT - REF", True),
     ("set_window", "Set window after EN rises", "", True),
+    ("enable_out_min", "Lowest OUT during enable", "EN's rise to 200 us after it, VSENSE 20 mV", True),
+    ("enable_out_max", "Highest OUT during enable", "EN's rise to 200 us after it, VSENSE 20 mV", True),
     ("offset_testmode", "TM_OFS reading against the zero-input output", "VSENSE -5 and +35 mV applied", True),
     ("supply_current", "Supply current", "tt, 1.2 V, 27 C, VSENSE 35 mV", True),
+    ("shutdown_current", "Supply current in shutdown", "EN low", True),
     ("ref_current", "REF pin current", "VSENSE 35 mV", True),
     ("tail_copy", "ITEST against tail 1's current", "TM_ITAIL high, ITEST at 0.6 V", True),
     ("noise", "Input noise density at 1 kHz", "VSENSE 20 mV", True),
@@ -49,7 +62,6 @@ CHARACTERISTICS = [
     ("qfgsc_compliance", "QFG-SC source's compliance", "the fold source's devices, 99 % of its current at VSD 0.6 V",
      True),
 ]
-
 
 
 def typical(values_path, names):
@@ -79,6 +91,13 @@ def _number(text):
     return f"{float(text):.4g}"
 
 
+def missing_rows(found, rows):
+    """The characteristics whose row the run lacks, each with its reason, in the table's order."""
+    configured = {name for name, *_ in rows}
+    return [f"{name} ({'in the configuration, not in the run' if name in configured else 'not in the configuration'})"
+            for name, *_ in CHARACTERISTICS if name not in found]
+
+
 def render(table, rows, typ, date, extracted):
     by_about = {about: name for name, about, _ in rows}
     found = {}
@@ -86,6 +105,9 @@ def render(table, rows, typ, date, extracted):
         if line["Row"] not in by_about:
             raise TableError(f"no row of the configuration has the about text {line['Row']!r}")
         found[by_about[line["Row"]]] = line
+    missing = missing_rows(found, rows)
+    if missing:
+        raise TableError(f"the run has no row {', '.join(missing)}")
     view = "extracted " + ", ".join(extracted) if extracted else "schematic"
     out = [f"From the whole run `signoff run signoff/apamir.toml` of {date} at the corners tt, ss_cold, "
            "ff_hot and sf_hot (min and max over them, typ the median at tt). "
@@ -93,14 +115,14 @@ def render(table, rows, typ, date, extracted):
            "| parameter | conditions | min | typ | max | unit | limit | source |",
            "|---|---|---|---|---|---|---|---|"]
     for name, parameter, conditions, with_typ in CHARACTERISTICS:
-        if name not in found:
-            raise TableError(f"the run has no row {name}")
         line = found[name]
         if line["Worst"] in ("", "-"):
             low = mid = high = "not measured"
         else:
             low, high = _number(line["Least"]), _number(line["Greatest"])
-            mid = _number(typ[name]) if with_typ and name in typ else "-"
+            if with_typ and name not in typ:
+                raise TableError(f"the row {name} has a value but none at tt, for its typical column")
+            mid = _number(typ[name]) if with_typ else "-"
         source = source_of(name, view)
         out.append(f"| {parameter} | {conditions or '-'} | {low} | {mid} | {high} | {line['Unit']} | "
                    f"{line['Limit'] or 'none'} | {source} |")

@@ -1,0 +1,9 @@
+# Sheet
+
+<!-- characteristics: begin -->
+stale line
+<!-- characteristics: end -->
+
+<!-- pending: begin -->
+<!-- pending: end -->
+end
