@@ -1,20 +1,4 @@
-"""The crossings table, doc/crossings.rst, from one signoff sim folder a crossing.
-
-    python3 -m apamir.crossings names [--config CONFIG]
-    python3 -m apamir.crossings table [--config CONFIG] [--runs DIR] [--out FILE]
-
-names prints the crossings, the [[corner]] entries of CONFIG itself (not
-those of the files it includes). table reads DIR/NAME/spec/table.md for each
-crossing, the table that `signoff sim CONFIG BENCH... --corner NAME --out
-DIR/NAME` leaves, and writes FILE. Every value and verdict in it is signoff's.
-The generator only picks, for each row, the crossing with the least margin to
-the row's limit. For a row with no value it copies signoff's reason from the
-run's printout, DIR/NAME.log.
-
-A missing folder, a table line that does not parse, a status or limit it does
-not know, or a row that is not at every crossing stops the script with exit
-status 1, and FILE is left as it was.
-"""
+"""The crossings table, doc/crossings.rst, from one signoff sim folder a crossing."""
 
 import argparse
 import math
@@ -202,11 +186,23 @@ def render(config, corners, rows, results, benches, reasons):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=GENERATOR, description=__doc__.splitlines()[0])
-    parser.add_argument("action", choices=["names", "table"])
-    parser.add_argument("--config", default=CONFIG)
-    parser.add_argument("--runs", default="build/crossings")
-    parser.add_argument("--out", default="doc/crossings.rst")
+    parser = argparse.ArgumentParser(
+        prog=GENERATOR, formatter_class=argparse.RawDescriptionHelpFormatter,
+        description="The crossings table, doc/crossings.rst, from one signoff sim folder a crossing.",
+        epilog="Every value and verdict in the table is signoff's. For each row the generator only\n"
+               "picks the crossing with the least margin to the row's limit, and for a row with no\n"
+               "value it copies signoff's reason from the run's printout, RUNS/NAME.log.\n\n"
+               "Exit status 1: a missing folder, a table line that does not parse, a status or limit\n"
+               "that is not known, or a row that is not at every crossing. OUT is then left as it was.")
+    parser.add_argument("action", choices=["names", "table"],
+                        help="names: print the crossings, the [[corner]] entries of CONFIG itself (not "
+                             "those of the files it includes). table: read RUNS/NAME/spec/table.md of each "
+                             "crossing, as `signoff sim CONFIG BENCH... --corner NAME --out RUNS/NAME` "
+                             "leaves it, and write OUT")
+    parser.add_argument("--config", default=CONFIG, help="the crossings' configuration (default %(default)s)")
+    parser.add_argument("--runs", default="build/crossings",
+                        help="folder of the runs, one NAME folder and NAME.log a crossing (default %(default)s)")
+    parser.add_argument("--out", default="doc/crossings.rst", help="the generated table (default %(default)s)")
     args = parser.parse_args(argv)
     try:
         corners = crossings(args.config)

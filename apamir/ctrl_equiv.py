@@ -1,16 +1,4 @@
-"""Show by Yosys that ip/apamir_ctrl.spice is the same logic as the flow's synthesised netlist.
-
-    python3 -m apamir.ctrl_equiv NETLIST [--spice FILE] [--work DIR]
-
-NETLIST is the flow's 1_2_yosys.v, FILE defaults to ip/apamir_ctrl.spice and DIR to build/ctrl_equiv.
-The SPICE subcircuit is written into DIR as a Verilog netlist of the same kit cells (pins in the
-kit's SPICE order, supplies dropped), and flow/ctrl_equiv.tcl has Yosys prove every output equal,
-each cell taken as its function in the kit's Liberty. The ports must be the same, in the same order.
-The enable latch's loop is cut at ON, which both netlists name, so the proof holds for a common
-latch state. The delay cells are buffers to Yosys: the break before make is timed by the flow
-and simulated by the bbm bench. A SPICE file that can't be read, differing ports, a missing tool
-or an output not proven equal exits with status 1, said on stderr.
-"""
+"""Equivalence of ip/apamir_ctrl.spice and the flow's synthesised netlist, by Yosys."""
 
 import argparse
 import os
@@ -94,7 +82,8 @@ def port_directions(verilog):
 
 
 def to_verilog(spice, cells, module, directions):
-    """The subcircuit as a Verilog netlist, with the ports and directions of the flow's module."""
+    """The subcircuit as a Verilog netlist with the ports and directions of the flow's module, each
+    cell's pins taken in the kit's SPICE order and its supplies dropped."""
     name, ports, instances = spice
     wanted = [p for p, _ in directions] + list(SUPPLIES)
     if name != module or [p.upper() for p in ports] != [p.upper() for p in wanted]:
@@ -122,7 +111,11 @@ def to_verilog(spice, cells, module, directions):
 
 
 def prove(gold, gate, module, liberty, log):
-    """The number of signals that Yosys proves equal in gate and gold; its log goes to log."""
+    """The number of signals that Yosys proves equal in gate and gold; its log goes to log.
+
+    The enable latch's loop is cut at ON, which both netlists name, so the proof holds for a
+    common latch state. The delay cells are buffers to Yosys, so the break before make is timed by
+    the flow and simulated by the bbm bench instead (doc/failures.md, item 28)."""
     environment = dict(os.environ, CTRL_GOLD=str(gold), CTRL_GATE=str(gate), CTRL_MODULE=module,
                        CTRL_LIBERTY=str(liberty))
     try:
@@ -161,10 +154,19 @@ def check(netlist, spice, work):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("netlist")
-    parser.add_argument("--spice", default=str(ROOT / "ip" / "apamir_ctrl.spice"))
-    parser.add_argument("--work", default=str(ROOT / "build" / "ctrl_equiv"))
+    parser = argparse.ArgumentParser(
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+        description="Show by Yosys that ip/apamir_ctrl.spice is the same logic as the flow's synthesised netlist.",
+        epilog="The SPICE subcircuit is written into WORK as a Verilog netlist of the same kit cells, and\n"
+               "flow/ctrl_equiv.tcl has Yosys prove every output equal, each cell taken as its function in\n"
+               "the kit's Liberty. The ports must be the same, in the same order.\n\n"
+               "Exit status 1, said on stderr: a SPICE file that can't be read, differing ports, a missing\n"
+               "tool, or an output not proven equal.")
+    parser.add_argument("netlist", help="the flow's synthesised netlist, 1_2_yosys.v")
+    parser.add_argument("--spice", default=str(ROOT / "ip" / "apamir_ctrl.spice"),
+                        help="the control's subcircuit (default ip/apamir_ctrl.spice)")
+    parser.add_argument("--work", default=str(ROOT / "build" / "ctrl_equiv"),
+                        help="folder of the Verilog and Yosys's log (default build/ctrl_equiv)")
     args = parser.parse_args(argv)
     try:
         proven = check(args.netlist, args.spice, args.work)

@@ -1,18 +1,4 @@
-"""The datasheet's table of electrical characteristics, from the last whole sign-off run.
-
-    python3 -m apamir.datasheet [--run DIR] [--datasheet doc/datasheet.md]
-
-reads DIR/spec/table.md (each row's least and greatest value over the corners and points) and
-DIR/spec/values.csv (each value with its corner, for the typical column: the median of the
-values at tt), with the configuration's rows for their `about` text, and writes the table
-between the datasheet's lines `<!-- characteristics: begin -->` and `<!-- characteristics: end -->`,
-and signoff/pending, word for word, between `<!-- pending: begin -->` and `<!-- pending: end -->`.
-The source column names the netlists of the run, from DIR/netlists, as apamir.table does.
-
-A missing file, a line that does not parse, a characteristic whose row the configuration or the
-run lacks (every such row is named), or a typical column with no value at tt, stops the script
-with exit status 1, and the datasheet is left as it was.
-"""
+"""The datasheet's table of electrical characteristics, from the last whole sign-off run."""
 
 import argparse
 import csv
@@ -158,11 +144,24 @@ def stretch_misses(table, rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m apamir.datasheet", description=__doc__.splitlines()[0])
-    parser.add_argument("--run", default="build/signoff/apamir")
-    parser.add_argument("--config", default="signoff/apamir.toml")
-    parser.add_argument("--datasheet", default="doc/datasheet.md")
-    parser.add_argument("--pending", default="signoff/pending")
+    parser = argparse.ArgumentParser(
+        prog="python3 -m apamir.datasheet", formatter_class=argparse.RawDescriptionHelpFormatter,
+        description="The datasheet's table of electrical characteristics, from the last whole sign-off run.",
+        epilog="Each row's min and max are the least and greatest values over the corners and points in\n"
+               "RUN/spec/table.md, and its typ is the median of its values at tt in RUN/spec/values.csv.\n"
+               "The source column names the netlists of the run, from RUN/netlists, as apamir.table does.\n"
+               f"The table goes between the datasheet's lines {BEGIN} and\n"
+               f"{END}, and the pending list, word for word, between\n"
+               f"{PENDING_BEGIN} and {PENDING_END}.\n\n"
+               "Exit status 1: a missing file, a line that does not parse, a characteristic whose row the\n"
+               "configuration or the run lacks (every such row is named), or a typical column with no\n"
+               "value at tt. The datasheet is then left as it was.")
+    parser.add_argument("--run", default="build/signoff/apamir",
+                        help="folder of the whole run `signoff run signoff/apamir.toml` (default %(default)s)")
+    parser.add_argument("--config", default="signoff/apamir.toml",
+                        help="the configuration, for each row's about text (default %(default)s)")
+    parser.add_argument("--datasheet", default="doc/datasheet.md", help="the datasheet (default %(default)s)")
+    parser.add_argument("--pending", default="signoff/pending", help="the pending list (default %(default)s)")
     args = parser.parse_args(argv)
     try:
         table, date = read_run(args.run)

@@ -1,25 +1,6 @@
-"""Run a deck that reads the input stage's devices by name on the netlist that signoff simulates.
+"""Benches that name the front's devices, run on the netlist that signoff simulates."""
 
-    python3 -m apamir.extracted benches/headroom.sp     (as a command bench)
-
-The decks name devices below xdut.xamp.xfront as in the schematic (xdda.xm1a). On the
-extracted netlist of the drawn front the devices are renumbered and a device may be drawn as
-several units, but the nets keep the schematic's names (a net the match could not name is
-named first: unlabelled_nets). Each schematic device is therefore
-found by its nets: model, L, gate, body and the pair of source and drain. A name in a list
-(set pdevs = ( ... )) becomes the names of all devices that match it; an operating-point
-reference @n.xdut.xamp.xfront.NAME.nsg13_lv_pmos[q] becomes the sum over the units for a
-current (ids) and must match exactly one device otherwise. Every schematic device must be
-matched with its whole width.
-
-The extraction names a unit's drain and source as it finds them, so a copy of $SIGNOFF_NETLIST
-turns each unit back to its schematic device's drain and source (the same device, which then
-reads VDS with the schematic's sign). The deck is run by ngspice in $SIGNOFF_DIR after
-$SIGNOFF_HEADER and that copy, with its includes made absolute and its own .param values of the header's names left out. Its
-output goes to stdout for signoff; a missing input, a device that can't be matched, or an
-ngspice error exits with status 1.
-"""
-
+import argparse
 import os
 import re
 import subprocess
@@ -42,6 +23,10 @@ class RunError(RuntimeError):
 
 
 def key(device):
+    """What finds a schematic device among the drawn ones: model, L, gate, body, source and drain.
+
+    The extraction renumbers the devices and may draw one as several units, but its nets keep the
+    schematic's names, once unlabelled_nets has named those the match left unnamed."""
     nets = [n.lower() for n in device.nets]
     return (device.model, round(device.length, 4), nets[1], nets[3], frozenset((nets[0], nets[2])))
 
@@ -103,7 +88,8 @@ def rename_nets(text, renamed):
 
 
 def device_map(schematic_devices, run_devices):
-    """{schematic path (xdda.xm1a): [run paths]} for the MOS devices of the front."""
+    """{schematic path (xdda.xm1a): [run paths]} for the MOS devices of the front, each schematic
+    device matched with its whole width."""
     found = defaultdict(list)
     for device in run_devices:
         if device.model != "cap_cmim":
@@ -158,7 +144,11 @@ def orient(text, schematic_devices, top=FRONT):
 
 def rewrite(text, mapping, flat=True):
     """The deck's device and node names below xdut.xamp.xfront, as the run's netlist names them
-    (a node xdda.xt1 of the schematic is xdda_xt1 in a flat, extracted front)."""
+    (a node xdda.xt1 of the schematic is xdda_xt1 in a flat, extracted front).
+
+    A name in a list (set pdevs = ( ... )) becomes the names of all the units that match it. An
+    operating-point reference becomes the sum over the units for a current (ids), and must match
+    exactly one unit for any other quantity."""
     def reference(match):
         name, model, quantity = match.group(1).lower(), match.group(2), match.group(3)
         if name not in mapping:
@@ -221,11 +211,18 @@ def assemble(deck_path, text, header, netlist_path):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m apamir.extracted DECK", file=sys.stderr)
-        return 2
-    deck = argv[0]
+    parser = argparse.ArgumentParser(
+        prog="python3 -m apamir.extracted", formatter_class=argparse.RawDescriptionHelpFormatter,
+        description="Run a deck that reads the input stage's devices by name on the netlist that signoff\n"
+                    "simulates, as a command bench.",
+        epilog="The deck names the devices below xdut.xamp.xfront as in the schematic (xdda.xm1a). They are\n"
+               "found on the extracted front by their nets, and the deck is run by ngspice in $SIGNOFF_DIR\n"
+               "after $SIGNOFF_HEADER and a copy of $SIGNOFF_NETLIST with each unit turned back to its\n"
+               "schematic device's drain and source. ngspice's output goes to stdout for signoff.\n\n"
+               "Exit status 1, said on stderr: a missing input, a device that can't be matched, or an\n"
+               "ngspice error.")
+    parser.add_argument("deck", help="the bench deck, such as benches/headroom.sp")
+    deck = parser.parse_args(argv).deck
     try:
         missing = [v for v in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(v)]
         if missing:

@@ -1,15 +1,4 @@
-"""The control logic through the kit's stock OpenROAD flow, as the command bench flow.
-
-    python3 -m apamir.flow [--work DIR]          runs flow/flow.sh into DIR, then reads it
-    python3 -m apamir.flow --work DIR --read     reads a finished run in DIR
-
-DIR defaults to $SIGNOFF_DIR/flow, else build/flow. Figures go to stdout as `name = number`:
-slack_ns, the worst of the setup and hold slacks at the slow and fast corners from
-flow/report.tcl, and violations, the detailed router's violations plus the unrouted nets. The
-run must also carry the 5% derate, constrain every output, reach every switch control through
-the delay cells, and synthesise the same logic as ip/apamir_ctrl.spice (apamir.ctrl_equiv).
-Anything missing, garbled or different exits with status 1, said on stderr.
-"""
+"""The control logic through the kit's stock OpenROAD flow, as the command bench flow."""
 
 import argparse
 import math
@@ -143,9 +132,18 @@ def run_flow(work):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--work")
-    parser.add_argument("--read", action="store_true")
+    parser = argparse.ArgumentParser(
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+        description="The control logic through the kit's stock OpenROAD flow, as the command bench flow.",
+        epilog="Figures go to stdout as `name = number`: slack_ns, the worst of the setup and hold slacks\n"
+               "at the slow and fast corners from flow/report.tcl, and violations, the detailed router's\n"
+               "violations plus the unrouted nets. The run must also carry the 5% derate, constrain every\n"
+               "output, reach every switch control through the delay cells, and synthesise the same logic\n"
+               "as ip/apamir_ctrl.spice (apamir.ctrl_equiv).\n\n"
+               "Exit status 1, said on stderr: anything missing, garbled or different.")
+    parser.add_argument("--work", help="folder of the flow's run (default $SIGNOFF_DIR/flow, else build/flow)")
+    parser.add_argument("--read", action="store_true",
+                        help="read a finished run in WORK instead of running flow/flow.sh into it")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR")
     work = Path(args.work or (Path(folder, "flow") if folder else ROOT / "build" / "flow")).resolve()

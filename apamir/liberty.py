@@ -1,10 +1,4 @@
-"""Cell delays from a Liberty file, written as SDF for the kit cells that an RTL file instantiates.
-
-The kit's Verilog models carry zero delays in their specify blocks, so a simulation of the RTL
-would put tg n's and tg t's controls on the same instant. Each arc gets the least value of its
-cell_rise and cell_fall tables instead, so that every gap the logic is built to leave is seen at
-its smallest.
-"""
+"""Cell delays from a Liberty file, written as SDF for the kit cells that an RTL file instantiates."""
 
 import re
 
@@ -157,7 +151,12 @@ def rtl_instances(text):
 
 
 def sdf(design, instances, liberty_text):
-    """SDF text with an IOPATH for every arc of every instance, in ns."""
+    """SDF text with an IOPATH for every arc of every instance, in ns.
+
+    The kit's Verilog models carry zero delays in their specify blocks, which would put tg n's and
+    tg t's controls on the same instant (doc/failures.md, item 25). Each arc takes the least value
+    of its cell_rise and cell_fall tables, so that every gap the logic is built to leave is seen at
+    its smallest."""
     scale = time_unit_ns(liberty_text)
     cache = {}
     lines = ["(DELAYFILE", '  (SDFVERSION "3.0")', f'  (DESIGN "{design}")', "  (TIMESCALE 1ns)"]

@@ -1,16 +1,4 @@
-"""The full input-range sweep on the Verilog-A model at every corner, judged point by point as the
-gain row judges its five, and the model's closed-loop response and step, for doc/linearity.rst and
-doc/img.
-
-    python3 -m apamir.linearity --runs build/linearity --rst doc/linearity.rst --img doc/img
-
---runs is the folder of `signoff sim signoff/apamir.toml model --corner tt,ss_cold,ff_hot,sf_hot
---out RUNS`: each corner's spec/model/CORNER holds the corner's header.spice, the compiled model
-apamir.osdi and the fitted card apamir_fit.inc, and spec/values.csv the model bench's figures.
-benches/model_sweep.sp runs on each card in spec/model/CORNER/sweep. The gain's bounds are the
-locked row gain's (signoff/apamir.limits.toml). A corner without its card, a failed run or a
-sweep without the point v = 0 exits with status 1.
-"""
+"""The Verilog-A model's full input-range sweep, closed-loop response and step at every corner."""
 
 import argparse
 import csv
@@ -283,7 +271,18 @@ def write_rst(path, results, bounds, agreement, made_at):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m apamir.linearity", description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(
+        prog="python3 -m apamir.linearity", formatter_class=argparse.RawDescriptionHelpFormatter,
+        description="The full input-range sweep on the Verilog-A model at every corner, judged point by point\n"
+                    "as the gain row judges its five, and the model's closed-loop response and step, for\n"
+                    "doc/linearity.rst and doc/img.",
+        epilog="RUNS is the folder of `signoff sim signoff/apamir.toml model --corner tt,ss_cold,ff_hot,sf_hot\n"
+               "--out RUNS`. Each corner's RUNS/spec/model/CORNER holds the corner's header.spice, the\n"
+               "compiled model apamir.osdi and the fitted card apamir_fit.inc, and RUNS/spec/values.csv\n"
+               "holds the model bench's figures. benches/model_sweep.sp runs on each card in\n"
+               "RUNS/spec/model/CORNER/sweep. The gain's bounds are the locked row gain's\n"
+               "(signoff/apamir.limits.toml).\n\n"
+               "Exit status 1: a corner without its card, a failed run, or a sweep without the point v = 0.")
     parser.add_argument("--runs", required=True, help="the --out folder of the model bench's signoff sim")
     parser.add_argument("--rst", required=True, help="the generated document")
     parser.add_argument("--img", required=True, help="folder of the PNG plots")

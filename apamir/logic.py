@@ -1,14 +1,4 @@
-"""The control logic's bench: its reset test in Icarus, and the RTL in Icarus around the
-amplifier's model in ngspice (d_cosim), with every sequence checked from what the run shows.
-
-    python3 -m apamir.logic                 (as the command bench logic, in $SIGNOFF_DIR)
-    python3 -m apamir.logic --out DIR --vdd 1.2
-
-Each check prints one line that starts with pass or FAIL. The figure is
-failures = failed checks + unknown outputs of the reset test. A tool, file or
-report that is missing, a simulation that fails, or a run that never shows a
-case that a check needs exits with status 1 and prints no figure.
-"""
+"""The control logic's bench: its reset test in Icarus, and the RTL around the amplifier's model."""
 
 import argparse
 import os
@@ -535,11 +525,19 @@ def read_waves(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m apamir.logic")
+    parser = argparse.ArgumentParser(
+        prog="python3 -m apamir.logic", formatter_class=argparse.RawDescriptionHelpFormatter,
+        description="The control logic's bench, run by signoff as the command bench logic: its reset test in\n"
+                    "Icarus, and the RTL in Icarus around the amplifier's model in ngspice (d_cosim), with\n"
+                    "every sequence checked from what the run shows.",
+        epilog="Each check prints one line that starts with pass or FAIL. The figure is\n"
+               "failures = failed checks + unknown outputs of the reset test.\n\n"
+               "Exit status 1, with no figure: a tool, file or report that is missing, a simulation that\n"
+               "fails, or a run that never shows a case that a check needs.")
     parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="supply, V (default $SIGNOFF_VDD)")
-    parser.add_argument("--osdi", default=str(OSDI), help="the compiled model")
-    parser.add_argument("--rtl", default=str(RTL))
+    parser.add_argument("--osdi", default=str(OSDI), help="the compiled model (default build/model/apamir.osdi)")
+    parser.add_argument("--rtl", default=str(RTL), help="the control logic (default rtl/apamir_ctrl.sv)")
     args = parser.parse_args(argv)
     try:
         folder = args.out or os.environ.get("SIGNOFF_DIR")

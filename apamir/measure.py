@@ -1,27 +1,4 @@
-"""Measurements on ngspice results that a deck cannot make itself.
-
-Loop (benches aol and stability, file loop.txt):
-    A_OL [dB] = 20 log10(|T(f0)| / |beta(f0)|)         f0 the lowest frequency
-    f_c       = first f where |T| falls through 1       log-log interpolation
-    PM  [deg] = 180 + unwrapped phase of T at f_c       T ~ +A_OL beta near f0
-
-Loop gain from the two injections of a probe at the break point (Tian):
-    Tv = -v_x1 / v_y1      voltage injection: v_y = v_x + v_inj
-    Ti = -i_x2 / i_y2      current injection into y: i_y = i_x + i_inj
-    T  = (Tv Ti - 1) / (Tv + Ti + 2)
-
-Closed-loop bandwidth (bench bandwidth, file closed.txt):
-    f_3dB = first f where |A| falls through |A(f0)| / sqrt(2)   log-log interpolation
-
-Settling after enable (bench enable, files enable.txt and final.txt):
-    t_en  = first rising crossing of EN through VDD/2 after EN was below it
-    error = 100 |OUT(t_en + 200 us) - OUT_final| / (OUT_final - REF_final)   [%]
-read against the output's signal, final minus REF (Apamir specification,
-section 12).
-
-Every function checks its input and raises MeasureError where it cannot give
-a figure; none returns 0 or nan in place of one.
-"""
+"""Measurements on ngspice results that a deck cannot make itself."""
 
 import re
 
@@ -37,7 +14,9 @@ _NONFINITE = re.compile(r"[-+]?(?:nan|inf|infinity)", re.IGNORECASE)
 
 
 class MeasureError(ValueError):
-    """An input, or a result, from which no figure can be given."""
+    """An input, or a result, from which no figure can be given.
+
+    Every function here raises it in place of a figure, and none returns 0 or nan instead."""
 
 
 # --------------------------------------------------------------------------
@@ -192,7 +171,8 @@ def aol_db(T, beta):
 
 
 def tian_loop_gain(vx1, vy1, ix2, iy2):
-    """T = (Tv Ti - 1) / (Tv + Ti + 2) from the two injections of the probe.
+    """T = (Tv Ti - 1) / (Tv + Ti + 2) from the two injections of the probe (Tian), with
+    Tv = -vx1 / vy1 and Ti = -ix2 / iy2.
 
     vx1, vy1: the driving side's and the driven side's voltage with the
     voltage injection (v_y = v_x + v_inj); ix2: the current from x into y
@@ -278,7 +258,10 @@ def enable_time(time, en, vdd):
 
 
 def settle_error_pct(time, out, en, out_final, ref_final, vdd, after=200e-6):
-    """100 |OUT(t_en + after) - OUT_final| / (OUT_final - REF_final), in percent."""
+    """100 |OUT(t_en + after) - OUT_final| / (OUT_final - REF_final), in percent.
+
+    The error is read against the output's signal, final minus REF (Apamir specification,
+    section 12)."""
     time, out, en = _record(time, out, en)
     for name, value in (("OUT_final", out_final), ("REF_final", ref_final), ("after", after)):
         if not np.isfinite(value):

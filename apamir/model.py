@@ -1,18 +1,6 @@
-"""The model bench: block runs at the corner, the Verilog-A model's fit, and the model against the
-transistors in the same closed loop.
+"""The model bench: the Verilog-A model fitted to block runs, and against the transistors."""
 
-    python3 -m apamir.model        (signoff's command bench "model")
-
-In $SIGNOFF_DIR it compiles model/apamir.va with OpenVAF, runs benches/model_front.sp and
-benches/model_output.sp (the blocks) and benches/model_loop.sp (the closed loop) after
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the model's parameters, writes them as the .model card
-apamir_fit.inc, and runs benches/model_loop.sp again on the model. The input offset and the Miller
-capacitance are refined on the model until its zero-input output and closed-loop bandwidth match
-the transistors'. It prints gain_agree_pct, the largest disagreement of the closed-loop gain over
-the 15 points, and the model's figures; points.txt lists each point. Any failed simulation, a
-transistor .op outside the running state, or a fit that does not hold exits with status 1.
-"""
-
+import argparse
 import math
 import os
 import re
@@ -281,10 +269,21 @@ def model_run(folder, header, osdi, params, run):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        print("usage: python3 -m apamir.model   (run by signoff as the command bench model)", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(
+        prog="python3 -m apamir.model", formatter_class=argparse.RawDescriptionHelpFormatter,
+        description="The model bench, run by signoff as the command bench model: block runs at the corner,\n"
+                    "the Verilog-A model's fit, and the model against the transistors in the same closed loop.",
+        epilog="In $SIGNOFF_DIR, model/apamir.va is compiled with OpenVAF, benches/model_front.sp and\n"
+               "benches/model_output.sp (the blocks) and benches/model_loop.sp (the closed loop) run after\n"
+               "$SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the fitted parameters are written as the .model\n"
+               "card apamir_fit.inc, on which benches/model_loop.sp runs again. The input offset and the\n"
+               "Miller capacitance are refined on the model until its zero-input output and closed-loop\n"
+               "bandwidth match the transistors'.\n\n"
+               "It prints gain_agree_pct, the largest disagreement of the closed-loop gain over the 15\n"
+               "points, and the model's figures. points.txt lists each point.\n\n"
+               "Exit status 1: a failed simulation, a transistor .op outside the running state, or a fit\n"
+               "that does not hold.")
+    parser.parse_args(argv)
     try:
         missing = [v for v in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
                    if not os.environ.get(v)]

@@ -1,22 +1,4 @@
-"""The Verilog-A model's parameters from block runs, and the figures that compare it with the
-transistors.
-
-Input stage (both pairs swept together, each in turn 10 mV ahead of the other):
-    i(vb) = c - [I1(cm) tanh((v1 + a) / W1(cm)) - I2 tanh(v2 / W2)]
-    I1(cm) = I1 (1 + k_I (cm - cm_fit)),  W1(cm) = W1 (1 + k_W (cm - cm_fit))
-with an offset pair (a, c) of each common mode, which the model takes from the closed loop.
-Output stage, with u = ut (EKV, the stack as one device) and the pull-up as a current source:
-    i_sink = Is [F((vb - Vt) / (n u)) - F((vb - Vt - n vout) / (n u))] exp(vout / Va)
-    F(x) = ln(1 + exp(x / 2))^2
-    i_pull = Ipull (1 - exp(-(VDD - vout) / Vsat))
-Divider: FB - REF = k (OUT - REF), current (OUT - REF) / R.
-Offset: the input that, through the model's pairs and divider, gives OUT(0) - REF at zero input.
-Gain at each input v: (OUT(v) - OUT(0)) / v, as the gain row reads it (Apamir specification,
-section 12). Bandwidth: the first frequency at which |H| falls to |H(f0)| / sqrt(2), f0 the
-lowest, interpolated in log-log.
-
-Every function checks its input and raises MeasureError where it cannot give a figure.
-"""
+"""Fits of the Verilog-A model's parameters to block runs, and the model against the transistors."""
 
 import math
 
@@ -58,6 +40,10 @@ def _same_length(*arrays):
 
 def fit_pairs(sweeps, cm_fit=0.15):
     """Fit both pairs' tanh to the swept output current.
+
+    The current into B is c - [I1(cm) tanh((v1 + a) / W1(cm)) - I2 tanh(v2 / W2)], with I1 and
+    W1 linear in cm - cm_fit and an offset pair (a, c) of each common mode. The offsets are not
+    returned, because the model takes its offset from the closed loop.
 
     sweeps: {common mode: (v1, v2, i)}, arrays of pair 1's and pair 2's input and the current
     into B, at least three common modes for the slopes (one gives slopes of zero). Returns
@@ -180,6 +166,7 @@ def ekv_term(x):
 
 
 def sink_current(p, vb, vout, ut):
+    """The common source's current by the EKV law, its stack taken as one device with u = ut."""
     is_cs, vt, n, va = p
     return is_cs * (ekv_term((vb - vt) / (n * ut)) - ekv_term((vb - vt - n * vout) / (n * ut))) * np.exp(vout / va)
 
@@ -294,7 +281,8 @@ def fit_offset(params, zero_outputs):
 
 
 def gains(points):
-    """{(cm, v): gain} from {(cm, v): OUT}, each v against v = 0 at its common mode."""
+    """{(cm, v): gain} from {(cm, v): OUT}, each v against v = 0 at its common mode, as the gain
+    row reads it (Apamir specification, section 12)."""
     result = {}
     for (cm, v), out in points.items():
         if v == 0:

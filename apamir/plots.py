@@ -1,24 +1,4 @@
-"""The datasheet's plots, drawn from the run folders of a sign-off run.
-
-    python3 -m apamir.plots [--spec DIR] [--out DIR]
-
-reads, under DIR (default build/signoff/apamir/spec, the folders that
-`signoff run signoff/apamir.toml` leaves):
-    enable/tt/enable.txt             time, v(out), v(en), v(ref)   (bench enable)
-    enable/tt/qfg.txt                time, QN, VQN, QP, VQP, QSET  (bench enable)
-    stability/tt_vsense_0/loop.txt   frequency, tloop, beta      (bench stability)
-    noise/CORNER/noise.txt           frequency, inoise_spectrum  (bench noise)
-    mirror/tt/mirror.txt             v-sweep (VSD), iqfg, isc    (bench mirror)
-    offset/*_sample_*/run.log        vos_mv = number             (bench offset)
-and writes doc/img/enable.png, qfg.png, loop.png, noise.png, mirror.png and
-offset.png (small PNGs, committed with this generator). Each plot's title names its bench and
-corner, and the netlists of the run: "extracted apamir_front" where the run
-simulated that cell's extracted netlist (its file in DIR/../netlists), else
-"schematic".
-
-A folder or file that is missing, or a file that read_wrdata refuses, stops
-the script with exit status 1 and no plot is written.
-"""
+"""The datasheet's plots, drawn from the run folders of a sign-off run."""
 
 import argparse
 import re
@@ -207,9 +187,24 @@ def netlists(spec):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m apamir.plots", description=__doc__.splitlines()[0])
-    parser.add_argument("--spec", default="build/signoff/apamir/spec")
-    parser.add_argument("--out", default="doc/img")
+    parser = argparse.ArgumentParser(
+        prog="python3 -m apamir.plots", formatter_class=argparse.RawDescriptionHelpFormatter,
+        description="The datasheet's plots, drawn from the run folders of a sign-off run.",
+        epilog="Inputs, under SPEC:\n"
+               "  enable/tt/enable.txt             time, v(out), v(en), v(ref)   (bench enable)\n"
+               "  enable/tt/qfg.txt                time, QN, VQN, QP, VQP, QSET  (bench enable)\n"
+               "  stability/tt_vsense_0/loop.txt   frequency, tloop, beta        (bench stability)\n"
+               "  noise/CORNER/noise.txt           frequency, inoise_spectrum    (bench noise)\n"
+               "  mirror/tt/mirror.txt             v-sweep (VSD), iqfg, isc      (bench mirror)\n"
+               "  offset/*_sample_*/run.log        vos_mv = number               (bench offset)\n\n"
+               "Outputs, in OUT: enable.png, qfg.png, loop.png, noise.png, mirror.png and offset.png. Each\n"
+               "plot's title names its bench and corner, and the netlists of the run: \"extracted\n"
+               "apamir_front\" where the run simulated that cell's extracted netlist (its file in\n"
+               "SPEC/../netlists), else \"schematic\".\n\n"
+               "Exit status 1: a folder or file that is missing, or a file that read_wrdata refuses.")
+    parser.add_argument("--spec", default="build/signoff/apamir/spec",
+                        help="the spec folder that `signoff run signoff/apamir.toml` leaves (default %(default)s)")
+    parser.add_argument("--out", default="doc/img", help="folder of the PNG plots (default %(default)s)")
     args = parser.parse_args(argv)
     import matplotlib
     matplotlib.use("Agg")

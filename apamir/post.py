@@ -1,25 +1,4 @@
-"""Figures that the loop and enable benches print after ngspice has run.
-
-    python3 -m apamir.post loop   [--dir DIR]
-        reads DIR/loop.txt: frequency, tloop (complex), beta (complex)
-        prints aol_db, pm_deg, ugf_hz, beta
-    python3 -m apamir.post settle [--dir DIR] [--vdd V] [--after S]
-        reads DIR/enable.txt: time, v(out), v(en)
-              DIR/final.txt:  the .op with EN high, v(out), v(ref), v(en)
-        prints settle_err_pct, t_en_us
-    python3 -m apamir.post bandwidth [--dir DIR]
-        reads DIR/closed.txt: frequency, gain (complex, OUT / (INP - INN))
-        prints bw_khz, the -3 dB frequency
-    python3 -m apamir.post gain [--dir DIR]
-        reads DIR/gains.txt: one row of gain_* columns (the gain at each input point)
-        prints gain_worst, the one farthest from 20 V/V
-
-DIR defaults to $SIGNOFF_DIR, V to $SIGNOFF_VDD, S to 200e-6 (Apamir
-specification, section 8). Figures go to stdout as `name = number` and only
-once all of them are known. Exit status 0: figures printed; 1: no figure can be
-given (missing file or column, garbled or non-finite number, too few points,
-undecidable result), said on stderr; 2: bad command line.
-"""
+"""Figures that the loop and enable benches print after ngspice has run."""
 
 import argparse
 import os
@@ -115,18 +94,35 @@ def gain(args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m apamir.post", description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(
+        prog="python3 -m apamir.post", formatter_class=argparse.RawDescriptionHelpFormatter,
+        description="Figures that the loop and enable benches print after ngspice has run.",
+        epilog="Figures go to stdout as `name = number`, and only once all of them are known.\n\n"
+               "Exit status 0: figures printed. 1: no figure can be given (missing file or column, garbled\n"
+               "or non-finite number, too few points, undecidable result), said on stderr. 2: bad command\n"
+               "line.")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, function, text in (("loop", loop, "phase margin, crossover and open-loop gain from loop.txt"),
-                                 ("bandwidth", bandwidth, "the closed-loop -3 dB frequency from closed.txt"),
-                                 ("settle", settle, "settling error after enable from enable.txt and final.txt"),
-                                 ("gain", gain, "the gain farthest from 20 V/V from gains.txt")):
-        command = commands.add_parser(name, help=text)
+    for name, function, text, details in (
+            ("loop", loop, "phase margin, crossover and open-loop gain from loop.txt",
+             "Reads DIR/loop.txt (frequency, tloop and beta, both complex) and prints aol_db, pm_deg,\n"
+             "ugf_hz and beta."),
+            ("bandwidth", bandwidth, "the closed-loop -3 dB frequency from closed.txt",
+             "Reads DIR/closed.txt (frequency, gain = OUT / (INP - INN), complex) and prints bw_khz, the\n"
+             "-3 dB frequency."),
+            ("settle", settle, "settling error after enable from enable.txt and final.txt",
+             "Reads DIR/enable.txt (time, v(out), v(en)) and DIR/final.txt (the .op with EN high: v(out),\n"
+             "v(ref), v(en)) and prints settle_err_pct and t_en_us."),
+            ("gain", gain, "the gain farthest from 20 V/V from gains.txt",
+             "Reads DIR/gains.txt (one row of gain_* columns, the gain at each input point) and prints\n"
+             "gain_worst, the one farthest from 20 V/V.")):
+        command = commands.add_parser(name, help=text, description=details,
+                                      formatter_class=argparse.RawDescriptionHelpFormatter)
         command.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
         command.set_defaults(function=function)
         if name == "settle":
             command.add_argument("--vdd", type=float, help="supply in V (default $SIGNOFF_VDD)")
-            command.add_argument("--after", type=float, default=200e-6, help="time after EN rises, s (default 200e-6)")
+            command.add_argument("--after", type=float, default=200e-6,
+                                 help="time after EN rises, s (default 200e-6, Apamir specification, section 8)")
     args = parser.parse_args(argv)
     try:
         figures = args.function(args)

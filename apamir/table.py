@@ -1,29 +1,4 @@
-"""The README's table of results, from the last whole sign-off run.
-
-    python3 -m apamir.table [--run DIR] [--readme README.md] [--pending signoff/pending]
-
-reads DIR/spec/table.md (default DIR build/signoff/apamir: the table that
-`signoff run signoff/apamir.toml` leaves, one line a row, keyed by the
-row's `about` text), the configuration's rows (signoff/apamir.toml and the
-limits file it includes, for each row's name and its `about`) and the
-pending list, and writes the table between the README's lines
-`<!-- results: begin -->` and `<!-- results: end -->`, with the run's date.
-
-Columns: row (its name in the configuration), limit, worst value with its
-unit, where (corner and point), state: met, missed and pending (the row is
-in signoff/pending), missed (a stretch row, which gates nothing), measured
-(a stretch row with no limit), or not measured, and the netlists the figure comes from:
-"schematic" where every block ran on its schematic, or "extracted CELL" where
-the run simulated CELL's extracted netlist (a file DIR/netlists/CELL.spice,
-beside the other blocks' CELL.schematic.spice). signoff's own status words
-say "on the schematic" for every row (it names the top level, which has no
-layout); this column is read from the netlists folder instead. Nothing else
-is recomputed here: every figure is signoff's.
-
-A missing file, a table line that does not parse, or a row of the table
-that no configuration row's `about` names, stops the script with exit status
-1, and the README is left as it was.
-"""
+"""The README's table of results, from the last whole sign-off run."""
 
 import argparse
 import datetime
@@ -140,7 +115,11 @@ def state(status, name, stretch, pending):
 
 
 def extracted_cells(run):
-    """The cells whose extracted netlist the run simulated, from its netlists folder."""
+    """The cells whose extracted netlist the run simulated, from its netlists folder.
+
+    signoff's status words say "on the schematic" for every row, because they name the top level,
+    which has no layout, so the netlists are read from this folder instead. A cell that ran
+    extracted has its file CELL.spice there, beside the other blocks' CELL.schematic.spice."""
     folder = Path(run) / "netlists"
     if not folder.is_dir():
         raise TableError(f"{folder}: no netlists folder, so the netlists of the run are unknown")
@@ -194,11 +173,23 @@ def read_run(run):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m apamir.table", description=__doc__.splitlines()[0])
-    parser.add_argument("--run", default="build/signoff/apamir")
-    parser.add_argument("--config", default="signoff/apamir.toml")
-    parser.add_argument("--readme", default="README.md")
-    parser.add_argument("--pending", default="signoff/pending")
+    parser = argparse.ArgumentParser(
+        prog="python3 -m apamir.table", formatter_class=argparse.RawDescriptionHelpFormatter,
+        description="The README's table of results, from the last whole sign-off run.",
+        epilog="Each line of RUN/spec/table.md is a row, keyed by its about text, which names a row of the\n"
+               "configuration. The table goes between the README's lines\n"
+               f"{BEGIN} and {END}, with the run's date. Every figure is\n"
+               "signoff's and nothing is recomputed here. The from column names the run's netlists, from\n"
+               "RUN/netlists.\n\n"
+               "Exit status 1: a missing file, a table line that does not parse, or a row of the table\n"
+               "that no configuration row's about names. The README is then left as it was.")
+    parser.add_argument("--run", default="build/signoff/apamir",
+                        help="folder of the whole run `signoff run signoff/apamir.toml` (default %(default)s)")
+    parser.add_argument("--config", default="signoff/apamir.toml",
+                        help="the configuration and the limits file it includes (default %(default)s)")
+    parser.add_argument("--readme", default="README.md", help="the README (default %(default)s)")
+    parser.add_argument("--pending", default="signoff/pending",
+                        help="the pending list, whose rows are marked pending (default %(default)s)")
     args = parser.parse_args(argv)
     try:
         table, date = read_run(args.run)
