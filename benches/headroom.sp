@@ -52,8 +52,7 @@ foreach pt 1 2
       set wdev = $d
     end
   end
-  * stacks: VDS from the nodes, VDsat from the segment at the source end (XM5A20, the first
-  * chain's last block; both chains alike)
+  * stacks: VDS from the nodes, VDsat from the segment at the source end
   foreach k 1 2 3 4 5 6 7
     if $k = 1
       set s = xdda.t1_lower
@@ -68,12 +67,12 @@ foreach pt 1 2
     if $k = 3
       set s = xload.m5a
       let vds = v(xdut.xamp.xfront.xa)
-      let vdsat = @n.xdut.xamp.xfront.xload.xm5a20.xn10.nsg13_lv_nmos[vdss]
+      let vdsat = @n.xdut.xamp.xfront.xload.xm5a10.xn10.nsg13_lv_nmos[vdss]
     end
     if $k = 4
       set s = xload.m5b
       let vds = v(xdut.xamp.xfront.xb)
-      let vdsat = @n.xdut.xamp.xfront.xload.xm5b20.xn10.nsg13_lv_nmos[vdss]
+      let vdsat = @n.xdut.xamp.xfront.xload.xm5b10.xn10.nsg13_lv_nmos[vdss]
     end
     if $k = 5
       set s = xload.m6a
