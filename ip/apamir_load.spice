@@ -35,11 +35,8 @@ XM6B3 M6B_2 G6B XB VSS sg13_lv_nmos w=4u l=0.5u
 XCQN QN A cap_cmim w=36.5u l=36.5u
 
 * LOWER STACKS
-* Segments of L=0.13: the halo implant lifts VT, so the gate A stays high enough for M6A above
-* XA when hot. Each side is two chains of 200 segments in parallel (1508 um2 a side) with W/L 2.2
-* in all, so the stack saturates from about 0.16 V. The area keeps the load's offset current small,
-* and the gain's spread under mismatch follows it. Two W=29 chains rather than one W=58 device keep
-* every N+ within 20 um of a substrate tie (LU.b).
+* 100 segments of L=0.13: the halo implant lifts VT, so the gate A stays high enough for M6A above
+* XA when hot, while W/L 2.2 in all keeps the stack saturated from about 0.16 V (377 um2 a stack)
 XM5A1 XA A M5A_1 VSS apamir_nseg10
 XM5A2 M5A_1 A M5A_2 VSS apamir_nseg10
 XM5A3 M5A_2 A M5A_3 VSS apamir_nseg10
@@ -49,37 +46,7 @@ XM5A6 M5A_5 A M5A_6 VSS apamir_nseg10
 XM5A7 M5A_6 A M5A_7 VSS apamir_nseg10
 XM5A8 M5A_7 A M5A_8 VSS apamir_nseg10
 XM5A9 M5A_8 A M5A_9 VSS apamir_nseg10
-XM5A10 M5A_9 A M5A_10 VSS apamir_nseg10
-XM5A11 M5A_10 A M5A_11 VSS apamir_nseg10
-XM5A12 M5A_11 A M5A_12 VSS apamir_nseg10
-XM5A13 M5A_12 A M5A_13 VSS apamir_nseg10
-XM5A14 M5A_13 A M5A_14 VSS apamir_nseg10
-XM5A15 M5A_14 A M5A_15 VSS apamir_nseg10
-XM5A16 M5A_15 A M5A_16 VSS apamir_nseg10
-XM5A17 M5A_16 A M5A_17 VSS apamir_nseg10
-XM5A18 M5A_17 A M5A_18 VSS apamir_nseg10
-XM5A19 M5A_18 A M5A_19 VSS apamir_nseg10
-XM5A20 M5A_19 A VSS VSS apamir_nseg10
-XM5A21 XA A M5A_21 VSS apamir_nseg10
-XM5A22 M5A_21 A M5A_22 VSS apamir_nseg10
-XM5A23 M5A_22 A M5A_23 VSS apamir_nseg10
-XM5A24 M5A_23 A M5A_24 VSS apamir_nseg10
-XM5A25 M5A_24 A M5A_25 VSS apamir_nseg10
-XM5A26 M5A_25 A M5A_26 VSS apamir_nseg10
-XM5A27 M5A_26 A M5A_27 VSS apamir_nseg10
-XM5A28 M5A_27 A M5A_28 VSS apamir_nseg10
-XM5A29 M5A_28 A M5A_29 VSS apamir_nseg10
-XM5A30 M5A_29 A M5A_30 VSS apamir_nseg10
-XM5A31 M5A_30 A M5A_31 VSS apamir_nseg10
-XM5A32 M5A_31 A M5A_32 VSS apamir_nseg10
-XM5A33 M5A_32 A M5A_33 VSS apamir_nseg10
-XM5A34 M5A_33 A M5A_34 VSS apamir_nseg10
-XM5A35 M5A_34 A M5A_35 VSS apamir_nseg10
-XM5A36 M5A_35 A M5A_36 VSS apamir_nseg10
-XM5A37 M5A_36 A M5A_37 VSS apamir_nseg10
-XM5A38 M5A_37 A M5A_38 VSS apamir_nseg10
-XM5A39 M5A_38 A M5A_39 VSS apamir_nseg10
-XM5A40 M5A_39 A VSS VSS apamir_nseg10
+XM5A10 M5A_9 A VSS VSS apamir_nseg10
 XM5B1 XB A M5B_1 VSS apamir_nseg10
 XM5B2 M5B_1 A M5B_2 VSS apamir_nseg10
 XM5B3 M5B_2 A M5B_3 VSS apamir_nseg10
@@ -89,37 +56,7 @@ XM5B6 M5B_5 A M5B_6 VSS apamir_nseg10
 XM5B7 M5B_6 A M5B_7 VSS apamir_nseg10
 XM5B8 M5B_7 A M5B_8 VSS apamir_nseg10
 XM5B9 M5B_8 A M5B_9 VSS apamir_nseg10
-XM5B10 M5B_9 A M5B_10 VSS apamir_nseg10
-XM5B11 M5B_10 A M5B_11 VSS apamir_nseg10
-XM5B12 M5B_11 A M5B_12 VSS apamir_nseg10
-XM5B13 M5B_12 A M5B_13 VSS apamir_nseg10
-XM5B14 M5B_13 A M5B_14 VSS apamir_nseg10
-XM5B15 M5B_14 A M5B_15 VSS apamir_nseg10
-XM5B16 M5B_15 A M5B_16 VSS apamir_nseg10
-XM5B17 M5B_16 A M5B_17 VSS apamir_nseg10
-XM5B18 M5B_17 A M5B_18 VSS apamir_nseg10
-XM5B19 M5B_18 A M5B_19 VSS apamir_nseg10
-XM5B20 M5B_19 A VSS VSS apamir_nseg10
-XM5B21 XB A M5B_21 VSS apamir_nseg10
-XM5B22 M5B_21 A M5B_22 VSS apamir_nseg10
-XM5B23 M5B_22 A M5B_23 VSS apamir_nseg10
-XM5B24 M5B_23 A M5B_24 VSS apamir_nseg10
-XM5B25 M5B_24 A M5B_25 VSS apamir_nseg10
-XM5B26 M5B_25 A M5B_26 VSS apamir_nseg10
-XM5B27 M5B_26 A M5B_27 VSS apamir_nseg10
-XM5B28 M5B_27 A M5B_28 VSS apamir_nseg10
-XM5B29 M5B_28 A M5B_29 VSS apamir_nseg10
-XM5B30 M5B_29 A M5B_30 VSS apamir_nseg10
-XM5B31 M5B_30 A M5B_31 VSS apamir_nseg10
-XM5B32 M5B_31 A M5B_32 VSS apamir_nseg10
-XM5B33 M5B_32 A M5B_33 VSS apamir_nseg10
-XM5B34 M5B_33 A M5B_34 VSS apamir_nseg10
-XM5B35 M5B_34 A M5B_35 VSS apamir_nseg10
-XM5B36 M5B_35 A M5B_36 VSS apamir_nseg10
-XM5B37 M5B_36 A M5B_37 VSS apamir_nseg10
-XM5B38 M5B_37 A M5B_38 VSS apamir_nseg10
-XM5B39 M5B_38 A M5B_39 VSS apamir_nseg10
-XM5B40 M5B_39 A VSS VSS apamir_nseg10
+XM5B10 M5B_9 A VSS VSS apamir_nseg10
 
 * CASCODE REGULATOR
 XRTL XRT PB VDD VDD sg13_lv_pmos w=10u l=10u

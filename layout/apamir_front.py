@@ -21,12 +21,11 @@ TOP = "apamir_front"
 # One line a row, bottom to top: the devices by instance path below apamir_dda and apamir_load
 # (XM5A1.XN3), and how they are cut. A device is cut into units of `unit` um of width; a series
 # stack keeps its segments and is cut into `chain` pieces, and stacks alike in nets and sizes form
-# one group. `lines` spreads a row over that many lines, with its groups in the orders normal,
-# reversed, reversed, normal and so on, so that the pieces at each place along a stack share their
-# centroid between the sides, not only the stacks as a whole. Each pMOS row sits in an n-well on
-# its body net, and rows on one net share their wells and the tap strips between them.
+# one group. `lines` spreads a row over that many lines, every other one with its groups in
+# reverse order. Each pMOS row sits in an n-well on its body net, and rows on one net share their
+# wells and the tap strips between them.
 ROWS = [
-    ("stacks", ["XM5A*", "XM5B*"], {"chain": 4, "lines": 4}),
+    ("stacks", ["XM5A*", "XM5B*"], {"chain": 2}),
     ("pair2", ["XM2A*", "XM2B*"], {"unit": 12.5, "lines": 4}),
     ("pair1", ["XM1A*", "XM1B*"], {"unit": 12.5, "lines": 4}),
     ("tails", ["XT1[A-D]*", "XT2[A-D]*", "XTC[A-D]*"], {"chain": 1, "lines": 2}),
@@ -215,7 +214,7 @@ def row_units(row, devices, ports, all_devices):
             size = len(group) // lines
             parts.append(group[line * size:(line + 1) * size])
         order = centroid_order([len(part) for part in parts])
-        if (line ^ (line >> 1)) % 2:
+        if line % 2:
             order = [len(parts) - 1 - g for g in centroid_order([len(part) for part in parts[::-1]])]
         taken = [0] * len(parts)
         units = []

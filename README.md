@@ -188,11 +188,10 @@ script on the kit's PCells. It reads the devices, their sizes and nets from the 
 lower stacks' apamir_nseg10 blocks flattened to their segments), and a short placement table
 groups them into rows:
 
-- the lower stacks M5A and M5B, two chains of 200 segments a side, as four lines of 50-segment
-  pieces on shared diffusion in ABBA, BAAB, BAAB and ABBA order, so that the pieces at each place
-  along the chains have their centroid in common between the A and B sides;
-- each input pair as four lines of its sixteen 12.5 um units in the same order, with the bodies
-  on VDD;
+- the lower stacks M5A and M5B as one row of 100-segment chains on shared diffusion, cut into
+  ABBA pieces;
+- each input pair as four lines of its sixteen 12.5 um units in ABBA and BAAB order, with the
+  bodies on VDD;
 - the tails' and the tail copy's strings of two L=8 units interdigitated over two lines, the fold
   sources with the regulator's tail, and the upper pMOS devices with the regulator's pair, in the
   supply well;
@@ -202,9 +201,8 @@ Every row has dummies at its ends and tap strips above and below. Neighbouring r
 well net (the pairs and the tails, all on VDD) share one n-well and the tap strips between them.
 Each net runs on one straight Metal2 track along a row and one Metal3 spine beside the rows,
 where the ports are labelled. CQN and CR sit beside the shorter rows or above them, whichever
-leaves the block lower. A resize needs only new lines in the placement table. The script
-measures its own output against LU.b and the wide-metal spacing rules, and stops with an error
-when either is broken.
+leaves the block lower. A resize needs only new lines in the placement table. The script measures its own output against
+LU.b and the wide-metal spacing rules, and stops with an error when either is broken.
 
 The pairs' units are 12.5 um wide, in the schematic as in the layout, because the kit's pMOS
 model reads a threshold up to 0.13 V higher for fingers wider than about 16 um
@@ -215,18 +213,17 @@ model reads a threshold up to 0.13 V higher for fingers wider than about 16 um
 signoff/apamir_front.toml signs the block off alone (kind analog): DRC, LVS and extraction, and
 the row front_gain on the extracted netlist. signoff/apamir.toml simulates the extracted front
 inside the whole amplifier. Figures of `signoff run -j 2 signoff/apamir_front.toml` of
-2026-12-26 on the lower stacks of two 200-segment chains a side (extracted layout). The split of
-the wiring capacitance and the gate area are summed from that run's extracted netlist, and LU.b
-is the script's own figure on the drawn layout (`make layout`):
+2026-12-25 on the pairs of 12.5 um units with their bodies on VDD (extracted layout, except the
+script's own LU.b figure on the drawn layout):
 
 | Figure | Value |
 |---|---|
-| Area | 61800 um2 (144.8 x 426.7 um) |
-| Devices | 926 drawn: 890 MOS units, 34 shorted dummies, 2 MIM capacitors (881 in the schematic) |
-| Wiring capacitance | 5390 fF in all, of which 1570 fF lies between gate nets and their devices' body nets (13400 um2 of gate, dummies included) |
+| Area | 44400 um2 (142 x 312.5 um) |
+| Devices | 320 drawn: 290 MOS units, 28 shorted dummies, 2 MIM capacitors (281 in the schematic) |
+| Wiring capacitance | 2860 fF in all, of which 1240 fF lies between gate nets and their devices' body nets (11100 um2 of gate, dummies included) |
 | front_gain, worst (ss_cold, common mode 0) | 84.1 dB (at least 39.5) |
 | front_gain, typical (tt) | 88.2 dB |
-| LU.b, farthest N+ from a tie (script's own figure, drawn layout) | 18.7 um (at most 20) |
+| LU.b, farthest N+ from a tie (script's own figure, drawn layout) | 18.1 um |
 
 ## Layout of the repository
 
