@@ -12,6 +12,7 @@ PYTHON_PACKAGES := numpy scipy pytest matplotlib klayout
 CONFIG := signoff/apamir.toml
 CROSSINGS := crossings/apamir_crossings.toml
 CROSSING_BENCHES := headroom gain stability enable
+NOISE_PARTS := noise/apamir_noise.toml
 JOBS ?= 2
 .DEFAULT_GOAL := test
 CONFIGS = $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
@@ -25,7 +26,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export FLOW_HOME ?= /opt/orfs/flow
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: help test pytest function sim venv clean nodeset plots table datasheet crossings layout layout-png flow ctrl-equiv model linearity logic
+.PHONY: help test pytest function sim venv clean nodeset plots table datasheet crossings noise-parts layout layout-png flow ctrl-equiv model linearity logic
 
 help:
 	@echo "make test                      pytest, the layout and the model, then signoff run on each configuration in signoff/"
@@ -40,6 +41,7 @@ help:
 	@echo "make table                     the README's table from the last whole run"
 	@echo "make datasheet                 doc/datasheet.md's characteristics and pending rows from the last whole run"
 	@echo "make crossings                 the short benches at every crossing, then doc/crossings.rst"
+	@echo "make noise-parts               each block's share of the noise at 1 kHz, at the four corners"
 	@echo "make flow                      rtl/apamir_ctrl.sv through the stock OpenROAD flow, its slack and violations"
 	@echo "make ctrl-equiv                ip/apamir_ctrl.spice against the netlist of the last make flow, by Yosys"
 	@echo "make model                     build/model/apamir.osdi from model/apamir.va (OpenVAF)"
@@ -131,6 +133,14 @@ crossings: venv
 	done
 	python3 -m apamir.crossings table --config $(CROSSINGS) --runs build/crossings --out doc/crossings.rst
 	echo "make crossings: wrote doc/crossings.rst"
+
+# Not part of CI
+noise-parts: venv layout
+	signoff sim $(NOISE_PARTS) noise_parts --corner tt,ss_cold,ff_hot,sf_hot -j $(JOBS) --out build/noise_parts
+	for corner in tt ss_cold ff_hot sf_hot; do
+	  echo "== $$corner"
+	  grep '^# ' build/noise_parts/spec/noise_parts/$$corner/post.log
+	done
 
 flow:
 	python3 -m apamir.flow --work build/flow

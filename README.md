@@ -140,7 +140,8 @@ BENCH=name CORNER=tt` (one bench at one corner), `make pytest`, `make logic` (th
 test and bench), `make flow` (the control through the stock OpenROAD flow), `make ctrl-equiv`,
 `make nodeset` (the DC benches' start-up hints), `make plots`, `make table` (the table above),
 `make datasheet`, `make linearity` (the model's full input-range sweep, outside CI),
-`make crossings` (the short benches at the crossings of the ranges, outside CI) and
+`make crossings` (the short benches at the crossings of the ranges, outside CI), `make
+noise-parts` (each block's share of the noise at 1 kHz at the four corners, outside CI) and
 `make layout-png` (the layout picture below); `make help` lists them.
 
 ## Sign-off
@@ -245,6 +246,7 @@ script's own LU.b figure on the drawn layout):
 - tests/faults/: planted faults, each a patch that a [[fault]] applies to a copy.
 - crossings/: the configuration of the crossings, outside signoff/ so that CI does not run it.
 - nodeset/: the configuration that adds the settle bench for `make nodeset`, outside signoff/ too.
+- noise/: the configuration that adds the noise_parts bench for `make noise-parts`, outside signoff/ too.
 - doc/: the datasheet (datasheet.md), the review table (design_review.rst), the model's linearity
   sweep (linearity.rst, written by `make linearity`), the crossings table (crossings.rst, written by
   `make crossings`), the design failures with their causes and fixes (failures.md), the plots
