@@ -36,11 +36,13 @@ XLTU CT QP XLT VDD sg13_lv_pmos w=0.16u l=0.3u   ; 20 nA into the timer cap
 
 * VQN LEVEL
 * VQN = V(XQ) + VGS(MR6). XQ follows the lower stacks' saturation edge. MR6 is the load's M6
-* at 3.5 times lower current density, so XA sits n UT ln 3.5 below XQ: 0.15 V at ss_cold to
-* 0.19 V at ff_hot (extracted front), inside the window between the lower stacks' VDsat and pair 1's at INN = 0.
-XMR6A VQN VQN MR6_1 VSS sg13_lv_nmos w=7u l=0.5u
-XMR6B MR6_1 VQN MR6_2 VSS sg13_lv_nmos w=7u l=0.5u
-XMR6C MR6_2 VQN XQ VSS sg13_lv_nmos w=7u l=0.5u
+* at 2 times lower current density, so XA sits n UT ln 2 below XQ: 0.17 V at ss_cold to
+* 0.22 V at ff_hot (extracted front), inside the window between the lower stacks' VDsat and pair 1's at INN = 0.
+* Pair 1's VDS at INN = 0 then sits near its saturation edge, where the gm it gains with VDS as
+* INN rises cancels the gm its body effect takes away (CMRR at sf_hot, doc/failures.md, item 32).
+XMR6A VQN VQN MR6_1 VSS sg13_lv_nmos w=4u l=0.5u
+XMR6B MR6_1 VQN MR6_2 VSS sg13_lv_nmos w=4u l=0.5u
+XMR6C MR6_2 VQN XQ VSS sg13_lv_nmos w=4u l=0.5u
 * TR is the wide top of the self-cascode replica, BR its lower-stack part at 0.3 uA
 XTR1 GR GR TR_1 VSS sg13_lv_nmos w=5u l=0.13u
 XTR2 TR_1 GR XQ VSS sg13_lv_nmos w=5u l=0.13u
