@@ -39,7 +39,7 @@ XLTU CT QP XLT VDD sg13_lv_pmos w=0.16u l=0.3u   ; 20 nA into the timer cap
 * at 2 times lower current density, so XA sits n UT ln 2 below XQ: 0.17 V at ss_cold to
 * 0.22 V at ff_hot (extracted front), inside the window between the lower stacks' VDsat and pair 1's at INN = 0.
 * Pair 1's VDS at INN = 0 then sits near its saturation edge, where the gm it gains with VDS as
-* INN rises cancels the gm its body effect takes away (CMRR at sf_hot, doc/failures.md, item 32).
+* INN rises cancels the gm its body effect takes away (CMRR at sf_hot, doc/failures.md, item 33).
 XMR6A VQN VQN MR6_1 VSS sg13_lv_nmos w=4u l=0.5u
 XMR6B MR6_1 VQN MR6_2 VSS sg13_lv_nmos w=4u l=0.5u
 XMR6C MR6_2 VQN XQ VSS sg13_lv_nmos w=4u l=0.5u

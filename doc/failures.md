@@ -465,3 +465,99 @@ schematic (every block on transistors, estimated wire loads), from the run named
 - Fix: steps of 0.1 mV, which solve directly at the four corners, and the deck prints no figure
   unless both sweeps reach their ends in the running state. A transient into 20 pF, run once at
   tt and not kept, ends at the same 4.545 and 9.760 mV.
+
+## 33. Noise and CMRR, the stretch rows
+
+- Seen: the whole run of 2026-12-26 on the extracted front, and again `signoff sim
+  signoff/apamir.toml noise cmrr --corner tt,ss_cold,ff_hot,sf_hot -j 2`: noise 152.6, 139.7,
+  170.2 and 174.9 nV/rtHz at tt, ss_cold, ff_hot and sf_hot (at most 150); CMRR 96.0, 90.4,
+  102.6 and 76.5 dB (at least 80).
+- The noise's parts: bench noise_parts (`make noise-parts`, noise/apamir_noise.toml) runs the
+  noise bench at 1 kHz with ngspice's summary of every generator, and apamir.noise_parts adds them
+  up by block, with the drawn units named after their schematic devices. Shares of the output
+  noise power at sf_hot on the extracted front (the schematic agrees within 0.1 %); PSP's idid
+  and igig are the channel's thermal noise, flicker its 1/f noise:
+
+  | group | share | thermal | flicker | alone, input-referred |
+  |---|---|---|---|---|
+  | lower stacks M5A, M5B | 29.0 % | 17.2 % | 11.8 % | 94 nV/rtHz |
+  | fold sources | 23.6 % | 11.6 % | 12.0 % | 85 nV/rtHz |
+  | pair 1 | 18.2 % | 14.0 % | 4.2 % | 75 nV/rtHz |
+  | pair 2 | 18.2 % | 14.0 % | 4.1 % | 75 nV/rtHz |
+  | divider | 8.7 % | 8.7 % | 0 | 52 nV/rtHz |
+  | tails | 1.2 % | 0.9 % | 0.4 % | 19 nV/rtHz |
+  | regulator | 1.0 % | 0.3 % | 0.7 % | 18 nV/rtHz |
+  | input switches | 0.2 % | 0.2 % | 0 | 7 nV/rtHz |
+  | upper nMOS, output stage, bias, control | under 0.01 % each | | | |
+
+  At tt the order is the same (stacks 26.0 %, fold sources 24.2 %, each pair 18.1 %, divider
+  11.0 %). Thermal noise is two thirds of the power, flicker one third. The bias diode's noise
+  reaches both tails and both fold sources alike and cancels.
+- The noise's cause: the folded DDA adds both pairs' noise, and the load's current noise enters
+  the midpoints XA, XB unattenuated. M5 carries 1.5 uA (its fold source's 0.5 uA and a half of
+  each pair) in moderate inversion, against each pair's gm at 0.5 uA a side. The divider's 52
+  nV/rtHz is its 152 kohm at FB, which the REF current row bounds from below.
+- The CMRR's cause: pair 1's gain at a fixed tail current moves with its own common mode. OUT
+  moves 7.5 uV from INN 0 to 0.3 V at VSENSE 0 and 0.90 mV at 20 mV, so the miss is a gain change,
+  0.4 V times 2250 ppm, not an offset. The load holds XA and XB within 0.2 uV, so pair 1's source
+  S1 follows INN while its drains stay: its VSB (bodies on VDD) falls by 0.26 V, which raises the
+  slope factor and lowers gm1, and its VDS rises by 0.26 V from near its saturation edge, which
+  raises gm1. The two terms oppose. At tt they nearly cancel; at sf_hot the fast pMOS give pair 1
+  the most VDS at INN 0, so the VDS term is weak and the body term wins.
+- Shown by runs, one change at a time on a scratch copy (`signoff sim signoff/apamir.toml cmrr
+  --corner tt,sf_hot --schematic`, sf_hot 76.4 dB as drawn): both tails ideal current sources,
+  77.3 dB (the tails' output resistance is about a tenth of the error); the input switches
+  replaced by shorts, 76.4 dB (their leakage plays no part); the pairs' bodies on their sources,
+  53.4 dB (the VDS term then stands alone). Pair 1 alone in a one-off deck, with an ideal
+  0.991 uA tail and its drains held (sf_hot): its differential current at 20 mV, INN 0.3 V
+  against 0 V, is -1720 ppm with the drains at 0.184 V (the amplifier's XA), -2910 ppm at 0.05 V
+  (the VDS term weaker) and +3300 ppm with VSB held at 0.7 V (the body term gone). At 0.21 V it
+  is -760 ppm at sf_hot and +1090 ppm at ff_hot.
+- Attempts, CMRR (each with noise and cmrr at the four corners, `signoff sim signoff/apamir.toml
+  noise --corner tt,ss_cold,ff_hot,sf_hot -j 2` and the same for cmrr; figures at tt, ss_cold,
+  ff_hot, sf_hot):
+  1. XA raised, so that pair 1's VDS term cancels its body term at sf_hot: MR6 in apamir_qset
+     from W 7 to 4 um, the density ratio to M6 from 3.5 to 2, outside apamir_front. XA rises by 26
+     to 30 mV (0.174 V at ss_cold to 0.216 V at ff_hot). A sweep on the schematic gave at sf_hot
+     78.5 dB (W 5), 80.6 (4.2), 81.4 (4.0), 82.5 (3.8) and 84.0 (3.6), while ff_hot fell from 89.5
+     to 82.4. On the extracted front with W 4: CMRR 89.9, 94.7, 84.4, 81.7 dB, met; noise 152.1,
+     139.3, 169.4, 174.2 nV/rtHz. Every other row checked is met (`signoff sim` with the bench
+     at the four corners unless named): gain 19.960 to 20.036 V/V; ref_current 0.331 uA; aol 98.4
+     dB; phase margin 69.5 deg; headroom 19.2 mV (M6A at ff_hot, against 17.4 mV of the stacks
+     before); supply 6.547 uA at tt; offset 2.46 mV at sf_hot with 5 samples; hold, testmode,
+     enable, function (0.682 % at ff_hot), powerup at ss_cold, itail, mirror, and model at tt and
+     ff_hot (0.228 %). No DC bench steps, with the hints unchanged. W 3.8 balanced the two hot
+     corners best (83.35 dB each) but its enable transient at tt stopped at 68.4 us, the set
+     window's end. With W 4.0, 4.1 and 4.2 alike, enpulse at ss_cold stopped at 5.045 us for the
+     100 ns, 500 ns and 2 us pulses, as EN fell: item 23's stop, where the first Newton iterate of
+     that step puts the control latch's nodes several volts off (in a copy of the run cut at
+     5.1 us, `.param SWSOA=1` names xonq's nMOS first, at Vgs 5.2 V). With the bench's step
+     ceiling at 5 ns, as item 23 found, all six pulses run: settling 6.7e-5 % at worst, window
+     61.4 us at least.
+- Attempts, noise (on top of CMRR attempt 1; the front's changes on the schematic, with a
+  copy of the headroom bench that judges the new fold strings whole, as it does the tails):
+  1. Every PB leg at 4/3 of its current, outside the front: the bias diode of three lower units,
+     its upper device W 8 to 6 um. Extracted front: noise 141.3, 130.0, 156.4, 161.1 nV/rtHz,
+     missed at ff_hot and sf_hot; CMRR 77.2, 82.1, 75.0, 86.9 dB, missed at tt and ff_hot;
+     headroom_ss_hot -2.5 mV (the regulator's tail XRTU); supply 8.38 uA; gain, aol, phase margin
+     and offset met. Thermal noise falls only as the square root of the current, and flicker
+     not at all.
+  2. Fold sources at 0.25 uA: each lower device two strings of two W=10 L=10 units (400 um2 a
+     side), the upper W 4 to 2 um, and MR6 W 8 um to keep the density ratio (`--schematic`):
+     noise 134.5, 123.6, 149.5, 154.1 nV/rtHz, missed at sf_hot; CMRR 94.6, 90.8, 89.7, 78.1 dB,
+     missed at sf_hot; headroom 20.3 mV; supply 6.05 uA; gain, aol, phase margin and offset met.
+  3. The same with the tails at 1.5 uA (six strings, uppers W 12 um): noise 118.8 to 134.9, met,
+     but CMRR 75.6, 78.9, 74.8, 89.2 dB. Pair 1 at 1.5 times its current density has a stronger
+     VDS term at every corner, and MR6 no longer balances it (W 10 and 12 moved sf_hot alone).
+     With the pairs of twelve units a device, so that their density stays, XCFF 0.9 pF for the
+     larger gate load on FB and MR6 W 6 um (`--schematic`): noise 111.5, 103.8, 122.2, 126.9
+     nV/rtHz, met; CMRR 91.4, 92.7, 82.9, 82.2 dB, met; gain 19.965 to 20.033 V/V; aol 102.1 dB;
+     phase margin 69.2 deg; headroom 19.9 mV; supply 7.03 uA; offset 1.09 mV at sf_hot with
+     5 samples; hold, testmode, enable, function (0.343 % at ff_hot) and itail met at the four
+     corners.
+- Fix: CMRR, attempt 1 (MR6 W 4 um), with the enpulse bench's step ceiling at 5 ns. Noise: not
+  landed. Only the front's third attempt meets the row, and it changes apamir_front's pairs,
+  tails, tail copy and fold sources, which need the layout drawn again. It stands as the design
+  for the row once the lower stacks' redraw is done; its layout (six tail strings, pairs of
+  twelve units, fold strings) and its extracted figures are still to be made. The decks that
+  showed the CMRR's cause read devices by their schematic names and are not kept.
