@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 KIT_LIBERTY = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
 SUPPLIES = {"VDD": "1'b1", "VSS": "1'b0"}
+CAPACITOR = "cap_cmim"
 SCRIPT = ROOT / "flow" / "ctrl_equiv.tcl"
 
 _NAME = r"[A-Za-z_][A-Za-z0-9_]*"
@@ -55,6 +56,10 @@ def read_spice(text):
         elif keyword == ".ends":
             ended = True
         elif keyword.startswith("x") and name is not None and not ended:
+            # the kit's MIM capacitors on the latch's nets carry no logic
+            words = [f for f in fields if "=" not in f]
+            if words[-1].lower() == CAPACITOR and len(words) == 4:
+                continue
             if len(fields) < 3 or any("=" in f for f in fields):
                 raise EquivError(f"instance not understood: {line.strip()!r}")
             instances.append((fields[0], fields[-1], fields[1:-1]))

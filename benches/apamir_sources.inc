@@ -27,10 +27,22 @@ ren ens en 1k
 iiref iref 0 dc {en_dc*1u} pulse({en_initial*1u} {en_pulsed*1u} {iref_delay} 1u 1u {en_width} {en_period})
 riref iref 0 100Meg
 
+* STEP GUIDES
+* The kit's PSP model has no voltage limiting, and ngspice restarts a rejected step of an OSDI
+* device from the failed iterate, so a step that spans a flip of the control stops the run for
+* good. Each edge of EN and TM_OFS therefore gets a guide: a source with a corner every 2 ns from
+* 4 ns before the edge to 100 ns after it, which every step must land on. The 100 ns cover the
+* timer's discharge and the latch's set that follow an EN edge. The guides load nothing.
+.param guide_edge=2n
+.param guide_en_n={ceil((en_edge + 104n)/(4*guide_edge)) + 1}
+vguide1 guide1 0 pulse(0 1 {max(en_delay - 4n, 0)} {guide_edge} {guide_edge} {guide_edge} {4*guide_edge} {guide_en_n})
+vguide2 guide2 0 pulse(0 1 {en_delay + en_edge + en_width - 4n} {guide_edge} {guide_edge} {guide_edge} {4*guide_edge} {guide_en_n})
+
 * TEST PINS
 .param offset_mode=0 offset_mode_pulsed={offset_mode} offset_mode_delay=1 tail_mode=0
 vtmo tmos 0 dc {offset_mode*vdd} pulse({offset_mode*vdd} {offset_mode_pulsed*vdd} {offset_mode_delay} 100n 100n 1 2)
 rtmo tmos tm_ofs 1k
+vguide3 guide3 0 pulse(0 1 {max(offset_mode_delay - 4n, 0)} {guide_edge} {guide_edge} {guide_edge} {4*guide_edge} {ceil(204n/(4*guide_edge)) + 1})
 vtmi tmis 0 {tail_mode*vdd}
 rtmi tmis tm_itail 1k
 

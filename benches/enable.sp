@@ -32,7 +32,7 @@ print ref_final
 wrdata final.txt v(out) v(ref) v(en)
 let half = en_op/2
 set half_v = "$&half"
-tran 0.1u 230u 0 20n
+tran 0.1u 230u 0 10n
 wrdata enable.txt v(out) v(en) v(ref)
 * qfg.txt: each quasi-floating node beside its level, and QSET (the datasheet's plot)
 wrdata qfg.txt v(xdut.xamp.qn) v(xdut.xamp.xbias.vqn) v(xdut.xamp.qp) v(xdut.xamp.xbias.vqp) v(xdut.xamp.qset)

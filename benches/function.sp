@@ -16,7 +16,7 @@ xdut vdd 0 inp inn ref out iref en tm_ofs tm_itail itest apamir
 .control
 set num_threads=1
 save v(out) v(ref) v(inp) v(inn)
-tran 0.5u 490u 0 20n
+tran 0.5u 490u 0 10n
 meas tran out_m5 find v(out) at=310u
 meas tran ref_m5 find v(ref) at=310u
 meas tran inp_m5 find v(inp) at=310u

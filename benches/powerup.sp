@@ -7,6 +7,8 @@ Apamir powerup bench: start-up from 0 V with EN tied high
 .include apamir_sources.inc
 .param supply_start=0 supply_ramp=10u
 .param en_initial=0 en_delay=0 en_edge=10u iref_delay=5u
+* guide corners every 20 ns through the 10 us EN ramp
+.param guide_edge=20n
 vsense sp cm dc 20m
 
 * DUT
@@ -30,7 +32,7 @@ print ref_final
 wrdata final.txt v(out) v(ref) v(en)
 let half = en_op/2
 set half_v = "$&half"
-tran 0.1u 230u 0 20n
+tran 0.1u 230u 0 10n
 wrdata enable.txt v(out) v(en) v(ref)
 meas tran t_en when v(en)=$half_v rise=1
 let vdd_floor = (v(vdd) + $half_v + abs(v(vdd) - $half_v))/2

@@ -15,7 +15,7 @@ xdut vdd 0 inp inn ref out iref en tm_ofs tm_itail itest apamir
 .control
 set num_threads=1
 save i(vvdd)
-tran 0.5u 300u 0 20n
+tran 0.5u 300u 0 10n
 meas tran ivdd_avg avg i(vvdd) from=260u to=300u
 let idd_ua = -1e6*ivdd_avg
 print idd_ua

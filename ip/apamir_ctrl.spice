@@ -9,6 +9,14 @@
 XONSET SETN TEMPTY EN VDD VSS sg13g2_nand2_1
 XONQ ON SETN ONB VDD VSS sg13g2_nand2_1
 XONQB ONB EN ON VDD VSS sg13g2_nand2_1
+* MIM capacitors on the latch's three nets. The latch then regenerates in about 2 ns, slowly
+* enough for the simulator's steps and still well inside the shortest EN-low pulse (5 ns).
+* Without them a step at an EN edge or at the set window's end threw the latch's Newton
+* iterate volts beyond the rails, and the kit's PSP model, which has no voltage limiting, never
+* recovered (doc/failures.md, item 23). They carry no logic.
+XCSETN SETN VSS cap_cmim w=8.2u l=8.2u
+XCON ON VSS cap_cmim w=10u l=10u
+XCONB ONB VSS cap_cmim w=8.2u l=8.2u
 
 * SHUTDOWN
 * Single-drive cells throughout. Every load here is a few fF of small gates, and in shutdown at

@@ -60,7 +60,7 @@ XMNQ VQP ND VSS VSS sg13_lv_nmos w=1u l=10u m=5
 XMNG GP ND VSS VSS sg13_lv_nmos w=1u l=10u
 
 * HOLD BIAS
-* Replicas of the set pMOS at about 1 nA. The set pMOS then conducts about 0.5 nA either way,
+* Replicas of the hold pMOS at about 1 nA. The hold pMOS then conducts about 0.5 nA either way,
 * ten times the node's tunnelling leakage, so each QFG node holds its level at every corner.
 XHRP HP HP VQP VQP sg13_lv_pmos w=1u l=1u
 XHSP1 HP ND HSP_1 VSS sg13_lv_nmos w=0.5u l=10u
@@ -73,20 +73,22 @@ XHSN2 HSN_1 ND HSN_2 VSS sg13_lv_nmos w=0.5u l=10u
 XHSN3 HSN_2 ND HSN_3 VSS sg13_lv_nmos w=0.5u l=10u
 XHSN4 HSN_3 ND VSS VSS sg13_lv_nmos w=0.5u l=10u
 
-* SET GATE LINES
-* VSS while QSET, the hold bias otherwise
-XSGP1 SGP QSET VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XSGP2 SGP QSETB HP VSS sg13_lv_nmos w=0.5u l=0.13u
-XSGN1 SGN QSET VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XSGN2 SGN QSETB HN VSS sg13_lv_nmos w=0.5u l=0.13u
-
-* SET SWITCHES
-* The nMOS beside each set pMOS carries the set at ss_cold, where the levels lie near the pMOS
+* SET AND HOLD DEVICES
+* Each QFG node has a set transmission gate (on while QSET is high) and a hold pMOS whose gate
+* stays on the hold bias. The hold gates never switch: switching a set pMOS's gate from VSS onto
+* HP or HN at the window's end dumped its charge onto those 1 nA nodes, and the simulator's
+* Newton iterate ran off there for good (the kit's PSP has no voltage limiting; doc/failures.md,
+* item 23). 0.1 pF on QSET and QSETB slows their edges to a few ns, which the steps follow.
+* The nMOS of each set gate carries the set at ss_cold, where the levels lie near the pMOS
 * threshold. L=2 for a low VT. W=0.3 is still about 150 kohm at ss_cold, a fraction of a us on
 * QN, and its gate, at VDD through shutdown, tunnels a third of what W=1 did (13 nA at ff_hot).
-XSNP QN SGN VQN VQN sg13_lv_pmos w=0.5u l=1u
+XCQS QSET VSS cap_cmim w=8.2u l=8.2u
+XCQSB QSETB VSS cap_cmim w=8.2u l=8.2u
+XSNH QN HN VQN VQN sg13_lv_pmos w=0.5u l=1u
+XSNP QN QSETB VQN VQN sg13_lv_pmos w=0.5u l=1u
 XSNN VQN QSET QN VSS sg13_lv_nmos w=0.3u l=2u
-XSPP QPS SGP VQP VQP sg13_lv_pmos w=0.5u l=1u
+XSPH QPS HP VQP VQP sg13_lv_pmos w=0.5u l=1u
+XSPP QPS QSETB VQP VQP sg13_lv_pmos w=0.5u l=1u
 XSPN VQP QSET QPS VSS sg13_lv_nmos w=0.3u l=2u
 * About 1 Mohm in series with QP slows its rise at enable (tau 3.5 us), so CQP cannot push PB
 * harder than the IREF sink's 1 uA and the pin stays within the rails
@@ -115,8 +117,6 @@ CW2 VQP VSS 10f
 CW3 GR VSS 3f
 CW4 GP VSS 3f
 CW5 ND VSS 5f
-CW6 SGN VSS 3f
-CW7 SGP VSS 3f
 CW8 CT VSS 5f
 CW9 QPS VSS 2f
 .ends apamir_qset

@@ -25,17 +25,26 @@ XSN1 SN1 CT  VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 m=1
 XSN2 SO  CT  SN1 VSS sg13_lv_nmos w=0.15u l=1u ng=1 m=1
 XSN3 SN1 SO  VDD VSS sg13_lv_nmos w=0.15u l=10u ng=1 m=1
 
+* SLOW REGENERATION
+* 0.5 pF on SO stretches the Schmitt's flip to a few us, which the simulator's steps follow.
+* With only wiring on SO the flip took a fraction of a ns, inside one step, and ngspice stopped
+* there for good (the kit's PSP has no voltage limiting). TDONE comes about 3 us later.
+XCSO SO VSS cap_cmim w=18.3u l=18.3u
+
 * SCHMITT RESET
 * SO is pulled high in shutdown so that TDONE falls within a few ns. Through the
 * 0.15/10 um stack alone SO recovers hundreds of ns after a fast discharge, and a
-* short EN-low pulse would leave a stale TDONE that cuts the next window.
+* short EN-low pulse would leave a stale TDONE that cuts the next window. XRP2 is
+* 1 um wide to charge XCSO in about 2 ns.
 XRP1 ENBN ENB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XRN1 ENBN ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XRP2 SO ENBN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XRP2 SO ENBN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
 * TDONE BUFFER
+* 0.1 pF on TDONE keeps its edge at a few ns, which the simulator's steps follow
 XTP1 TDONE SO VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XTN1 TDONE SO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XCTD TDONE VSS cap_cmim w=8.2u l=8.2u
 
 * EMPTY SENSOR
 * A ratioed inverter with no bias current, because it works while the bias is off.
@@ -44,12 +53,9 @@ XTN1 TDONE SO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 * Pull-up of two 0.15/10 um in series, tens of nA while CT is low
 XEP1 SE  CT SEM VDD sg13_lv_pmos w=0.15u l=10u ng=1 m=1
 XEP0 SEM CT VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 m=1
-* Two 2/0.5 um in series, L above minimum for a lower VT. Alone, one such device leaked 30 nA
-* with CT empty through shutdown at ff_hot; the stack leaks a third of that. Each gate is kept
-* at 1 um2 because its tunnelling current (several nA/um2 at 1.3 V, ff_hot) comes out of the
-* 20 nA on CT.
-XEN1 SE  CT SEN VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
-XEN1B SEN CT VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+* 2/0.5 um, L above minimum for a lower VT. The gate is kept at 1 um2 because its
+* tunnelling current (several nA/um2 at 1.3 V, ff_hot) comes out of the 20 nA on CT.
+XEN1 SE  CT VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
 * TEMPTY BUFFER
 * First stage 0.15/2 um keeps its crowbar current near 1 uA while SE moves slowly
@@ -70,5 +76,4 @@ CW6 SE  VSS 10f
 CW7 SEB VSS 5f
 CW8 ENBN VSS 5f
 CW9 SEM VSS 5f
-CW10 SEN VSS 2f
 .ends apamir_timer

@@ -64,6 +64,12 @@ def test_supply_on_a_signal_pin_becomes_a_constant():
     assert ".A(1'b1)" in verilog
 
 
+def test_kit_capacitor_carries_no_logic():
+    plain = ctrl_equiv.read_spice(case("ctrl.spice"))
+    capped = case("ctrl.spice").replace("XENB ENB ON VDD VSS", "XC1 ON VSS cap_cmim w=10u l=10u\nXENB ENB ON VDD VSS")
+    assert ctrl_equiv.read_spice(capped) == plain
+
+
 @pytest.mark.parametrize("edit, message", [
     (lambda t: t.replace(".ends ctrl\n", ""), "no complete"),
     (lambda t: t.replace("ctrl EN TEMPTY ON ENB", "ctrl EN TEMPTY ENB ON"), "in that order"),
@@ -73,6 +79,7 @@ def test_supply_on_a_signal_pin_becomes_a_constant():
     (lambda t: t.replace("XENB ENB ON VDD VSS", "XENB ENB ON VSS VDD"), "VDD pin on VSS"),
     (lambda t: t.replace("sg13g2_inv_1", "sg13g2_inv_1 m=2"), "not understood"),
     (lambda t: t.replace("XENB", "MENB"), "not understood"),
+    (lambda t: t.replace("XENB ENB ON VDD VSS", "XC1 ON VSS VDD cap_cmim w=1u\nXENB ENB ON VDD VSS"), "not understood"),
     (lambda t: t + ".subckt other A VDD VSS\n.ends other\n", "more than one"),
 ])
 def test_spice_that_cannot_be_read_fails(edit, message):

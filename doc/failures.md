@@ -350,10 +350,21 @@ schematic (every block on transistors, estimated wire loads), from the run named
      0.041 V/V sigma at 35 mV. But its transients stopped at the control's edges (item 23):
      function at tt and sf_hot, enable at sf_hot and enpulse at ss_cold gave no value, so it is
      not the design here.
-- Still open (signoff/pending): the stacks stay at 377 um2 until the transients of item 23 run
-  on the larger ones; attempt 3 is the fix for this row.
+- Found with item 23's transients running (2026-12-26): attempt 3 drawn as two parallel chains
+  of 200 W=29 segments a side (`signoff run -j 2 signoff/apamir_front.toml`, SIGNOFF PASS, 61796
+  um2, LU.b 18.7 um) puts 881 devices in the extracted front against 320. One transient step then
+  costs 2.4 times as much: the first 30 us of the function bench at tt took 29.1 s against 12.1 s
+  (one ngspice run each, the same machine load). Its transients also need shorter steps. The
+  stacks' gates load node A four times as much, so A rises at about 24 mV/us from its 0.5 uA fold
+  source, and 34 us after EN, at tt, XB fell from 0.75 V to 0.06 V at once as the regulated
+  cascode took hold. With the bench's largest step of 0.5 us ngspice stopped there, and with
+  10 ns it ran on. With steps short enough for that and for the control (item 23), the transient
+  benches of the whole run, enpulse at four corners among them, come to about 200 minutes of CPU
+  on their own, the whole run's budget. So the stacks stay at 377 um2 and the row stays open
+  (signoff/pending) at its three attempts; a stack of fewer, longer segments with the same area and
+  W/L, or a start-up boost for A, would be a fourth.
 
-## 23. Open: transients stopped at the control's edges on node INP
+## 23. Transients stopped at the control's edges on node INP
 
 - Seen: with the stacks of item 22's attempt 3, in whole runs on the extracted front: function at
   tt stopped at 68.4 us, the end of the set window, and enpulse at ss_cold for the pulses of
@@ -383,6 +394,36 @@ schematic (every block on transistors, estimated wire loads), from the run named
   named is merely the first that no source sets. The rhigh and rppd resistors (the r3_cmc model)
   are not the cause: with every one of them replaced by a plain resistor of its value the deck
   stops at the same instant. That leaves the PSP MOS model; the device has not been named.
+- Found (2026-12-26). With `.param SWSOA=1` after the model library, the same deck cut at 8 us
+  and a largest step of 10 ns prints 11745 lines of terminal voltages beyond 1.6 V. The first is
+  the control latch's nMOS xctrl.xonq.xn0 at Vgs 25.85 V, then xbias.xmpbs at Vgs -13.34 V and
+  xctrl.xionb.xn1 at 14.54 V, in the Newton iterate of the step in which EN crosses the latch's
+  threshold; a node goes NaN only after that. With 5 ns the same deck passes and prints 418 such
+  lines, none beyond 3.3 V. ngspice's OSDI devices take their Newton start from the last iterate
+  (ngspice's src/osdi/osdiload.c passes CKTrhsOld, with no predictor), and a step that ngspice
+  rejects does not restore the last accepted solution, so every shorter retry starts from the
+  runaway iterate: hence the stop down to 1e-20 s. The kit's PSP has no voltage limiting to stop
+  the runaway in the first place. The same runaway starts at every fast or weakly held node: the
+  latch's three nets at EN's edges and whenever a neighbour kicks them, the Schmitt trigger's
+  output SO at the set window's end, and the hold bias nodes HP and HN when the set gate lines
+  are switched onto them (SWSOA names each in turn in decks of function, enable, powerup and
+  supply that stopped at 16 to 79 us).
+- Fix, at those nodes and at the edges, for every transient bench and corner:
+  - step guides in benches/apamir_sources.inc: a source with a corner every 2 ns from 4 ns
+    before each edge of EN and TM_OFS to 100 ns after it, which every step must land on;
+  - MIM capacitors on the latch's nets SETN, ON and ONB (0.1, 0.15 and 0.1 pF), which slow its
+    regeneration to about 2 ns, still well inside the shortest EN-low pulse of 5 ns;
+  - 0.5 pF on SO, which stretches the Schmitt trigger's flip to a few us (TDONE comes about 3 us
+    later), and 0.1 pF each on TDONE, QSET and QSETB;
+  - 0.2 pF on each of HP and HN, so that the set gate lines' charge moves them by a few mV;
+  - a largest step of 10 ns in the benches that run through the set window's end (function,
+    enable, enpulse, supply, powerup) and 20 ns in the others.
+  Tried and left out: the default largest step (0.1 to 0.5 us), gear integration and a 50 ns
+  step, each with the capacitors, stopped in 6 to 10 of the 48 transient runs at the four
+  corners (the front's start-up or the window's end); gear with trtol 1, KLU, and 1 pF on the
+  input pins alone did not pass function at tt. The SWSOA trace of the final deck and the runs
+  behind the fix are in the list below.
+
 
 ## 24. Events lost through d_cosim
 
@@ -561,3 +602,31 @@ schematic (every block on transistors, estimated wire loads), from the run named
   for the row once the lower stacks' redraw is done; its layout (six tail strings, pairs of
   twelve units, fold strings) and its extracted figures are still to be made. The decks that
   showed the CMRR's cause read devices by their schematic names and are not kept.
+
+## 34. The amplifier drew microamps in shutdown
+
+- Seen: the review's short decks, then bench shutdown (VDD current averaged over 80 to 100 us of
+  a transient from the shutdown operating point, EN low and the IREF sink off, extracted front):
+  7.91 uA at tt, 0.19 uA at ff_hot once the path below was cut. The datasheet said leakage only.
+- Cause: in apamir_qset nothing held GP in shutdown. ND sits at VSS, so XMNG is off, GP floated
+  to about 0.55 V, and XMP1 passed 7.9 uA through XMUP into VQP, which XSDP holds at VSS.
+- Fix: XGPS, a pMOS on ON, holds GP at VDD while ON is low. The rest is leakage, which one
+  shutdown .op with each block on a supply source of its own splits (schematic, ff_hot, 1.32 V,
+  85 C): the control's kit cells 115 nA, the timer 37 nA (30 nA of it the empty sensor's
+  pull-down XEN1, off with CT at VSS), the level generator 12 nA (mostly the gates of XMP1 and
+  XMP2 tunnelling into XPR once GP is at VDD), the IREF pin held at VDD into the sink's 100 Mohm
+  13 nA, the input stage 10 nA. Most of the control's share is not its own: the nMOS set
+  switches XSNN and XSPN, whose W=1 L=2 gates sit at VDD on QSET through shutdown, tunnel 13 nA
+  out of XQS.
+- Attempts on the leakage (`signoff sim signoff/apamir.toml shutdown --corner tt,ss_cold,ff_hot,sf_hot`):
+  1. GP held at VDD alone: 18.4 nA at tt, 11.5 at ss_cold, 190.9 at ff_hot, 53.7 at sf_hot.
+  2. Single-drive kit cells in the control (drive-2 cells leak twice as much, and every load
+     there is a few fF) and the set switches' nMOS at W=0.3 L=2 (a third of the gate, still about
+     150 kohm at ss_cold): 150.1 nA at ff_hot, 16.2 at tt.
+  3. With attempt 2, the empty sensor's pull-down as two 2/0.5 um in series: 130.5 nA at ff_hot.
+     It still misses, and it moves the sensor's trip point up by about n UT ln 2, toward the
+     Schmitt trigger's lower threshold at ss_cold, so the single device stays.
+- Still open (signoff/pending): the row shutdown_current (at most 0.1 uA, review finding R28) is
+  met at tt, ss_cold and sf_hot and missed at ff_hot, where fourteen kit cells leak about 5 nA
+  each. A power switch for the test-mode logic (eight of the fourteen cells, about 47 nA at
+  ff_hot) would bring it under the limit; that is not built.
