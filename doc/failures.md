@@ -574,7 +574,8 @@ schematic (every block on transistors, estimated wire loads), from the run named
      that step puts the control latch's nodes several volts off (in a copy of the run cut at
      5.1 us, `.param SWSOA=1` names xonq's nMOS first, at Vgs 5.2 V). With the bench's step
      ceiling at 5 ns, as item 23 found, all six pulses run: settling 6.7e-5 % at worst, window
-     61.4 us at least.
+     61.4 us at least. With item 23's fix (step guides and capacitors, 10 ns) the bench runs
+     all six pulses at every corner with W 4 um too.
 - Attempts, noise (on top of CMRR attempt 1; the front's changes on the schematic, with a
   copy of the headroom bench that judges the new fold strings whole, as it does the tails):
   1. Every PB leg at 4/3 of its current, outside the front: the bias diode of three lower units,
@@ -596,11 +597,11 @@ schematic (every block on transistors, estimated wire loads), from the run named
      phase margin 69.2 deg; headroom 19.9 mV; supply 7.03 uA; offset 1.09 mV at sf_hot with
      5 samples; hold, testmode, enable, function (0.343 % at ff_hot) and itail met at the four
      corners.
-- Fix: CMRR, attempt 1 (MR6 W 4 um), with the enpulse bench's step ceiling at 5 ns. Noise: not
-  landed. Only the front's third attempt meets the row, and it changes apamir_front's pairs,
-  tails, tail copy and fold sources, which need the layout drawn again. It stands as the design
-  for the row once the lower stacks' redraw is done; its layout (six tail strings, pairs of
-  twelve units, fold strings) and its extracted figures are still to be made. The decks that
+- Fix: CMRR, attempt 1 (MR6 W 4 um), with item 23's fix for the enpulse bench. Noise: not
+  landed, a stretch row printed as missed. Only the front's third attempt meets the row, and it
+  changes apamir_front's pairs, tails, tail copy and fold sources, which need the layout drawn
+  again (six tail strings, pairs of twelve units, fold strings), with its extracted figures and
+  the transients of item 23 run again on it. The decks that
   showed the CMRR's cause read devices by their schematic names and are not kept.
 
 ## 34. The amplifier drew microamps in shutdown
