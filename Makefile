@@ -11,6 +11,8 @@ VENV := build/venv
 PYTHON_PACKAGES := numpy scipy pytest matplotlib klayout
 CONFIG := signoff/apamir.toml
 CROSSINGS := crossings/apamir_crossings.toml
+LIMITS := signoff/apamir.limits.toml
+NODESET := nodeset/apamir_nodeset.toml
 CROSSING_BENCHES := headroom gain stability enable
 JOBS ?= 2
 .DEFAULT_GOAL := test
@@ -35,7 +37,7 @@ help:
 	@echo "make function                  the whole amplifier's transient at tt"
 	@echo "make logic                     the control logic's reset test and its bench around the model"
 	@echo "make sim BENCH=name CORNER=tt  one bench at one corner"
-	@echo "make nodeset                   benches/apamir_nodeset*.inc from the settle bench at each corner"
+	@echo "make nodeset                   benches/apamir_nodeset*.inc from the settle bench at every corner and crossing"
 	@echo "make plots                     doc/img from the last whole run"
 	@echo "make table                     the README's table from the last whole run"
 	@echo "make datasheet                 doc/datasheet.md's characteristics and pending rows from the last whole run"
@@ -93,15 +95,16 @@ function: venv
 logic: venv model
 	signoff sim $(CONFIG) logic --corner tt --out build/logic
 
+# Every corner and crossing, at both common modes, in both views; JOBS runs at a time
 nodeset: venv layout
-	for c in tt ss_cold ff_hot sf_hot; do \
-	  signoff sim nodeset/apamir_nodeset.toml settle --corner $$c --at vcm=0,0.3 \
-	    --out build/nodeset/$$c || exit 1; \
-	  signoff sim nodeset/apamir_nodeset.toml settle --corner $$c --schematic --at vcm=0,0.3 \
-	    --out build/nodeset/$$c.schematic || exit 1; done
+	corners=$$( (python3 -m apamir.crossings names --config $(LIMITS)
+	  python3 -m apamir.crossings names --config $(CROSSINGS)) | paste -sd, -)
+	rm -rf build/nodeset
+	signoff sim $(NODESET) settle --corner $$corners --at vcm=0,0.3 -j $(JOBS) --out build/nodeset/extracted
+	signoff sim $(NODESET) settle --corner $$corners --at vcm=0,0.3 --schematic -j $(JOBS) --out build/nodeset/schematic
 	python3 -m apamir.nodeset --out benches/apamir_nodeset.inc --amp-out benches/apamir_nodeset_amp.inc \
-	  $(foreach c,tt:tt ss:ss_cold ff:ff_hot sf:sf_hot,$(foreach v,0 0.3,$(foreach w,$(word 2,$(subst :, ,$(c))) $(word 2,$(subst :, ,$(c))).schematic,\
-	  $(word 1,$(subst :, ,$(c))):$(v):build/nodeset/$(w)/spec/settle/$(word 2,$(subst :, ,$(c)))_vcm_$(v:0=0.0)/settle.txt)))
+	  --bias-out benches/apamir_nodeset_bias.inc \
+	  $$(for view in extracted schematic; do for run in build/nodeset/$$view/spec/settle/*/; do echo "$$view:$$run"; done; done)
 
 plots: venv
 	python3 -m apamir.plots --spec build/signoff/apamir/spec --out doc/img

@@ -95,16 +95,25 @@ def deck_nodes(text):
     return nodes, instances
 
 
+# The shared sources' parameters that the hints read, at a block deck's running state in normal mode
+HINT_SWITCHES = {"en_dc": "1", "supply_start": "{vdd}", "offset_mode": "0", "tail_mode": "0"}
+
+
 def block_hints(deck_text, hints_text):
     """The amplifier's start-up hints for a block deck whose nodes and instances are named as in
-    apamir_amp: the prefix xdut.xamp. goes, and a hint on a node the deck lacks is dropped."""
+    apamir_amp: the prefix xdut.xamp. goes, a hint (or the resistor that makes its node) on a node
+    the deck lacks is dropped, and the sources' parameters that the hints read are given their
+    running state's values where the deck does not set them."""
     nodes, instances = deck_nodes(deck_text)
-    kept = []
+    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.param\s+(.*)$", deck_text)
+               for name in re.findall(r"(\w+)\s*=", name)}
+    missing = [f"{name}={value}" for name, value in HINT_SWITCHES.items() if name not in defined]
+    kept = [".param " + " ".join(missing)] if missing else []
     for line in hints_text.splitlines():
         line = line.replace("xdut.xamp.", "")
-        match = re.match(r"\s*\.nodeset\s+v\(([\w.]+)\)", line, re.I)
+        match = re.match(r"\s*(?:\.nodeset\s+v\(([\w.]+)\)|rhint\d+\s+([\w.]+)\s)", line, re.I)
         if match:
-            name = match.group(1).lower()
+            name = (match.group(1) or match.group(2)).lower()
             head = name.split(".")[0]
             if ("." in name and head not in instances) or ("." not in name and name not in nodes):
                 continue

@@ -25,6 +25,19 @@ xtgtf inn g1pf tonf tonbf vdd 0 apamir_tg
 xtgns inp g1ps nons nonbs vdd 0 apamir_tg
 xtgts inn g1ps tons tonbs vdd 0 apamir_tg
 
+* Start-up hints: the logic levels of the state above with TM_OFS low, in both copies
+.nodeset v(onf)={vdd} v(xfast.onb)=0 v(xfast.setn)=0 v(enbf)=0 v(qsetf)=0 v(qsetbf)={vdd}
+.nodeset v(nonf)={vdd} v(nonbf)=0 v(tonf)=0 v(tonbf)={vdd} v(ionf)=0 v(ionbf)={vdd}
+.nodeset v(xfast.tm_ofsd1)=0 v(xfast.tm_ofsd)=0 v(xfast.xnon.net1)={vdd}
+.nodeset v(xfast.xdly1.net1)={vdd} v(xfast.xdly1.net2)=0 v(xfast.xdly1.net3)={vdd}
+.nodeset v(xfast.xdly2.net1)={vdd} v(xfast.xdly2.net2)=0 v(xfast.xdly2.net3)={vdd}
+.nodeset v(ons)={vdd} v(xslow.onb)=0 v(xslow.setn)=0 v(enbs)=0 v(qsets)=0 v(qsetbs)={vdd}
+.nodeset v(nons)={vdd} v(nonbs)=0 v(tons)=0 v(tonbs)={vdd} v(ions)=0 v(ionbs)={vdd}
+.nodeset v(xslow.tm_ofsd1)=0 v(xslow.tm_ofsd)=0 v(xslow.xnon.net1)={vdd}
+.nodeset v(xslow.xdly1.net1)={vdd} v(xslow.xdly1.net2)=0 v(xslow.xdly1.net3)={vdd}
+.nodeset v(xslow.xdly2.net1)={vdd} v(xslow.xdly2.net2)=0 v(xslow.xdly2.net3)={vdd}
+.nodeset v(g1pf)=0.035 v(g1ps)=0.035 v(tm_fast)=0
+
 * WIRE ESTIMATES
 * As in ip/apamir_amp.spice
 cg1pf g1pf 0 10f

@@ -21,7 +21,6 @@ xdut vdd 0 inp inn ref out iref en tm_ofs tm_itail itest apamir
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(en) v(ref) v(iref) v(xdut.xamp.qset) v(xdut.xamp.qn) v(xdut.xamp.xbias.vqn) v(xdut.xamp.qp) v(xdut.xamp.xbias.vqp)
 op
 let en_op = v(en)
 let out_final = v(out)
@@ -32,6 +31,10 @@ print ref_final
 wrdata final.txt v(out) v(ref) v(en)
 let half = en_op/2
 set half_v = "$&half"
+* The transient starts from EN low: shutdown's hints, read in again (a reset also drops the saves)
+alterparam apamir_running = 0
+reset
+save v(out) v(en) v(ref) v(iref) v(xdut.xamp.qset) v(xdut.xamp.qn) v(xdut.xamp.xbias.vqn) v(xdut.xamp.qp) v(xdut.xamp.xbias.vqp)
 tran 0.1u 230u 0 20n
 wrdata enable.txt v(out) v(en) v(ref)
 * qfg.txt: each quasi-floating node beside its level, and QSET (the datasheet's plot)

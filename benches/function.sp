@@ -1,7 +1,7 @@
 Apamir function bench: transient output error after enable
 * error_pct: the worst |OUT - REF - 20 (INP - INN)|, read at the pins, over the 0.8 V span.
-* EN rises at 10 us from shutdown (EN low at DC: no start-up hints); VSENSE steps to -5, 0,
-* 20 and 35 mV after the enable settling, 60 us apart.
+* EN rises at 10 us from shutdown (EN low at DC, so the hints are of shutdown); VSENSE steps to
+* -5, 0, 20 and 35 mV after the enable settling, 60 us apart.
 
 * SOURCES
 .include apamir_sources.inc
@@ -11,6 +11,7 @@ vsense sp cm dc 20m pwl(0 20m 250u 20m 251u -5m 310u -5m 311u 0 370u 0 371u 20m 
 * DUT
 .include ../ip/apamir.spice
 xdut vdd 0 inp inn ref out iref en tm_ofs tm_itail itest apamir
+.include apamir_nodeset.inc
 
 * CONTROL
 .control

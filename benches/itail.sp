@@ -12,9 +12,6 @@ vsense sp cm dc 20m
 .include ../ip/apamir.spice
 xdut vdd 0 inp inn ref out iref en tm_ofs tm_itail itest apamir
 .include apamir_nodeset.inc
-* The hints are of the normal mode; with TM_ITAIL high the copy's switch is on and ICOPY sits at
-* ITEST (later .nodeset lines take the place of earlier ones)
-.nodeset v(xdut.xamp.ion)={vdd} v(xdut.xamp.ionb)=0 v(xdut.xamp.icopy)=0.6
 
 * CONTROL
 .control

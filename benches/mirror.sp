@@ -10,8 +10,8 @@ Apamir mirror bench: the QFG-SC technique against a plain self-cascode
 * SOURCES
 .param vdd=1.2
 vvdd vdd 0 {vdd}
-iiref pb 0 1u
-riref pb 0 100Meg
+iiref iref 0 1u
+riref iref 0 100Meg
 vvdd_on on 0 {vdd}
 venb enb 0 0
 vqset qset 0 0
@@ -23,17 +23,19 @@ vsc dq ds 0
 
 * BIAS
 .include ../ip/apamir_bias.spice
-xbias vdd 0 pb on enb qset qsetb qp qn tdone tempty apamir_bias
+* PB is the IREF pin, named as in apamir_amp so that the bias block's hints of its running state apply
+xbias vdd 0 iref on enb qset qsetb qp qn tdone tempty apamir_bias
+.include apamir_nodeset_bias.inc
 
 * QFG-SC FOLD SOURCE
-xql1 xq pb vdd vdd sg13_lv_pmos w=10u l=10u
-xql2 xq pb vdd vdd sg13_lv_pmos w=10u l=10u
+xql1 xq iref vdd vdd sg13_lv_pmos w=10u l=10u
+xql2 xq iref vdd vdd sg13_lv_pmos w=10u l=10u
 xqu dq qp xq vdd sg13_lv_pmos w=4u l=0.3u
 
 * PLAIN SELF-CASCODE
-xsl1 xs pb vdd vdd sg13_lv_pmos w=10u l=10u
-xsl2 xs pb vdd vdd sg13_lv_pmos w=10u l=10u
-xsu ds pb xs vdd sg13_lv_pmos w=4u l=0.3u
+xsl1 xs iref vdd vdd sg13_lv_pmos w=10u l=10u
+xsl2 xs iref vdd vdd sg13_lv_pmos w=10u l=10u
+xsu ds iref xs vdd sg13_lv_pmos w=4u l=0.3u
 
 * CONTROL
 * Currents out of the sources are positive

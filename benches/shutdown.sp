@@ -11,6 +11,7 @@ vsense sp cm dc 20m
 * DUT
 .include ../ip/apamir.spice
 xdut vdd 0 inp inn ref out iref en tm_ofs tm_itail itest apamir
+.include apamir_nodeset.inc
 
 * CONTROL
 .control

@@ -1,6 +1,6 @@
 Apamir supply bench: supply current at full scale
-* idd_ua: the mean VDD current over 260-300 us at VSENSE 35 mV, from a transient in which EN
-* rises at 10 us from shutdown (EN low at DC: no start-up hints), long after the set window.
+* idd_ua: the mean VDD current over 260-300 us at VSENSE 35 mV, long after the set window, from a
+* transient in which EN rises at 10 us from shutdown (EN low at DC, so the hints are of shutdown).
 
 * SOURCES
 .include apamir_sources.inc
@@ -10,6 +10,7 @@ vsense sp cm dc 35m
 * DUT
 .include ../ip/apamir.spice
 xdut vdd 0 inp inn ref out iref en tm_ofs tm_itail itest apamir
+.include apamir_nodeset.inc
 
 * CONTROL
 .control

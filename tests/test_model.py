@@ -279,16 +279,22 @@ def test_loop_points():
 
 
 def test_block_hints_keep_the_decks_nodes():
-    hints = "\n".join([".param apamir_proc = 0",
-                       ".nodeset v(xdut.xamp.a)=0.46",
+    hints = "\n".join([".param apamir_process = 0",
+                       ".nodeset v(xdut.xamp.a)={0.46*offset_mode}",
                        ".nodeset v(xdut.xamp.non)=1.2",
                        ".nodeset v(xdut.xamp.xbias.vqn)=0.45",
                        ".nodeset v(xdut.xamp.xctrl.x1.n1)=0",
-                       ".nodeset v(iref)=0.8"])
-    deck = "title\nvb b bq 0\neb bq 0 a 0 1\nxbias vdd 0 iref on enb qset qsetb qp qn tdone tempty apamir_bias\n"
+                       ".nodeset v(iref)=0.8",
+                       "rhint1 xdut.xamp.xbias.vqn 0 1e15",
+                       "rhint2 xdut.xamp.xfront.xdda.s1 0 1e15"])
+    deck = "title\n.param vdd=1.2 tail_mode=1\nvb b bq 0\neb bq 0 a 0 1\n" \
+           "xbias vdd 0 iref on enb qset qsetb qp qn tdone tempty apamir_bias\n"
     kept = model.block_hints(deck, hints)
-    assert ".nodeset v(a)=0.46" in kept and ".nodeset v(xbias.vqn)=0.45" in kept and "v(iref)" in kept
-    assert "non" not in kept and "xctrl" not in kept and ".param apamir_proc = 0" in kept
+    assert ".nodeset v(a)={0.46*offset_mode}" in kept and ".nodeset v(xbias.vqn)=0.45" in kept and "v(iref)" in kept
+    assert "non" not in kept and "xctrl" not in kept and ".param apamir_process = 0" in kept
+    assert "rhint1 xbias.vqn 0 1e15" in kept and "rhint2" not in kept
+    # the sources' switches that the deck lacks, and not the one it sets
+    assert kept.splitlines()[0] == ".param en_dc=1 supply_start={vdd} offset_mode=0"
 
 
 def test_deck_edits():

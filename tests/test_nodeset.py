@@ -1,134 +1,368 @@
 """Tests of apamir.nodeset, the generator of the DC benches' start-up hints."""
 
+import re
+
 import pytest
 
 from apamir import nodeset
 from apamir.nodeset import ListingError
 
-NAMES = ["time", "cm", "inp", "n.xdut.xamp.xbias.xdl1.nsg13_lv_pmos#gp", "out", "vdd", "vvdd#branch",
-         "xdut.xamp.on", "xdut.xamp.qn", "xdut.xamp.qp", "xdut.xamp.xfront.xa", "xdut.xamp.xfront.xdda.s1",
-         "iref"]
+KIT = {"tt": (1.208, 1360), "ss": (0.4939, 1360), "ff": (1.431, 1360), "sf": (0.8509, 1360), "fs": (1.3195, 1360)}
+RSH = {"typ": 1360, "bcs": 1020, "wcs": 1700}
+# The corners and crossings: process, temperature, supply, res corner
+POINTS = [("tt", 27, 1.2, "typ"), ("ss", -20, 1.08, "wcs"), ("ss", -20, 1.32, "typ"), ("ss", 85, 1.08, "typ"),
+          ("ss", -20, 1.08, "bcs"), ("ff", 85, 1.32, "bcs"), ("ff", 85, 1.08, "typ"), ("ff", -20, 1.32, "typ"),
+          ("ff", 85, 1.32, "wcs"), ("sf", 85, 1.08, "typ"), ("sf", -20, 1.08, "typ"), ("fs", -20, 1.08, "typ"),
+          ("fs", 85, 1.08, "typ")]
+SIGN = {"tt": 0, "ss": 1, "ff": -1, "sf": 0.5, "fs": -0.5}
 
 
-def table(values, names=NAMES):
-    """A wrdata table: the names, one earlier row, and the last row with these values."""
-    first = " ".join("0" for _ in names)
-    return " ".join(names) + "\n" + first + "\n" + " ".join(str(v) for v in values) + "\n"
+def levels(process, temp, vdd, rsh, vcm, state):
+    """A made-up amplifier: levels linear in temperature, supply and rhigh, each process its own."""
+    s, t, r = SIGN[process], (temp - 27) / 100, (rsh - 1360) / 340
+    running = state == nodeset.RUNNING
+    nodes = {
+        "cm": vcm, "inn": vcm, "inp": vcm, "itest": 0.6, "vdd": vdd,
+        "xdut.xamp.on": vdd if running else 0.0, "xdut.xamp.qset": 0.0,
+        # qn low and falling with temperature; qp from the supply
+        "xdut.xamp.qn": 0.50 + 0.05 * s - 0.03 * t + 0.002 * r,
+        "xdut.xamp.qp": vdd - 0.45 - 0.04 * s + 0.02 * t,
+        # s1 follows the common mode at 0.9 V/V, xa does not
+        "xdut.xamp.xfront.xdda.s1": 0.44 + 0.05 * s + 0.9 * vcm - 0.06 * t,
+        "xdut.xamp.xfront.xa": 0.17 + 0.01 * s,
+        "out": 0.2, "iref": vdd - 0.39 - 0.05 * s + 0.03 * t if running else vdd,
+        "xdut.xamp.g1p": vcm, "xdut.xamp.icopy": vdd,
+    }
+    for name in list(nodeset.OFFSET_MODE) + list(nodeset.TAIL_MODE):
+        nodes.setdefault(name, vdd if nodeset.OFFSET_MODE.get(name, nodeset.TAIL_MODE.get(name)) == "low" else 0.0)
+    if state == nodeset.SHUTDOWN:
+        nodes["xdut.xamp.qn"] = 0.01 + 0.02 * t
+    if state == nodeset.UNPOWERED:
+        # every node near 0 V but those that the bench's sources hold
+        nodes.update({name: 0.0 for name in nodes if name.startswith("xdut.") or name == "iref"})
+        nodes.update({"vdd": 0.0, "out": 0.2, "xdut.xamp.qn": 0.003 + 0.001 * s, "xdut.xamp.g1p": vcm})
+    return nodes
 
 
-# time cm inp internal out vdd branch on qn qp xa s1 iref
-LEVELS = {
-    ("tt", 0.0): [2.5e-4, 0, 0, 0.8, 0.201, 1.2, -6e-6, 1.2, 0.50, 0.70, 0.24, 0.44, 0.806],
-    ("tt", 0.3): [2.5e-4, 0.3, 0.3, 0.8, 0.201, 1.2, -6e-6, 1.2, 0.50, 0.70, 0.24, 0.70, 0.806],
-    ("ss", 0.0): [2.5e-4, 0, 0, 0.8, 0.199, 1.08, -6e-6, 1.08, 0.55, 0.50, 0.30, 0.49, 0.616],
-    ("ss", 0.3): [2.5e-4, 0.3, 0.3, 0.8, 0.199, 1.08, -6e-6, 1.08, 0.55, 0.50, 0.30, 0.76, 0.616],
-    ("ff", 0.0): [2.5e-4, 0, 0, 0.8, 0.204, 1.32, -6e-6, 1.32, 0.45, 0.90, 0.17, 0.38, 1.011],
-    ("ff", 0.3): [2.5e-4, 0.3, 0.3, 0.8, 0.204, 1.32, -6e-6, 1.32, 0.45, 0.90, 0.17, 0.64, 1.011],
-    ("sf", 0.0): [2.5e-4, 0, 0, 0.8, 0.199, 1.08, -6e-6, 1.08, 0.52, 0.55, 0.20, 0.37, 0.747],
-    ("sf", 0.3): [2.5e-4, 0.3, 0.3, 0.8, 0.199, 1.08, -6e-6, 1.08, 0.52, 0.55, 0.20, 0.63, 0.747],
-}
+def table(nodes, extracted=True):
+    """A wrdata table of one listing: names, one earlier row, and the last row."""
+    names = ["time", "vvdd#branch", "n.xdut.xamp.xbias.xdl1.nsg13_lv_pmos#gp"]
+    values = [2.5e-4, -6e-6, 0.8]
+    for name, value in nodes.items():
+        names.append(name.replace("xfront.xdda.s1", "xfront.xdda_s1") if extracted else name)
+        values.append(value)
+    return " ".join(names) + "\n" + " ".join("0" for _ in names) + "\n" + " ".join(f"{v:.9g}" for v in values) + "\n"
 
 
-def listings():
-    return {key: nodeset.read_listing(table(values)) for key, values in LEVELS.items()}
+def conditions(process, temp, vdd, res, vcm):
+    nmos, _ = KIT[process]
+    return (f"op1.settle_temp = {temp}\nconst.settle_vdd = {vdd}\nconst.settle_vcm = {vcm}\n"
+            f"const.settle_nmos_ctl = {nmos}\nconst.settle_rsh_rhigh = {RSH[res]}\n")
 
 
-def nodeset_line(lines, node):
+def write_runs(folder, points=POINTS, change=None):
+    """One settle run folder for each point, common mode and view; VIEW:FOLDER specs."""
+    specs = []
+    for process, temp, vdd, res in points:
+        for vcm in (0.0, 0.3):
+            for view in nodeset.VIEWS:
+                run = folder / f"{view}_{process}_{temp}_{vdd}_{res}_{vcm}"
+                run.mkdir()
+                (run / "conditions.txt").write_text(conditions(process, temp, vdd, res, vcm))
+                found = {}
+                for state in nodeset.STATES:
+                    found[state] = levels(process, temp, vdd, RSH[res], vcm, state)
+                    if change:
+                        change(found[state], process, temp, vdd, res, vcm, view, state)
+                extracted = view == "extracted"
+                (run / "settle.txt").write_text(table(found[nodeset.RUNNING], extracted))
+                (run / "shutdown.txt").write_text(table(found[nodeset.SHUTDOWN], extracted))
+                (run / "unpowered.txt").write_text(table(found[nodeset.UNPOWERED], extracted))
+                specs.append(f"{view}:{run}")
+    return specs
+
+
+def fit_of(folder, **options):
+    runs = [(spec.split(":")[0], nodeset.read_run(*spec.split(":", 1))) for spec in write_runs(folder, **options)]
+    return nodeset.Fit(nodeset.merged_listings(runs))
+
+
+@pytest.fixture
+def fit(tmp_path):
+    return fit_of(tmp_path)
+
+
+def hint(lines, node):
     found = [line for line in lines if line.startswith(f".nodeset v({node})=")]
     assert len(found) == 1, found
-    return found[0]
+    return found[0][len(f".nodeset v({node})="):].strip("{}")
 
 
-def test_last_row_read_and_internal_nodes_and_currents_left_out():
-    nodes = nodeset.read_listing(table(LEVELS[("tt", 0.0)]))
-    assert nodes["xdut.xamp.qn"] == 0.5 and nodes["vdd"] == 1.2
-    assert not [name for name in nodes if "#" in name]
+def evaluate(text, process, temp, vdd, res="typ", vcm=0.0, running=1, powered=1, offset=0, tail=0):
+    """A hint's expression as ngspice reads it, at one point."""
+    index = nodeset.PROCESSES.index(process)
+    names = {"hint_t": (temp - 27) / 100, "hint_v": (vdd - 1.2) / 0.12, "hint_r": (RSH[res] - 1360) / 340,
+             "vdd": vdd, "apamir_vcm": vcm, "apamir_running": running, "apamir_powered": powered, "offset_mode": offset,
+             "tail_mode": tail, "apamir_pick": lambda *picks: picks[index]}
+    return eval(text, {"__builtins__": {}}, names)
 
 
-def test_level_picked_by_process_in_the_kit_order_and_taken_from_the_nearer_rail():
-    lines = nodeset.hint_lines(listings())
-    # qp is above half the supply at tt and ff, below it at ss (0.50 of 1.08) and sf (0.55 of 1.08)
-    assert nodeset_line(lines, "xdut.xamp.qp") == \
-        ".nodeset v(xdut.xamp.qp)={apamir_hint(vdd-0.500000, 0.500000, vdd-0.420000, vdd-0.530000)}"
-    assert nodeset_line(lines, "xdut.xamp.qn") == \
-        ".nodeset v(xdut.xamp.qn)={apamir_hint(0.500000, vdd-0.530000, 0.450000, 0.520000)}"
+def test_every_listed_level_is_met_exactly(fit):
+    lines = nodeset.hint_lines(fit)
+    for process, temp, vdd, res in POINTS:
+        for vcm in (0.0, 0.3):
+            expected = levels(process, temp, vdd, RSH[res], vcm, nodeset.RUNNING)
+            for node in ("xdut.xamp.qn", "xdut.xamp.qp", "xdut.xamp.xfront.xdda.s1", "xdut.xamp.xfront.xdda_s1", "iref"):
+                name = node.replace("xdda_s1", "xdda.s1")
+                assert evaluate(hint(lines, node), process, temp, vdd, res, vcm) == pytest.approx(expected[name], abs=2e-6)
 
 
-def test_iref_pin_hinted_and_the_sources_nodes_left_out():
-    lines = nodeset.hint_lines(listings())
-    # 0.806 of 1.2, 0.616 of 1.08, 1.011 of 1.32 and 0.747 of 1.08: all above half the supply
-    assert nodeset_line(lines, "iref") == \
-        ".nodeset v(iref)={apamir_hint(vdd-0.394000, vdd-0.464000, vdd-0.309000, vdd-0.333000)}"
-    assert not [line for line in lines if line.startswith((".nodeset v(cm)", ".nodeset v(inp)"))]
+def test_levels_between_the_listed_points_follow_the_fitted_terms(fit):
+    lines = nodeset.hint_lines(fit)
+    # sf at 27 C lies halfway between sf_cold and sf_hot: 0.50 + 0.025 - 0.03 * 0 = 0.525 V
+    assert evaluate(hint(lines, "xdut.xamp.qn"), "sf", 27, 1.08) == pytest.approx(0.525, abs=2e-6)
+    # ss at 1.2 V, 27 C, typical rhigh: 0.55 - 0.03 * 0 = 0.55 V; qp is 0.49 V below the supply
+    assert evaluate(hint(lines, "xdut.xamp.qn"), "ss", 27, 1.2) == pytest.approx(0.55, abs=2e-6)
+    assert evaluate(hint(lines, "xdut.xamp.qp"), "ss", 27, 1.2) == pytest.approx(1.2 - 0.49, abs=2e-6)
+    # tt has one point: the level below VDD/2 stays, the one above follows the supply
+    assert evaluate(hint(lines, "xdut.xamp.qn"), "tt", 85, 1.32) == pytest.approx(0.5, abs=2e-6)
+    assert evaluate(hint(lines, "xdut.xamp.qp"), "tt", 27, 1.32) == pytest.approx(1.32 - 0.45, abs=2e-6)
 
 
-def test_process_parameter_and_hint_function_come_first():
-    lines = nodeset.hint_lines(listings())
-    assert lines[0].startswith(".param apamir_proc = {sg13g2_lv_nmos_ctl")
-    assert lines[1].startswith(".func apamir_hint(t, s, f, x)")
+def test_unequal_processes_in_both_orders_keep_their_own_places(tmp_path):
+    def swap(nodes, process, temp, vdd, res, vcm, view, state):
+        if process in ("sf", "fs"):
+            nodes["xdut.xamp.qn"] = 0.61 if process == "sf" else 0.39
+
+    def swapped(nodes, process, temp, vdd, res, vcm, view, state):
+        if process in ("sf", "fs"):
+            nodes["xdut.xamp.qn"] = 0.39 if process == "sf" else 0.61
+
+    for change, sf, fs in ((swap, 0.61, 0.39), (swapped, 0.39, 0.61)):
+        folder = tmp_path / change.__name__
+        folder.mkdir()
+        lines = nodeset.hint_lines(fit_of(folder, change=change))
+        assert evaluate(hint(lines, "xdut.xamp.qn"), "sf", 85, 1.08) == pytest.approx(sf, abs=2e-6)
+        assert evaluate(hint(lines, "xdut.xamp.qn"), "fs", 85, 1.08) == pytest.approx(fs, abs=2e-6)
 
 
-def test_front_nodes_are_numbers_under_both_names_in_blocks_by_process_and_common_mode():
-    lines = nodeset.hint_lines(listings())
-    text = "\n".join(lines)
-    assert "{" not in "".join(line for line in lines if "xfront" in line)
-    # ss is process 1; s1 rises 0.27 V over 0.3 V of common mode: 0.49 + 0.9 * 0.15 at the 0.15 V bin
-    start = lines.index(".if (apamir_proc == 1 && vcm >= 0.125 && vcm < 0.175)")
-    block = lines[start:lines.index(".endif", start)]
-    assert ".nodeset v(xdut.xamp.xfront.xdda.s1)=0.625000" in block
-    assert ".nodeset v(xdut.xamp.xfront.xdda_s1)=0.625000" in block
-    # xa does not follow the common mode: one block a process, one name
-    start = lines.index(".if (apamir_proc == 2)")
-    block = lines[start:lines.index(".endif", start)]
-    assert block[1:] == [".nodeset v(xdut.xamp.xfront.xa)=0.170000"]
-    assert text.count(".if (") == text.count(".endif")
+def test_process_parameter_numbers_the_kit_corners_as_the_pick_does():
+    line = nodeset.process_param()
+    expression = re.fullmatch(r"\.param apamir_process = \{(.*)\}", line).group(1)
+    for process, (nmos, _) in KIT.items():
+        value = None
+        for part in expression.split(" : "):
+            if "?" not in part:
+                value = int(part)
+                break
+            condition, index = part.split(" ? ")
+            if eval(condition, {}, {"sg13g2_lv_nmos_ctl": nmos}):
+                value = int(index)
+                break
+        assert value == nodeset.PROCESSES.index(process) and nodeset.process_of(nmos) == process
 
 
-def test_common_mode_slope_only_where_the_node_moves():
-    lines = nodeset.hint_lines(listings())
-    assert "*vcm" not in nodeset_line(lines, "xdut.xamp.qn")
-    assert "vcm" not in nodeset_line(lines, "out")
+def test_common_mode_term_only_where_the_node_moves(fit):
+    lines = nodeset.hint_lines(fit)
+    assert "vcm" in hint(lines, "xdut.xamp.xfront.xdda.s1")
+    assert "vcm" not in hint(lines, "xdut.xamp.qn") and "vcm" not in hint(lines, "out")
+    assert evaluate(hint(lines, "xdut.xamp.xfront.xdda.s1"), "tt", 27, 1.2, vcm=0.15) == pytest.approx(0.575, abs=2e-6)
 
 
-def test_unequal_processes_in_both_orders_keep_their_own_places():
-    swapped = listings()
-    swapped[("ss", 0.0)], swapped[("ff", 0.0)] = swapped[("ff", 0.0)], swapped[("ss", 0.0)]
-    swapped[("ss", 0.3)], swapped[("ff", 0.3)] = swapped[("ff", 0.3)], swapped[("ss", 0.3)]
-    line = nodeset_line(nodeset.hint_lines(swapped), "xdut.xamp.qn")
-    assert line == ".nodeset v(xdut.xamp.qn)={apamir_hint(0.500000, 0.450000, vdd-0.530000, 0.520000)}"
+def test_shutdown_levels_with_en_low_and_unpowered_ones_from_vdd_0(fit):
+    lines = nodeset.hint_lines(fit)
+    assert evaluate(hint(lines, "xdut.xamp.qn"), "ff", 85, 1.32, running=0) == pytest.approx(0.0216, abs=2e-6)
+    assert evaluate(hint(lines, "iref"), "ss", -20, 1.08, "wcs", running=0) == pytest.approx(1.08, abs=2e-6)
+    # unpowered levels are plain volts, never taken from the supply
+    assert evaluate(hint(lines, "iref"), "ss", -20, 1.08, "wcs", running=0, powered=0) == 0
+    assert evaluate(hint(lines, "xdut.xamp.qn"), "ss", -20, 1.32, running=0, powered=0) == pytest.approx(0.004, abs=2e-6)
+    assert evaluate(hint(lines, "out"), "ff", 85, 1.32, "bcs", running=0, powered=0) == pytest.approx(0.2, abs=2e-6)
+    assert "vdd" not in hint(lines, "xdut.xamp.qn").split("(1-apamir_powered)")[1]
 
 
-def test_amp_variant_drops_one_level():
-    lines = nodeset.for_amp(nodeset.hint_lines(listings()))
-    assert nodeset_line(lines, "xdut.qn").startswith(".nodeset v(xdut.qn)=")
+def test_test_modes_set_their_nodes_and_leave_the_others(fit):
+    lines = nodeset.hint_lines(fit)
+    on = {"offset": 1, "tail": 1}
+    assert evaluate(hint(lines, "xdut.xamp.non"), "tt", 27, 1.2) == pytest.approx(1.2)
+    assert evaluate(hint(lines, "xdut.xamp.non"), "tt", 27, 1.2, offset=1) == 0
+    assert evaluate(hint(lines, "xdut.xamp.ton"), "sf", 85, 1.08, offset=1) == pytest.approx(1.08)
+    assert evaluate(hint(lines, "xdut.xamp.g1p"), "tt", 27, 1.2, vcm=0.3, offset=1) == pytest.approx(0.3, abs=2e-6)
+    assert evaluate(hint(lines, "xdut.xamp.icopy"), "ff", 85, 1.32, "bcs", tail=1) == pytest.approx(0.6, abs=2e-6)
+    assert evaluate(hint(lines, "xdut.xamp.icopy"), "ff", 85, 1.32, "bcs") == pytest.approx(1.32, abs=2e-6)
+    assert evaluate(hint(lines, "xdut.xamp.ionb"), "tt", 27, 1.2, **on) == 0
+    assert evaluate(hint(lines, "xdut.xamp.qn"), "tt", 27, 1.2, **on) == pytest.approx(0.5, abs=2e-6)
+    # TM_ITAIL reaches its switch through ON alone; TM_OFS with EN low too
+    assert evaluate(hint(lines, "xdut.xamp.ionb"), "tt", 27, 1.2, running=0, tail=1) == pytest.approx(1.2)
+    assert evaluate(hint(lines, "xdut.xamp.nonb"), "tt", 27, 1.2, running=0, offset=1) == pytest.approx(1.2)
+
+
+def test_front_nodes_under_both_names_each_made_a_node(fit):
+    lines = nodeset.hint_lines(fit)
+    assert hint(lines, "xdut.xamp.xfront.xdda.s1") == hint(lines, "xdut.xamp.xfront.xdda_s1")
+    phantoms = [line.split()[1] for line in lines if line.startswith("rhint")]
+    assert "xdut.xamp.xfront.xdda.s1" in phantoms and "xdut.xamp.xfront.xdda_s1" in phantoms
+    assert "xdut.xamp.qn" not in phantoms and all(line.endswith(" 0 1e15") for line in lines if line.startswith("rhint"))
+
+
+def test_the_sources_nodes_left_out_and_the_pins_hinted(fit):
+    lines = nodeset.hint_lines(fit)
+    assert not [line for line in lines if line.startswith((".nodeset v(cm)", ".nodeset v(inp)", ".nodeset v(vdd)"))]
+    assert hint(lines, "iref") and hint(lines, "out")
+    assert not [line for line in lines if "#" in line]
+
+
+def test_the_four_corners_temperatures_follow_their_processes_and_a_crossing_reloads(fit):
+    lines = nodeset.hint_lines(fit)
+    line = next(line for line in lines if line.startswith(".param apamir_temp = "))
+    chain = line[len(".param apamir_temp = {"):-1].split(" : ")
+    temps = {int(re.fullmatch(r"apamir_process == (\d+) \? (\S+)", part).group(1)): float(part.split("? ")[1])
+             for part in chain[:-1]}
+    temps[nodeset.PROCESSES.index("tt")] = float(chain[-1])
+    assert [temps[nodeset.PROCESSES.index(p)] for p in ("tt", "ss", "ff", "sf")] == [27, -20, 85, 85]
+    control = lines[lines.index(".control"):lines.index(".endc")]
+    assert "    alterparam apamir_temp = $temp" in control and "    reset" in control
+
+
+def test_amp_variant_drops_one_level(fit):
+    lines = nodeset.for_amp(nodeset.hint_lines(fit))
+    assert hint(lines, "xdut.qn")
     assert not [line for line in lines if "xdut.xamp." in line]
 
 
-def test_missing_process_fails():
-    partial = listings()
-    del partial[("sf", 0.3)]
-    with pytest.raises(ListingError, match="process sf at common mode 0.3"):
-        nodeset.hint_lines(partial)
+def test_bias_variant_keeps_the_bias_block_in_its_running_state(fit):
+    lines = nodeset.for_bias(nodeset.hint_lines(fit))
+    assert hint(lines, "qn") and hint(lines, "iref") and ".param apamir_running = 1 apamir_powered = 1" in lines
+    assert not [line for line in lines if line.startswith("rhint") or "xfront" in line or "v(non)" in line]
 
 
-def test_listings_with_other_nodes_fail():
-    other = listings()
-    names = NAMES[:-1] + ["xdut.xamp.other"]
-    other[("ff", 0.3)] = nodeset.read_listing(table(LEVELS[("ff", 0.3)], names))
-    with pytest.raises(ListingError, match="differ from tt's"):
-        nodeset.hint_lines(other)
+def test_main_writes_every_file(tmp_path):
+    specs = write_runs(tmp_path)
+    args = ["--out", str(tmp_path / "a.inc"), "--amp-out", str(tmp_path / "b.inc"), "--bias-out", str(tmp_path / "c.inc")]
+    assert nodeset.main(args + specs) == 0
+    text = (tmp_path / "a.inc").read_text()
+    assert text.startswith("* Generated by `python3 -m apamir.nodeset`")
+    assert "alterparam apamir_temp = $temp" in text
+    assert "v(xdut.xamp.qn)" in text and "v(xdut.qn)" in (tmp_path / "b.inc").read_text()
+    assert "v(qn)" in (tmp_path / "c.inc").read_text()
+
+
+def test_main_missing_listing_fails_and_writes_nothing(tmp_path, capsys):
+    specs = write_runs(tmp_path)
+    (tmp_path / specs[5].split(":", 1)[1] / "shutdown.txt").unlink()
+    out = tmp_path / "a.inc"
+    assert nodeset.main(["--out", str(out), "--amp-out", str(tmp_path / "b.inc"), "--bias-out", str(tmp_path / "c.inc")]
+                        + specs) == 1
+    assert "shutdown.txt" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_main_bad_spec_fails(tmp_path):
+    files = ["--out", str(tmp_path / "a"), "--amp-out", str(tmp_path / "b"), "--bias-out", str(tmp_path / "c")]
+    assert nodeset.main(files + ["drawn:x"]) == 1
+    assert nodeset.main(files + ["extracted:"]) == 1
+
+
+def test_point_without_its_second_common_mode_fails(tmp_path):
+    specs = [spec for spec in write_runs(tmp_path) if not spec.endswith("sf_-20_1.08_typ_0.3")]
+    runs = [(spec.split(":")[0], nodeset.read_run(*spec.split(":", 1))) for spec in specs]
+    with pytest.raises(ListingError, match="sf at -20 C.*common mode 0.3"):
+        nodeset.Fit(nodeset.merged_listings(runs))
+
+
+def test_point_in_one_view_only_fails(tmp_path):
+    specs = [spec for spec in write_runs(tmp_path) if "schematic_ff_85_1.08" not in spec]
+    runs = [(spec.split(":")[0], nodeset.read_run(*spec.split(":", 1))) for spec in specs]
+    with pytest.raises(ListingError, match="in one view only"):
+        nodeset.merged_listings(runs)
+
+
+def test_missing_process_fails(tmp_path):
+    with pytest.raises(ListingError, match="process fs"):
+        fit_of(tmp_path, points=[point for point in POINTS if point[0] != "fs"])
+
+
+def test_listings_with_other_nodes_fail(tmp_path):
+    def extra(nodes, process, temp, vdd, res, vcm, view, state):
+        if process == "ff" and vcm == 0.3:
+            nodes["xdut.xamp.other"] = 0.1
+
+    with pytest.raises(ListingError, match="other nodes than the first"):
+        fit_of(tmp_path, change=extra)
+
+
+def test_other_nodes_outside_the_front_between_views_fail(tmp_path):
+    def extra(nodes, process, temp, vdd, res, vcm, view, state):
+        if view == "schematic":
+            nodes["xdut.xamp.other"] = 0.1
+
+    with pytest.raises(ListingError, match="outside the front differ"):
+        fit_of(tmp_path, change=extra)
+
+
+def test_listing_outside_its_state_fails(tmp_path):
+    def stuck(nodes, process, temp, vdd, res, vcm, view, state):
+        if process == "ss" and state == nodeset.RUNNING:
+            nodes["xdut.xamp.qset"] = vdd
+
+    with pytest.raises(ListingError, match="not the running state"):
+        fit_of(tmp_path, change=stuck)
+
+
+def test_unpowered_listing_with_vdd_up_fails(tmp_path):
+    def powered(nodes, process, temp, vdd, res, vcm, view, state):
+        if state == nodeset.UNPOWERED and process == "ff":
+            nodes["vdd"] = 0.1
+
+    with pytest.raises(ListingError, match="unpowered.txt: VDD at 0.1 V, not 0 V"):
+        fit_of(tmp_path, change=powered)
+
+
+def test_listing_at_another_supply_than_its_run_fails(tmp_path):
+    def short(nodes, process, temp, vdd, res, vcm, view, state):
+        if state == nodeset.SHUTDOWN and process == "tt":
+            nodes["vdd"] = 1.06
+
+    with pytest.raises(ListingError, match="VDD 1.06 V, where the run's supply is 1.2 V"):
+        fit_of(tmp_path, change=short)
+
+
+def test_mode_rule_on_a_missing_node_fails(tmp_path):
+    def lose(nodes, process, temp, vdd, res, vcm, view, state):
+        del nodes["xdut.xamp.xctrl.tm_ofsd"]
+
+    with pytest.raises(ListingError, match="test-mode hints name xdut.xamp.xctrl.tm_ofsd"):
+        fit_of(tmp_path, change=lose)
+
+
+def test_second_run_at_one_point_fails(tmp_path):
+    specs = write_runs(tmp_path)
+    extra = tmp_path / "again"
+    extra.mkdir()
+    specs += write_runs(extra, points=[("sf", 85, 1.08, "typ")])
+    runs = [(spec.split(":")[0], nodeset.read_run(*spec.split(":", 1))) for spec in specs]
+    with pytest.raises(ListingError, match="two extracted runs"):
+        nodeset.merged_listings(runs)
+
+
+def test_points_that_no_terms_fit_fail(tmp_path):
+    # three temperatures of sf at one supply, qn bent: two terms can't meet all three
+    def bent(nodes, process, temp, vdd, res, vcm, view, state):
+        if process == "sf" and state == nodeset.RUNNING:
+            nodes["xdut.xamp.qn"] = 0.5 + (0.02 if temp == 27 else 0.0)
+
+    with pytest.raises(ListingError, match="xdut.xamp.qn, running, sf: the fit misses"):
+        fit_of(tmp_path, points=POINTS + [("sf", 27, 1.08, "typ")], change=bent)
 
 
 def test_garbled_value_fails():
-    text = table(LEVELS[("tt", 0.0)]).replace("0.24", "0.24V")
+    text = table(levels("tt", 27, 1.2, 1360, 0, nodeset.RUNNING)).replace("0.5 ", "0.5V ")
     with pytest.raises(ListingError, match="not a number"):
         nodeset.read_listing(text)
 
 
 def test_short_row_fails():
-    text = " ".join(NAMES) + "\n1 2 3\n"
-    with pytest.raises(ListingError, match="3 values for 13 names"):
-        nodeset.read_listing(text)
+    with pytest.raises(ListingError, match="3 values for 4 names"):
+        nodeset.read_listing("time vdd xdut.a out\n1 2 3\n")
 
 
 def test_listing_without_vdd_fails():
@@ -146,60 +380,21 @@ def test_empty_listing_fails():
         nodeset.read_listing("")
 
 
-def test_second_view_adds_front_names_and_keeps_the_first_levels():
-    first = nodeset.read_listing(table(LEVELS[("tt", 0.0)]))
-    names = [n.replace("xfront.xdda.s1", "xfront.xdda_s1") for n in NAMES]
-    values = list(LEVELS[("tt", 0.0)])
-    values[8] = 0.6
-    second = nodeset.read_listing(table(values, names))
-    merged = nodeset.merge(dict(first), second)
-    assert merged["xdut.xamp.qn"] == 0.5
-    assert merged["xdut.xamp.xfront.xdda_s1"] == 0.44 and merged["xdut.xamp.xfront.xdda.s1"] == 0.44
+def test_conditions_missing_or_garbled_fail():
+    good = conditions("tt", 27, 1.2, "typ", 0.0)
+    assert nodeset.read_conditions(good) == ("tt", 27.0, 1.2, 1360.0, 0.0)
+    with pytest.raises(ListingError, match="no settle_rsh_rhigh"):
+        nodeset.read_conditions(good.replace("settle_rsh_rhigh", "rsh"))
+    with pytest.raises(ListingError, match="not a number"):
+        nodeset.read_conditions(good.replace("= 27", "= 27C"))
+    with pytest.raises(ListingError, match="common mode 0.1"):
+        nodeset.read_conditions(conditions("tt", 27, 1.2, "typ", 0.1))
 
 
-def test_second_view_with_other_nodes_outside_the_front_fails():
-    first = nodeset.read_listing(table(LEVELS[("tt", 0.0)]))
-    names = [n.replace("xdut.xamp.qn", "xdut.xamp.qx") for n in NAMES]
-    with pytest.raises(ListingError, match="outside the front differ"):
-        nodeset.merge(dict(first), nodeset.read_listing(table(LEVELS[("tt", 0.0)], names)))
-
-
-def test_main_writes_both_files(tmp_path):
-    args = ["--out", str(tmp_path / "a.inc"), "--amp-out", str(tmp_path / "b.inc")]
-    for (process, vcm), values in LEVELS.items():
-        path = tmp_path / f"{process}_{vcm}.txt"
-        path.write_text(table(values))
-        args.append(f"{process}:{vcm:g}:{path}")
-    assert nodeset.main(args) == 0
-    text = (tmp_path / "a.inc").read_text()
-    assert text.startswith("* Generated by `python3 -m apamir.nodeset`")
-    assert "v(xdut.xamp.qn)" in text and "v(xdut.qn)" in (tmp_path / "b.inc").read_text()
-
-
-def test_main_missing_file_fails_and_writes_nothing(tmp_path, capsys):
-    out = tmp_path / "a.inc"
-    assert nodeset.main(["--out", str(out), "--amp-out", str(tmp_path / "b.inc"),
-                         f"tt:0:{tmp_path / 'none.txt'}"]) == 1
-    assert "apamir.nodeset:" in capsys.readouterr().err
-    assert not out.exists()
-
-
-def test_main_bad_spec_fails(tmp_path):
-    assert nodeset.main(["--out", str(tmp_path / "a"), "--amp-out", str(tmp_path / "b"), "xx:0:x"]) == 1
-    assert nodeset.main(["--out", str(tmp_path / "a"), "--amp-out", str(tmp_path / "b"), "tt:0.1:x"]) == 1
-
-
-def test_device_inner_node_gets_no_extracted_twin():
+def test_device_inner_node_gets_no_flat_twin():
     assert nodeset.front_names("xdut.xamp.xfront.xload.xcqn.1") == ["xdut.xamp.xfront.xload.xcqn.1"]
     assert nodeset.front_names("xdut.xamp.xfront.x37.1") == ["xdut.xamp.xfront.x37.1"]
     assert nodeset.front_names("xdut.xamp.xfront.xdda.s1") == ["xdut.xamp.xfront.xdda.s1",
                                                                "xdut.xamp.xfront.xdda_s1"]
     assert nodeset.front_names("xdut.xamp.xfront.xa") == ["xdut.xamp.xfront.xa"]
-
-
-def test_common_mode_bins_cover_the_range_without_gaps():
-    edges = nodeset.bins()
-    assert edges[0][0] is None and edges[-1][1] is None
-    assert [c for _, _, c in edges] == pytest.approx([0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3])
-    for (_, upper, _), (lower, _, _) in zip(edges, edges[1:]):
-        assert upper == lower
+    assert nodeset.front_names("xdut.xamp.qn") == ["xdut.xamp.qn"]

@@ -271,7 +271,8 @@ schematic (every block on transistors, estimated wire loads), from the run named
   offset. Its own exact solution as hints solves directly, the nominal hints do not, and no
   single block's hints set right was enough (single decks). The offset bench now checks the
   running state as the gain bench does and prints no value from another state.
-- Closed for every DC bench and mismatch run by item 21 (the IREF pin's hint).
+- Closed for every DC bench and mismatch run by item 21 (the IREF pin's hint), and at the
+  crossings by item 33.
 
 ## 19. The headroom and tail-copy benches lost the tails' devices on the redrawn front
 
@@ -317,7 +318,7 @@ schematic (every block on transistors, estimated wire loads), from the run named
   signoff/apamir.toml BENCH --corner C`; no stepping note in any run.log).
 - Still stepping: the transients that start in shutdown (function, supply, enable's transient,
   powerup's at VDD 0) solve their first point by dynamic gmin stepping (signoff/pending,
-  dc_solve).
+  dc_solve). Closed by item 33.
 
 ## 22. The gain's spread under mismatch grew with the input
 
@@ -465,3 +466,27 @@ schematic (every block on transistors, estimated wire loads), from the run named
 - Fix: steps of 0.1 mV, which solve directly at the four corners, and the deck prints no figure
   unless both sweeps reach their ends in the running state. A transient into 20 pF, run once at
   tt and not kept, ends at the same 4.545 and 9.760 mV.
+
+## 33. DC solves still stepped at the crossings, in the test modes and from shutdown
+
+- Seen: the whole run of 2026-12-26 and `make crossings` (signoff/pending, rows dc_solve and
+  crossings; review finding R31). At ss_cold_high (ss, -20 C, 1.32 V) and sf_cold (sf, -20 C,
+  1.08 V) the .op of gain and enable failed or landed outside the running state, an .op with
+  TM_OFS and TM_ITAIL high failed at sf_hot, the first point of every transient that starts in
+  shutdown (function, supply, shutdown, enable's and powerup's transients) came from gmin
+  stepping, and the benches mirror and bbm, which had no hints, stepped at every corner.
+- Cause: the hints of item 18 picked a process and nothing else, so a crossing took the levels of
+  its process at another temperature or supply; they were of the running state in normal mode
+  alone; and a mode or a state other than that one started Newton from levels a rail away.
+- Fix: the settle bench now lists three states at every corner and crossing, at common mode 0
+  and 0.3 V, on the extracted front and on the schematic, and takes no hints of its own (a DC
+  sweep of the common mode from 0 V with EN low, an .op at VDD 0 V, and the enable sequence from
+  a power-up ramp). apamir.nodeset fits each node's level in each state, for each process, with
+  as many terms in temperature, supply and rhigh sheet resistance as the listed points can tell
+  apart, so it is exact at each of them, and follows the common mode. EN's DC level picks the
+  running state or shutdown, a transient from VDD 0 V the unpowered state, and the test pins set
+  the switch controls, G1P and ICOPY. The temperature is read from the deck's .temp before any
+  analysis, and alterparam and reset read the deck again where it is not the process's own (a
+  crossing, or the row headroom_ss_hot). Every name of the front's nodes in either view gets a
+  1e15 ohm resistor to VSS, so that its .nodeset expression finds a node. The bias block's hints
+  alone serve mirror; bbm has its control's logic levels.
