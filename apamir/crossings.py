@@ -59,13 +59,15 @@ def margin(value, low, high):
 
 
 def verdict(status):
-    """('met' | 'missed' | 'no value', netlist or None) of a status of signoff's table."""
+    """('met' | 'missed' | 'measured' | 'no value', netlist or None) of a status of signoff's table."""
     text = status.lower()
     netlist = text.split(" on the ", 1)[1].strip() if " on the " in text else None
     if text.startswith("met"):
         return "met", netlist
     if text.startswith("missed"):
         return "missed", netlist
+    if text.startswith("measured"):
+        return "measured", netlist
     if text.startswith("not measured"):
         return "no value", None
     raise TableError(f"status {status!r} is neither met, missed nor not measured")
@@ -113,7 +115,10 @@ def no_value_reasons(runs, name):
 
 
 def worst_crossing(row, names, results):
-    """The crossing with the least margin to the row's limit (no value counts as the least)."""
+    """The crossing with the least margin to the row's limit: no value counts as the least, None if no limit."""
+    if all(results[name][row][0] == "no limit" for name in names):
+        empty = [name for name in names if results[name][row][4] == "no value"]
+        return empty[0] if empty else None
     def key(name):
         limit, _, worst, _, state, _ = results[name][row]
         if state == "no value":
@@ -150,13 +155,17 @@ def render(config, corners, rows, results, benches, reasons):
             other_limit, _, worst, _, state, _ = results[name][row]
             if other_limit != limit:
                 raise TableError(f"row {row} has limit {limit!r} at {names[0]} and {other_limit!r} at {name}")
-            cells.append("no value" if state == "no value" else worst if state == "met" else f"{worst} (missed)")
+            cells.append("no value" if state == "no value" else worst if state in ("met", "measured")
+                         else f"{worst} (missed)")
         least = worst_crossing(row, names, results)
-        where, state = results[least][row][3], results[least][row][4]
-        cells.append(f"{least} (no value)" if state == "no value" else where or least)
+        if least is None:
+            cells.append("no limit")
+        else:
+            where, state = results[least][row][3], results[least][row][4]
+            cells.append(f"{least} (no value)" if state == "no value" else where or least)
         figures.append(cells)
     missed = ["rows not met", "", ""]
-    missed += [str(sum(results[n][r][4] != "met" for r in order)) for n in names] + [""]
+    missed += [str(sum(results[n][r][4] in ("missed", "no value") for r in order)) for n in names] + [""]
     figures.append(missed)
 
     title = "Apamir at the crossings"

@@ -193,3 +193,19 @@ def test_extracted_cell_of_the_runs_named(project):
     assert _run(project) == 0
     text = (project / "crossings.rst").read_text()
     assert "from the extracted apamir_front" in text and "from the schematic" not in text
+
+
+def test_row_with_no_limit_is_reported_not_judged(project):
+    (project / "limits.toml").write_text(LIMITS + '[[spec]]\nname = "tail"\nfigure = "modes.tail"\nabout = "tail about"\n')
+    for name, gain, tail in (("hot", "19.75", "0.61"), ("cold", "20.28", "0.47")):
+        _crossing(project / "runs", name, gain, "31.3")
+        with (project / "runs" / name / "spec" / "table.md").open("a") as handle:
+            handle.write(_line("tail about", "no limit", tail, "uA", name, "measured on the schematic (stretch)"))
+    assert _run(project) == 0
+    text = (project / "crossings.rst").read_text()
+    assert _cells(text, "tail") == ["tail", "no limit", "uA", "0.61", "0.47", "no limit"]
+    assert _cells(text, "rows not met")[3:5] == ["0", "0"]
+    # a status that is neither met, missed, measured nor not measured still fails
+    with (project / "runs" / "hot" / "spec" / "table.md").open("a") as handle:
+        handle.write(_line("tail about", "no limit", "0.5", "uA", "hot", "guessed"))
+    assert _run(project) == 1

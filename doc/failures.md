@@ -271,7 +271,8 @@ schematic (every block on transistors, estimated wire loads), from the run named
   offset. Its own exact solution as hints solves directly, the nominal hints do not, and no
   single block's hints set right was enough (single decks). The offset bench now checks the
   running state as the gain bench does and prints no value from another state.
-- Closed for every DC bench and mismatch run by item 21 (the IREF pin's hint).
+- Closed for every DC bench and mismatch run by item 21 (the IREF pin's hint), and at the
+  crossings by item 35.
 
 ## 19. The headroom and tail-copy benches lost the tails' devices on the redrawn front
 
@@ -317,7 +318,7 @@ schematic (every block on transistors, estimated wire loads), from the run named
   signoff/apamir.toml BENCH --corner C`; no stepping note in any run.log).
 - Still stepping: the transients that start in shutdown (function, supply, enable's transient,
   powerup's at VDD 0) solve their first point by dynamic gmin stepping (signoff/pending,
-  dc_solve).
+  dc_solve). Closed by item 35.
 
 ## 22. The gain's spread under mismatch grew with the input
 
@@ -415,14 +416,26 @@ schematic (every block on transistors, estimated wire loads), from the run named
     regeneration to about 2 ns, still well inside the shortest EN-low pulse of 5 ns;
   - 0.5 pF on SO, which stretches the Schmitt trigger's flip to a few us (TDONE comes about 3 us
     later), and 0.1 pF each on TDONE, QSET and QSETB;
-  - 0.2 pF on each of HP and HN, so that the set gate lines' charge moves them by a few mV;
+  - hold switches that never switch: in apamir_qset the pMOS that hold each QFG node after the
+    window (XSNH, XSPH) have their gates on HN and HP for good, and the set window's own pMOS
+    (XSNP, XSPP) and nMOS (XSNN, XSPN) take QSETB and QSET, so no gate line is switched onto a
+    weakly held bias node (the set gate nets SGN and SGP and their switches are gone);
   - a largest step of 10 ns in the benches that run through the set window's end (function,
     enable, enpulse, supply, powerup) and 20 ns in the others.
   Tried and left out: the default largest step (0.1 to 0.5 us), gear integration and a 50 ns
   step, each with the capacitors, stopped in 6 to 10 of the 48 transient runs at the four
   corners (the front's start-up or the window's end); gear with trtol 1, KLU, and 1 pF on the
-  input pins alone did not pass function at tt. The SWSOA trace of the final deck and the runs
-  behind the fix are in the list below.
+  input pins alone did not pass function at tt.
+- After the fix, the same deck (enpulse at tt, 100 ns pulse, from the transient set of
+  2026-12-26, cut at 8 us, largest step 10 ns, `.param SWSOA=1`) runs to its end in 12.6 s of
+  CPU and prints 6 lines, the highest 1.68 V (xtimer.xen3 Vds, xctrl.xonset Vgb, xctrl.xonqb
+  Vds, xtimer.xrn1 and xrp1 Vgd), against 11745 lines and 25.85 V before.
+- Runs behind the fix (`signoff sim signoff/apamir.toml BENCH --corner tt,ss_cold,ff_hot,sf_hot`,
+  extracted front, 2026-12-26): function, supply, powerup, testmode, shutdown, bbm, hold and all
+  24 enpulse runs reach their ends at the four corners, in about 122 minutes of CPU for the set
+  (the machine shared); the crossings of crossings/apamir_crossings.toml run function, supply,
+  shutdown and bbm to their ends. Enable at sf_hot stopped at 29.7 us, with its first point
+  from source stepping on the running state's hints; item 35's hints of shutdown closed it.
 
 
 ## 24. Events lost through d_cosim
@@ -627,7 +640,41 @@ schematic (every block on transistors, estimated wire loads), from the run named
   3. With attempt 2, the empty sensor's pull-down as two 2/0.5 um in series: 130.5 nA at ff_hot.
      It still misses, and it moves the sensor's trip point up by about n UT ln 2, toward the
      Schmitt trigger's lower threshold at ss_cold, so the single device stays.
+- Where the 150 nA of ff_hot go, on the design as it stands (one-off copy of the shutdown deck at
+  ff_hot from the transient set of 2026-12-26, each block on a 0 V source of its own, one .op,
+  extracted front): control 74.3 nA, timer 37.1, the rest of the level generator 11.9, the bias
+  block's own 15.4 (13.2 of it the IREF pin held at VDD by XMPBS into the sink's 100 Mohm), input
+  stage 9.6, output stage 1.3, switches 0.1. Single cells at ff_hot in their shutdown states (one
+  deck, each on its own source): dlygate4sd3_1 with its input low 13.9 nA, nand2_1 with both
+  inputs high 9.3, inv_1 with its input high 4.7, nor2_1 2.9, the others 0.5 to 1.4; the two
+  delay cells of the break-before-make path are 27.8 nA of the control's 74.
 - Still open (signoff/pending): the row shutdown_current (at most 0.1 uA, review finding R28) is
-  met at tt, ss_cold and sf_hot and missed at ff_hot, where fourteen kit cells leak about 5 nA
-  each. A power switch for the test-mode logic (eight of the fourteen cells, about 47 nA at
-  ff_hot) would bring it under the limit; that is not built.
+  met at tt, ss_cold and sf_hot and missed at ff_hot. No single change closes it: a footer nMOS
+  on EN under the empty sensor's pull-down XEN1 (two off devices in series) would take most of
+  its 30 nA, and a switched supply for the test-mode cells, off in shutdown, about 46 nA more,
+  but that supply adds a rail to the control, outside its flow and its one-cell-a-statement
+  netlist, and a fast node at ON's edge of the kind item 23 is about. Neither is built.
+
+## 35. DC solves still stepped at the crossings, in the test modes and from shutdown
+
+- Seen: the whole run of 2026-12-26 and `make crossings` (signoff/pending, rows dc_solve and
+  crossings; review finding R31). At ss_cold_high (ss, -20 C, 1.32 V) and sf_cold (sf, -20 C,
+  1.08 V) the .op of gain and enable failed or landed outside the running state, an .op with
+  TM_OFS and TM_ITAIL high failed at sf_hot, the first point of every transient that starts in
+  shutdown (function, supply, shutdown, enable's and powerup's transients) came from gmin
+  stepping, and the benches mirror and bbm, which had no hints, stepped at every corner.
+- Cause: the hints of item 18 picked a process and nothing else, so a crossing took the levels of
+  its process at another temperature or supply; they were of the running state in normal mode
+  alone; and a mode or a state other than that one started Newton from levels a rail away.
+- Fix: the settle bench now lists three states at every corner and crossing, at common mode 0
+  and 0.3 V, on the extracted front and on the schematic, and takes no hints of its own (a DC
+  sweep of the common mode from 0 V with EN low, an .op at VDD 0 V, and the enable sequence from
+  a power-up ramp). apamir.nodeset fits each node's level in each state, for each process, with
+  as many terms in temperature, supply and rhigh sheet resistance as the listed points can tell
+  apart, so it is exact at each of them, and follows the common mode. EN's DC level picks the
+  running state or shutdown, a transient from VDD 0 V the unpowered state, and the test pins set
+  the switch controls, G1P and ICOPY. The temperature is read from the deck's .temp before any
+  analysis, and alterparam and reset read the deck again where it is not the process's own (a
+  crossing, or the row headroom_ss_hot). Every name of the front's nodes in either view gets a
+  1e15 ohm resistor to VSS, so that its .nodeset expression finds a node. The bias block's hints
+  alone serve mirror; bbm has its control's logic levels.
