@@ -132,12 +132,16 @@ crossings: venv
 	names=$$(python3 -m apamir.crossings names --config $(CROSSINGS))
 	rm -rf build/crossings
 	mkdir -p build/crossings
+	# JOBS crossings at a time, each running its benches one after another: the transients take
+	# minutes each, so a crossing's runs in parallel would wait on its longest
+	echo "== crossings $$(echo $$names) (logs in build/crossings/NAME.log)"
+	printf '%s\n' $$names | xargs -P $(JOBS) -I NAME sh -c \
+	  'signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner NAME --samples 0 -j 1 --out build/crossings/NAME \
+	     > build/crossings/NAME.log 2>&1; echo $$? > build/crossings/NAME.status'
 	for corner in $$names; do
-	  echo "== crossing $$corner (log in build/crossings/$$corner.log)"
-	  status=0
-	  signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
-	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || status=$$?
+	  echo "== crossing $$corner"
 	  grep '^row ' build/crossings/$$corner.log || true
+	  status=$$(cat build/crossings/$$corner.status)
 	  if [ "$$status" -gt 1 ]; then
 	    echo "make crossings: signoff sim stopped with status $$status at $$corner" >&2
 	    exit 1

@@ -12,6 +12,8 @@ BEGIN = "<!-- characteristics: begin -->"
 END = "<!-- characteristics: end -->"
 PENDING_BEGIN = "<!-- pending: begin -->"
 PENDING_END = "<!-- pending: end -->"
+ENABLE_BEGIN = "<!-- enable: begin -->"
+ENABLE_END = "<!-- enable: end -->"
 
 # row, parameter, conditions, typical column (False for a row whose figure is a statistic)
 CHARACTERISTICS = [
@@ -71,6 +73,32 @@ def typical(values_path, names):
                 raise TableError(f"{values_path}, line {number}: value {line['value']!r} is not a number") from None
             at_tt.setdefault(line["row"], []).append(value)
     return {name: statistics.median(values) for name, values in at_tt.items()}
+
+
+def enable_block(values_path, date):
+    """Beside the enable curve: the lowest and highest OUT during enable at each corner, from values.csv."""
+    try:
+        with open(values_path, newline="") as handle:
+            lines = list(csv.DictReader(handle))
+    except OSError as error:
+        raise TableError(f"{values_path}: {error}") from None
+    found = {"enable_out_min": {}, "enable_out_max": {}}
+    for number, line in enumerate(lines, 2):
+        if line.get("row") in found:
+            try:
+                found[line["row"]][line["where"]] = f"{float(line['value']):.4g} {line['unit']}"
+            except (KeyError, TypeError, ValueError):
+                raise TableError(f"{values_path}, line {number}: value {line.get('value')!r} is not a number") from None
+    low, high = found["enable_out_min"], found["enable_out_max"]
+    if not low or set(low) != set(high):
+        raise TableError(f"{values_path}: enable_out_min at {sorted(low) or 'no corner'} and enable_out_max at "
+                         f"{sorted(high) or 'no corner'}, not the same corners")
+    out = [f"Lowest and highest OUT from EN's rise to 200 us after it, VSENSE 20 mV (bench enable, rows "
+           f"enable_out_min and enable_out_max of the whole run of {date}); OUT settles at about 0.6 V. "
+           "Written by `python3 -m apamir.datasheet` (make datasheet).", "",
+           "| corner | lowest OUT | highest OUT |", "|---|---|---|"]
+    out += [f"| {where} | {low[where]} | {high[where]} |" for where in low]
+    return "\n".join(out)
 
 
 def _number(text):
@@ -152,7 +180,8 @@ def main(argv=None):
                "The source column names the netlists of the run, from RUN/netlists, as apamir.table does.\n"
                f"The table goes between the datasheet's lines {BEGIN} and\n"
                f"{END}, and the pending list, word for word, between\n"
-               f"{PENDING_BEGIN} and {PENDING_END}.\n\n"
+               f"{PENDING_BEGIN} and {PENDING_END}. The lowest and highest OUT during enable at each\n"
+               f"corner go between {ENABLE_BEGIN} and {ENABLE_END}.\n\n"
                "Exit status 1: a missing file, a line that does not parse, a characteristic whose row the\n"
                "configuration or the run lacks (every such row is named), or a typical column with no\n"
                "value at tt. The datasheet is then left as it was.")
@@ -182,6 +211,8 @@ def main(argv=None):
         except OSError as error:
             raise TableError(f"{sheet}: {error}") from None
         body = replace_between(body, BEGIN, END, text, sheet)
+        body = replace_between(body, ENABLE_BEGIN, ENABLE_END,
+                               enable_block(Path(args.run) / "spec" / "values.csv", date), sheet)
         misses = "\n".join(stretch_misses(table, rows))
         block = pending_block(args.pending) + ("\n" + misses if misses else "")
         body = replace_between(body, PENDING_BEGIN, PENDING_END, block, sheet)

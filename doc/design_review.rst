@@ -3,7 +3,8 @@ Apamir design review
 
 The plan was reviewed before any circuit was drawn (findings R1 to R15), read again for its
 budgets and enable sequence (cases 1 and 2), reviewed on the first cut (R16 to R21), and
-reviewed once more on the direction taken for the corners (R22 to R26). Every finding came with
+reviewed once more on the direction taken for the corners (R22 to R26), and on the built
+specification (R27 to R31). Every finding came with
 a failing case worked through the plan or the circuit. The table keeps each one with its
 severity, what the design does about it, and the row, bench, test or make target that covers it.
 
@@ -280,3 +281,56 @@ upper devices M6A, M6B                 0.00
      - rows gain_mismatch, phase_margin; make crossings
      - phase_margin met (69.4 deg); gain_mismatch met at ff_hot (19.728 V/V), missed at tt
        (19.674 V/V) and sf_hot (19.6999 V/V), pending
+   * - R27
+     - enpulse at tt, 100 ns EN-low pulse, stopped at 5.045 us. With the kit's SWSOA trace the
+       enable latch's nMOS (xctrl.xonq) saw VGS 25.8 V in the failing Newton iterate, then the
+       bias switch and the control's other gates 13 to 14 V: the kit's PSP has no voltage
+       limiting, and a latch that flips inside one 10 ns step threw Newton off for good.
+     - high
+     - At the cause, for every transient bench (doc/failures.md, item 23): step guides on every
+       edge of EN and TM_OFS in the shared sources, MIM capacitors that slow the latch, the
+       Schmitt trigger's output, TDONE, QSET and QSETB to a few ns, hold switches whose gates
+       never switch, and steps of at most 10 ns through the set window's end.
+     - every transient bench at the four corners (the whole run) and at the nine crossings (make
+       crossings); rows enpulse_settling and enpulse_window, six pulses at each corner
+     - met: SWSOA on the same deck after the fix, 6 lines at 1.68 V at most against 11745 lines
+       and 25.85 V; @@R27
+   * - R28
+     - With EN low and the IREF sink off the amplifier drew 7.9 uA at tt and 15.2 uA at ff_hot:
+       nothing held GP in the level generator, so XMP1 fed XPR and XMUP passed it into VQP.
+     - high
+     - XGPS holds GP at VDD while ON is low; single-drive cells in the control and W 0.3 um set
+       switches take leakage down (doc/failures.md, item 34).
+     - row shutdown_current (bench shutdown, a transient from the shutdown .op, at most 0.1 uA)
+       at every corner
+     - missed at ff_hot, pending (shutdown_current) after three attempts: @@R28
+   * - R29
+     - At enable (tt, 20 mV) OUT falls to 0 V, then rises to 0.79 V before it settles at 0.60 V;
+       a comparator on OUT would read a false overcurrent.
+     - medium
+     - Stated, not changed: the datasheet gives the lowest and highest OUT during enable at
+       each corner beside the enable curve, and tells a user to blank a comparator until OUT
+       has settled. OUT is not held nearer its final value.
+     - rows enable_out_min and enable_out_max (bench enable, reported); make datasheet
+     - @@R29
+   * - R30
+     - gain_mismatch stayed at 19.667 V/V at tt, 0.3 V, while the larger stacks that met it
+       (doc/failures.md, item 22, attempt 3) waited on R27.
+     - high
+     - Not adopted: with R27 closed, the larger stacks' 881 extracted devices and the short steps
+       that their start-up and the control's edges need put the transient benches alone at about
+       200 minutes of CPU, the whole run's budget (doc/failures.md, item 22).
+     - row gain_mismatch at tt, ff_hot and sf_hot
+     - missed, pending (gain_mismatch) at its three attempts: @@R30
+   * - R31
+     - The start-up hints picked a process, not a temperature or a supply: at ss_cold_high and
+       sf_cold gain and enable had no figure, and an .op with both test pins high failed at
+       sf_hot.
+     - high
+     - Hints by process, temperature and supply for the running, shutdown and unpowered states,
+       following the test pins, fitted exactly through the settle bench's listings at every
+       corner and crossing in both views (doc/failures.md, item 35).
+     - make crossings with every DC bench and every transient bench; bench modes (rows
+       mode_normal, mode_offset, mode_tail, mode_both) at every corner; make nodeset; tests in
+       test_nodeset.py
+     - met: @@R31

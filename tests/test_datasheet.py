@@ -155,3 +155,29 @@ def test_mirror_row_names_its_own_source(tmp_path):
     assert datasheet.main(argv) == 0
     line = _line(folder / "datasheet.md", "QFG-SC source's compliance")
     assert line.endswith("| schematic (bias block and the fold source's devices) |")
+
+
+def test_enable_out_at_each_corner_beside_the_curve(tmp_path):
+    argv, folder = _run(tmp_path)
+    values = folder / "run" / "spec" / "values.csv"
+    lines = [line for line in values.read_text().splitlines(keepends=True) if not line.startswith("enable_out_")]
+    # min and max in opposite orders of corner, with unequal values
+    values.write_text("".join(lines) + "enable_out_min,tt,-0.001112,V,schematic\n"
+                      "enable_out_min,sf_hot,0.1458,V,schematic\nenable_out_max,sf_hot,0.7243,V,schematic\n"
+                      "enable_out_max,tt,0.79,V,schematic\n")
+    assert datasheet.main(argv) == 0
+    text = (folder / "datasheet.md").read_text()
+    assert "stale enable line" not in text
+    assert "| tt | -0.001112 V | 0.79 V |\n| sf_hot | 0.1458 V | 0.7243 V |\n" in text
+
+
+def test_enable_out_missing_at_a_corner_fails(tmp_path, capsys):
+    argv, folder = _run(tmp_path)
+    values = folder / "run" / "spec" / "values.csv"
+    lines = [line for line in values.read_text().splitlines(keepends=True)
+             if not line.startswith("enable_out_max,ff_hot")]
+    values.write_text("".join(lines))
+    before = (folder / "datasheet.md").read_text()
+    assert datasheet.main(argv) == 1
+    assert "not the same corners" in capsys.readouterr().err
+    assert (folder / "datasheet.md").read_text() == before

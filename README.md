@@ -133,16 +133,17 @@ under PDK_ROOT, and ngspice, signoff, OpenVAF, OpenROAD and the stock OpenROAD f
     make function     # the main job: the whole amplifier's transient at tt, with its figures
     .ci/run           # installs what it uses, then the tests: make test
 
-`make test` runs the Python measurements' tests (pytest), builds the input stage's layout
-(`make layout`) and the model (`make model`), then runs `signoff run` whole on each configuration
-in signoff/, and fails unless each ends SIGNOFF PASS or SIGNOFF OPEN. Other targets: `make sim
+`make test` runs the Python measurements' tests (pytest), builds the input stage's layout (`make
+layout`) and the model (`make model`), then runs `signoff run` whole on each configuration in
+signoff/, and fails unless each ends SIGNOFF PASS or SIGNOFF OPEN. Other targets: `make sim
 BENCH=name CORNER=tt` (one bench at one corner), `make pytest`, `make logic` (the control's reset
 test and bench), `make flow` (the control through the stock OpenROAD flow), `make ctrl-equiv`,
 `make nodeset` (the DC benches' start-up hints), `make plots`, `make table` (the table above),
-`make datasheet`, `make linearity` (the model's full input-range sweep, outside CI),
-`make crossings` (the short benches at the crossings of the ranges, outside CI), `make
-noise-parts` (each block's share of the noise at 1 kHz at the four corners, outside CI) and
-`make layout-png` (the layout picture below); `make help` lists them.
+`make datasheet`, `make linearity` (the model's full input-range sweep, outside CI), `make
+crossings` (every DC bench without mismatch samples and every transient bench at the crossings of
+the ranges, JOBS crossings at a time, outside CI), `make noise-parts` (each block's share of the
+noise at 1 kHz at the four corners, outside CI) and `make layout-png` (the layout picture below);
+`make help` lists them.
 
 ## Sign-off
 
@@ -237,7 +238,7 @@ script's own LU.b figure on the drawn layout):
   shares; apamir_nodeset.inc, apamir_nodeset_amp.inc and apamir_nodeset_bias.inc hold the
   start-up hints of the benches on apamir, on apamir_amp and on the bias block alone, generated
   by `make nodeset` from settle.sp (the shutdown and running states at every corner and
-  crossing; doc/failures.md, items 18 and 33).
+  crossing; doc/failures.md, items 18 and 35).
 - apamir/: measurements that a deck cannot make (phase margin, loop gain from the Tian probe,
   settling after enable, the worst gain point, the closed-loop bandwidth), the plot and table writers, the crossings
   table's writer; tests in tests/.

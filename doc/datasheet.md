@@ -54,7 +54,7 @@ from a 1.08 V supply. A Miller-compensated class-A stage drives OUT.
 
 | EN | TM_OFS | TM_ITAIL | state |
 |---|---|---|---|
-| 0 | x | x | shutdown: bias off, OUT at REF through the divider, leakage only |
+| 0 | x | x | shutdown: bias off, OUT at REF through the divider; VDD draws only leakage, the "Supply current in shutdown" below |
 | 1 | 0 | 0 | normal: OUT = REF + 20 VSENSE |
 | 1 | 1 | x | offset reading: INP is disconnected and draws leakage only, OUT = REF + 20 Vos |
 | 1 | x | 1 | tail copy: 1 uA more from VDD leaves ITEST |
@@ -126,6 +126,13 @@ Enable at VSENSE 20 mV and the quasi-floating gates against their levels through
 (bench enable, tt):
 
 ![enable](img/enable.png)
+
+Between EN's rise and settling OUT leaves its final value: it falls toward VSS while the bias
+and the set window start, then overshoots before it settles. A comparator on OUT must be
+blanked for the first 200 us after EN rises, or it may read a false overcurrent.
+
+<!-- enable: begin -->
+<!-- enable: end -->
 
 ![quasi-floating gates](img/qfg.png)
 

@@ -667,9 +667,10 @@ schematic (every block on transistors, estimated wire loads), from the run named
   its process at another temperature or supply; they were of the running state in normal mode
   alone; and a mode or a state other than that one started Newton from levels a rail away.
 - Fix: the settle bench now lists three states at every corner and crossing, at common mode 0
-  and 0.3 V, on the extracted front and on the schematic, and takes no hints of its own (a DC
-  sweep of the common mode from 0 V with EN low, an .op at VDD 0 V, and the enable sequence from
-  a power-up ramp). apamir.nodeset fits each node's level in each state, for each process, with
+  and 0.3 V, on the extracted front and on the schematic (a DC sweep of the common mode from 0 V
+  with EN low, an .op at VDD 0 V, and the enable sequence from a power-up ramp, with steps of at
+  most 10 ns as item 23 asks). It starts from the hints of the last generation and alone may
+  step, since it makes the hints for a circuit that may have changed since. apamir.nodeset fits each node's level in each state, for each process, with
   as many terms in temperature, supply and rhigh sheet resistance as the listed points can tell
   apart, so it is exact at each of them, and follows the common mode. EN's DC level picks the
   running state or shutdown, a transient from VDD 0 V the unpowered state, and the test pins set

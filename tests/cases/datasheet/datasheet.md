@@ -6,4 +6,8 @@ stale line
 
 <!-- pending: begin -->
 <!-- pending: end -->
+
+<!-- enable: begin -->
+stale enable line
+<!-- enable: end -->
 end
