@@ -373,6 +373,9 @@ def for_bias(lines):
         match = re.match(r"\.nodeset v\(([^)]*)\)", line)
         if line.startswith(".param apamir_running"):
             line = ".param apamir_running = 1 apamir_powered = 1"
+        elif line.startswith(".param apamir_vcm"):
+            # a bench of the bias block alone has no input common mode: the levels at 0 V
+            line = ".param apamir_vcm = 0"
         elif line.startswith("rhint") or match and not (match.group(1).startswith(BIAS) or match.group(1) in BIAS_PORTS):
             continue
         kept.append(line.replace("xdut.xamp.", ""))
@@ -389,15 +392,59 @@ HEADER = """\
 """
 
 
+def front_nets(cells_text, origin="cells.spice"):
+    """Every node path below the front (xdut.xamp.xfront.), from the apamir_front of a run's cells.spice
+    and the subcircuits it holds. A kit device's inner nodes are kept by its instance's path."""
+    subckts, current = {}, None
+    for line in cells_text.replace("\n+", " ").splitlines():
+        tokens = line.lower().split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        if tokens[0] == ".subckt":
+            current = subckts.setdefault(tokens[1], {"ports": [t for t in tokens[2:] if "=" not in t], "cards": []})
+        elif tokens[0] == ".ends":
+            current = None
+        elif current is not None and not tokens[0].startswith("."):
+            current["cards"].append(tokens)
+    if "apamir_front" not in subckts:
+        raise ListingError(f"{origin}: no subcircuit apamir_front")
+    nets, devices = set(), set()
+
+    def walk(name, prefix):
+        body = subckts[name]
+        for card in body["cards"]:
+            args = [t for t in card[1:] if "=" not in t]
+            if card[0].startswith("x"):
+                pins, model = args[:-1], args[-1]
+                if model in subckts:
+                    walk(model, f"{prefix}{card[0]}.")
+                else:
+                    devices.add(f"{prefix}{card[0]}")
+            else:
+                pins = args[:2]
+            nets.update(f"{prefix}{pin}" for pin in pins if pin not in body["ports"] and pin != "0")
+    walk("apamir_front", FRONT)
+    return nets, devices
+
+
+def real_nodes(nodes, cells_text, origin="cells.spice"):
+    """The listing without the front's names that the run's own front lacks: the nodes that the hints'
+    1e15 ohm resistors made for the other view, or for a front drawn before."""
+    nets, devices = front_nets(cells_text, origin)
+    return {name: value for name, value in nodes.items()
+            if not name.startswith(FRONT) or name in nets or name.rsplit(".", 1)[0] in devices}
+
+
 def read_run(view, folder):
     """The listings of one settle run folder, keyed as Fit takes them: the last row of each."""
     folder = Path(folder)
     try:
         conditions = read_conditions((folder / "conditions.txt").read_text(encoding="ascii"), folder / "conditions.txt")
+        cells = (folder / "cells.spice").read_text(encoding="ascii")
         found = {}
         for state, name in ((RUNNING, "settle.txt"), (SHUTDOWN, "shutdown.txt"), (UNPOWERED, "unpowered.txt")):
             path = folder / name
-            nodes = read_listing(path.read_text(encoding="ascii"), path)
+            nodes = real_nodes(read_listing(path.read_text(encoding="ascii"), path), cells, folder / "cells.spice")
             check_state(nodes, state, conditions[2], path)
             found[state] = nodes
     except (OSError, UnicodeDecodeError) as error:

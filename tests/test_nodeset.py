@@ -60,6 +60,16 @@ def conditions(process, temp, vdd, res, vcm):
             f"const.settle_nmos_ctl = {nmos}\nconst.settle_rsh_rhigh = {RSH[res]}\n")
 
 
+# Each view's front, as the run's cells.spice holds it: flat and extracted, or in its blocks
+CELLS = {
+    "extracted": ".subckt apamir_front VDD VSS PB QP QN G1P G1N FB REF A B ICOPY\n"
+                 "X0 xdda_s1 G1N xa VDD sg13_lv_pmos w=1u l=1u\n.ends apamir_front\n",
+    "schematic": ".subckt apamir_dda VDD XA G1N\nXM1 s1 G1N XA VDD sg13_lv_pmos w=1u l=1u\nR1 s1 VDD 1k\n.ends\n"
+                 ".subckt apamir_front VDD VSS PB QP QN G1P G1N FB REF A B ICOPY\n"
+                 "xdda VDD xa G1N apamir_dda\n.ends apamir_front\n",
+}
+
+
 def write_runs(folder, points=POINTS, change=None):
     """One settle run folder for each point, common mode and view; VIEW:FOLDER specs."""
     specs = []
@@ -69,6 +79,7 @@ def write_runs(folder, points=POINTS, change=None):
                 run = folder / f"{view}_{process}_{temp}_{vdd}_{res}_{vcm}"
                 run.mkdir()
                 (run / "conditions.txt").write_text(conditions(process, temp, vdd, res, vcm))
+                (run / "cells.spice").write_text(CELLS[view])
                 found = {}
                 for state in nodeset.STATES:
                     found[state] = levels(process, temp, vdd, RSH[res], vcm, state)
@@ -232,6 +243,8 @@ def test_amp_variant_drops_one_level(fit):
 def test_bias_variant_keeps_the_bias_block_in_its_running_state(fit):
     lines = nodeset.for_bias(nodeset.hint_lines(fit))
     assert hint(lines, "qn") and hint(lines, "iref") and ".param apamir_running = 1 apamir_powered = 1" in lines
+    # the bias block's bench sets no input common mode
+    assert ".param apamir_vcm = 0" in lines and not [line for line in lines if "{vcm}" in line]
     assert not [line for line in lines if line.startswith("rhint") or "xfront" in line or "v(non)" in line]
 
 
@@ -398,3 +411,29 @@ def test_device_inner_node_gets_no_flat_twin():
                                                                "xdut.xamp.xfront.xdda_s1"]
     assert nodeset.front_names("xdut.xamp.xfront.xa") == ["xdut.xamp.xfront.xa"]
     assert nodeset.front_names("xdut.xamp.qn") == ["xdut.xamp.qn"]
+
+
+def test_front_names_the_run_lacks_are_dropped(tmp_path):
+    def stale(nodes, *_):
+        # a node that an earlier generation's resistor made, in no front of this run
+        nodes["xdut.xamp.xfront.net_1_41_43_76"] = 0.069
+    lines = nodeset.hint_lines(fit_of(tmp_path, change=stale))
+    assert not [line for line in lines if "net_1_41_43_76" in line]
+    assert hint(lines, "xdut.xamp.xfront.xdda.s1") and hint(lines, "xdut.xamp.xfront.xa")
+
+
+def test_front_nets_of_both_views():
+    nets, _ = nodeset.front_nets(CELLS["schematic"])
+    assert nets == {"xdut.xamp.xfront.xa", "xdut.xamp.xfront.xdda.s1"}
+    nets, devices = nodeset.front_nets(CELLS["extracted"])
+    assert nets == {"xdut.xamp.xfront.xdda_s1", "xdut.xamp.xfront.xa"} and devices == {"xdut.xamp.xfront.x0"}
+    with pytest.raises(nodeset.ListingError):
+        nodeset.front_nets(".subckt apamir_out VDD VSS\n.ends\n")
+
+
+def test_run_without_cells_fails(tmp_path):
+    spec = write_runs(tmp_path)[0]
+    folder = spec.split(":", 1)[1]
+    (tmp_path / folder.rsplit("/", 1)[1] / "cells.spice").unlink()
+    with pytest.raises(nodeset.ListingError):
+        nodeset.read_run(*spec.split(":", 1))

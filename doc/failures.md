@@ -679,3 +679,17 @@ schematic (every block on transistors, estimated wire loads), from the run named
   crossing, or the row headroom_ss_hot). Every name of the front's nodes in either view gets a
   1e15 ohm resistor to VSS, so that its .nodeset expression finds a node. The bias block's hints
   alone serve mirror; bbm has its control's logic levels.
+- Found on the first generation, in a whole run and `make crossings` (2026-12-26): those resistors
+  also made nodes of names that no front of the run holds (the drawn front of item 22's attempt 3,
+  whose hints the settle bench read), the settle bench listed them, and the next generation gave
+  them hints and resistors again: 2484 names below the front, about 2250 of them in neither
+  view. With them the .op of the command benches headroom and itail (and the model's block decks)
+  stepped at every corner and crossing and landed outside the running state: headroom -124.5 mV
+  at ss_cold, -10.4 mV at ff_hot_low. apamir.nodeset now keeps a front node only if the run's own
+  cells.spice holds it (472 names); headroom and itail then solve directly (`signoff sim
+  crossings/apamir_crossings.toml headroom itail mirror model modes --corner
+  tt,ss_cold,ff_hot,sf_hot,ff_hot_low,sf_cold,ss_cold_high --samples 0`), headroom 6.2 mV at worst
+  (ff_hot_low).
+- Still stepping, and left: the model bench's block decks away from tt (the front alone with B
+  held at A and the bias block in its hold state, which the amplifier's hints fit loosely, and
+  the Verilog-A loops); the model's rows are met.
