@@ -153,7 +153,7 @@ upper devices M6A, M6B                 0.00
      - medium
      - A strong nMOS empties the timer cap within 50 ns, and the Schmitt output is reset in
        shutdown.
-     - rows enpulse_settling, enpulse_window (5 ns to 2 us, ss_cold); at RTL level, row
+     - rows enpulse_settling, enpulse_window (5 ns to 2 us, every corner); at RTL level, row
        logic_bench (EN-low pulses of 2.9 ns to 2 us, each latched; a window of 51.6 to 60 us after
        each EN rise that was held to the window's end)
      - met (window 61.3 us or more, error 6.5e-5 % at worst)
@@ -215,7 +215,11 @@ upper devices M6A, M6B                 0.00
        run of 2026-12-25, 51 of 420 mismatch runs stepped, 5 on to the transient fallback. The
        IREF pin's missing hint was the cause (doc/failures.md, item 21): with it, in the
        clean-clone whole run of 2026-12-26, every DC bench and all 420 mismatch runs solve
-       directly, itail with its test-mode hints. The transients that start in shutdown still step
+       directly, itail with its test-mode hints. With R31's hints (doc/failures.md, item 35), in
+       the clean-clone whole run of 2026-12-26 at aec9d3e, no run.log or command log of any bench
+       notes stepping or a fallback, the 436 mismatch runs, the transients' first points, mirror
+       and bbm among them, except the model bench's block decks at ss_cold and ff_hot (item 35):
+       met
    * - R19
      - The offset row was locked at tt only.
      - medium

@@ -17,57 +17,19 @@ State: every part of the specification is built. Every block is on transistors (
 SPICE, sg13_lv devices, rhigh, cap_cmim, the control in the kit's sg13g2 standard cells at
 transistor level); the input stage and its load (apamir_front) are drawn and extracted, and the
 whole run simulates that extracted netlist. The Verilog-A model takes its parameters from block
-runs at each corner and agrees with the transistors' closed-loop gain within 0.21 % (limit 0.5 %);
+runs at each corner and agrees with the transistors' closed-loop gain within 0.23 % (limit 0.5 %);
 the control logic passes its reset test and its bench around the model in Icarus, and goes
-through the stock OpenROAD flow routed with no violation and 0.098 ns of slack at the slow and
+through the stock OpenROAD flow routed with no violation and 0.060 ns of slack at the slow and
 fast corners with a 5 % derate. Every gating row of the specification is met at the four corners,
-offset on all 240 mismatch runs (|mean| + 3 sigma 2.56 mV at worst, sf_hot; limit 6 mV). The
-datasheet is doc/datasheet.md. Open in signoff/pending, with its figure: the project's own row
-gain_mismatch (19.667 V/V at tt, full scale, against 19.7), after three recorded attempts; larger
-lower stacks meet it but their transients stop where a device model returns NaN at the
-control's edges (doc/failures.md, items 22 and 23). The stretch rows, which gate nothing, are
-missed: noise at tt, ff_hot and sf_hot (174.9 nV/rtHz at worst, against 150) and cmrr at sf_hot
-(76.5 dB, against 80).
-
-## Block diagram
-
-```
-          TM_OFS TM_ITAIL EN                       VDD
-             |      |      |                        |
-           +---------------------+   QSET, ENB    +-------------------------------+
-           | ctrl (kit cells)    |--------------->| bias: pMOS QFG-SC diode PB/QP |<-- IREF (1 uA sink,
-           +---------------------+<---- TDONE ----| qset: VQN, VQP, hold bias,    |    on with EN)
-              | tg controls       --- TEMPTY ---  | set drivers, timer            |
-              v                                   +-------------------------------+
- INP --[tg n]--+ G1P                                 PB, QP | QN | VQN
- INN --[tg t]--+         +------------------------------------------------------+
- INN --[tg d]--- G1N --->| front                                                 |  ICOPY
- REF ------------------->|  dda: tails T1 T2 and copy on PB/QP; pair 1 G1P,G1N; |--[tg i]--> ITEST
- FB  ------------------->|       pair 2 FB,REF; drains into XA, XB              |
-  ^                      |  load: pMOS fold sources on PB/QP into A, B;         |
-  |                      |        nMOS QFG-SC mirror, lower gates A, QFG QN,    |
-  |                      |        midpoints XA, XB take the pair currents       |
-  |                      +------------------------------------------------------+
-  |                                                         | B
-  |                                               +---------v-----------+
-  +--[div: rhigh, 19 units DIVT-FB, 1 unit FB-REF]<-DIVT | out: class-A, Cc+Rz |--> OUT (20 pF)
-                                                  +---------------------+
-```
-
-| file (ip/) | block |
-|---|---|
-| apamir.spice | top: VDD VSS INP INN REF OUT IREF EN TM_OFS TM_ITAIL ITEST (apamir_amp with DIVT on OUT) |
-| apamir_amp.spice | the same with the divider's top DIVT apart, for the loop benches |
-| apamir_bias.spice, apamir_qset.spice, apamir_timer.spice | bias diode PB/QP; levels VQN, VQP, hold bias, set switches; set timer |
-| apamir_front.spice = apamir_dda.spice + apamir_load.spice | the two pMOS pairs and tails; the folded QFG-SC load |
-| apamir_out.spice | class-A output stage, Miller Cc with Rz |
-| apamir_div.spice | rhigh divider, 20 equal units |
-| apamir_tg.spice | transmission gate (test switches) |
-| apamir_ctrl.spice (mapped by hand from rtl/apamir_ctrl.sv, proven the same logic as the flow's netlist) | enable latch, set window, test-mode controls, in sg13g2 cells |
-
-Ports, as the blocks see them: IREF takes a 1 uA sink that is on while EN is high (the chip's
-reference); EN low is shutdown, with OUT held at REF through the divider; TM_OFS high puts INN on
-both gates of pair 1 (OUT = REF + 20 Vos); TM_ITAIL high routes a 1:1 copy of tail 1 to ITEST.
+offset on all 240 mismatch runs (|mean| + 3 sigma 2.80 mV at worst, sf_hot; limit 6 mV), and
+every transient bench runs to its end at the four corners and at the nine crossings
+(doc/crossings.rst). In shutdown the amplifier draws 17 nA at tt and 150 nA at ff_hot (row
+shutdown_current, leakage). The datasheet is doc/datasheet.md. Open in signoff/pending, each with
+its figure and three recorded attempts: the project's own rows gain_mismatch (19.660 V/V at tt,
+against 19.7; larger lower stacks meet it, but their transients cost more CPU than the whole run
+may take) and shutdown_current (0.150 uA at ff_hot, against 0.1 uA; doc/failures.md, items 22
+and 34). The stretch row noise, which gates nothing, is missed at tt, ff_hot and sf_hot (174.2
+nV/rtHz at worst, against 150); cmrr is met (81.7 dB at worst, sf_hot).
 
 ## Results
 
@@ -82,46 +44,60 @@ with the extracted netlist of apamir_front (drawn and extracted, its wiring capa
 
 | row | limit | worst | where | state | from |
 |---|---|---|---|---|---|
-| function_tt | at most 2 | 0.17336 % of span | tt | met | extracted apamir_front |
-| function | at most 2 | 0.69605 % of span | ff_hot | met | extracted apamir_front |
-| gain | at least 19.7, at most 20.3 | 20.037 V/V | ff_hot vcm=0.15 | met | extracted apamir_front |
-| aol | at least 70 | 98.26 dB | ff_hot | met | extracted apamir_front |
-| offset | at least -6, at most 6 | -2.5583 mV | sf_hot vcm=0, 3sigma of 30 samples | met | extracted apamir_front |
-| phase_margin | at least 50 | 69.39 deg | ff_hot vsense=0.035 | met | extracted apamir_front |
-| enable_settling | at most 1 | 0.031048 % | sf_hot | met | extracted apamir_front |
+| function_tt | at most 2 | 0.16581 % of span | tt | met | extracted apamir_front |
+| function | at most 2 | 0.6819 % of span | ff_hot | met | extracted apamir_front |
+| gain | at least 19.7, at most 20.3 | 19.96 V/V | ff_hot vcm=0 | met | extracted apamir_front |
+| aol | at least 70 | 98.371 dB | ff_hot | met | extracted apamir_front |
+| offset | at least -6, at most 6 | -2.8049 mV | sf_hot vcm=0, 3sigma of 30 samples | met | extracted apamir_front |
+| phase_margin | at least 50 | 69.481 deg | ff_hot vsense=0.035 | met | extracted apamir_front |
+| enable_settling | at most 1 | 3.3097e-05 % | tt | met | extracted apamir_front |
 | offset_testmode | at most 1 | 0.004 mV | ff_hot | met | extracted apamir_front |
-| supply_current | at most 12 | 6.5466 uA | tt | met | extracted apamir_front |
-| model_gain | at most 0.5 | 0.20303 % | ff_hot | met | model against the transistors, extracted apamir_front |
-| noise | at most 150 | 174.89 nV/rtHz | sf_hot | missed (stretch row, gates nothing) | extracted apamir_front |
-| cmrr | at least 80 | 76.511 dB | sf_hot | missed (stretch row, gates nothing) | extracted apamir_front |
-| tail_copy | no limit | 0.99994 A/A | tt | measured (stretch row, no limit) | extracted apamir_front |
+| supply_current | at most 12 | 6.5461 uA | tt | met | extracted apamir_front |
+| model_gain | at most 0.5 | 0.22804 % | ff_hot | met | model against the transistors, extracted apamir_front |
+| noise | at most 150 | 174.17 nV/rtHz | sf_hot | missed (stretch row, gates nothing) | extracted apamir_front |
+| cmrr | at least 80 | 81.659 dB | sf_hot | met | extracted apamir_front |
+| tail_copy | no limit | 0.99993 A/A | tt | measured (stretch row, no limit) | extracted apamir_front |
 | logic_bench | at most 0 | 0 | tt | met | RTL in Icarus around the model |
-| logic_slack | at least 0 | 0.098 ns | tt | met | stock OpenROAD flow on the RTL |
+| logic_slack | at least 0 | 0.0597 ns | tt | met | stock OpenROAD flow on the RTL |
 | logic_routed | at most 0 | 0 | tt | met | stock OpenROAD flow on the RTL |
-| gain_mismatch | at least 19.7, at most 20.3 | 19.667 V/V | tt vcm=0.3, 3sigma of 30 samples | missed, pending | extracted apamir_front |
-| headroom_ss_hot | at least 0 | 20.903 mV | ss_cold temp=85 | met | extracted apamir_front |
-| ref_current | at most 0.35 | 0.33082 uA | ff_hot | met | extracted apamir_front |
-| headroom | at least 0 | 17.425 mV | ff_hot | met | extracted apamir_front |
-| hold_balance | at most 10 | 0.12549 mV | sf_hot | met | extracted apamir_front |
-| qfg_set | at most 10 | 0.0066089 mV | ff_hot | met | extracted apamir_front |
-| qfg_set_p | at most 10 | 0.082989 mV | ss_cold | met | extracted apamir_front |
-| qfg_held | at most 10 | 0.040695 mV | sf_hot | met | extracted apamir_front |
-| qfg_held_p | at most 10 | 0.10632 mV | ff_hot | met | extracted apamir_front |
-| set_window | at least 40, at most 90 | 50.506 us | ff_hot | met | extracted apamir_front |
-| iref_pin_low | at least -0.05 | 0.61604 V | ss_cold | met | extracted apamir_front |
-| iref_pin_high | at most 1.37 | 1.3393 V | ff_hot | met | extracted apamir_front |
-| powerup_set | at most 10 | 0.068 mV | ss_cold | met | extracted apamir_front |
-| enpulse_settling | at most 1 | 6.4305e-05 % | ss_cold wpulse=5e-07 | met | extracted apamir_front |
-| enpulse_window | at least 40 | 61.316 us | ss_cold wpulse=2.5e-08 | met | extracted apamir_front |
+| gain_mismatch | at least 19.7, at most 20.3 | 19.66 V/V | tt vcm=0, 3sigma of 30 samples | missed, pending | extracted apamir_front |
+| headroom_ss_hot | at least 0 | 29.583 mV | ss_cold temp=85 | met | extracted apamir_front |
+| ref_current | at most 0.35 | 0.33077 uA | ff_hot | met | extracted apamir_front |
+| headroom | at least 0 | 19.163 mV | ff_hot | met | extracted apamir_front |
+| hold_balance | at most 10 | 0.12923 mV | sf_hot | met | extracted apamir_front |
+| qfg_set | at most 10 | 0.0065233 mV | ff_hot | met | extracted apamir_front |
+| qfg_set_p | at most 10 | 0.14962 mV | ss_cold | met | extracted apamir_front |
+| qfg_held | at most 10 | 0.025152 mV | ss_cold | met | extracted apamir_front |
+| qfg_held_p | at most 10 | 0.12938 mV | sf_hot | met | extracted apamir_front |
+| set_window | at least 40, at most 90 | 52.943 us | ff_hot | met | extracted apamir_front |
+| iref_pin_low | at least -0.05 | 0.61611 V | ss_cold | met | extracted apamir_front |
+| iref_pin_high | at most 1.37 | 1.32 V | ff_hot | met | extracted apamir_front |
+| powerup_set | at most 10 | 0.050641 mV | ss_cold | met | extracted apamir_front |
+| enpulse_settling | at most 1 | 1.981e-05 % | ss_cold wpulse=5e-08 | met | extracted apamir_front |
+| enpulse_window | at least 40 | 65.588 us | ss_cold wpulse=5e-09 | met | extracted apamir_front |
 | tail_copy_5pct | at least 0.95, at most 1.05 | 0.9999 A/A | sf_hot | met | extracted apamir_front |
-| qfgsc_rout | at least 5 | 6.4126 x | sf_hot | met | schematic (bias block and the fold source's devices) |
-| qfgsc_compliance | at most 200 | 165.91 mV | sf_hot | met | schematic (bias block and the fold source's devices) |
-| break_before_make | at least 0.3 | 0.6022 ns | ff_hot | met | schematic (control and switches) |
-| model_gain_vv | at least 19.7, at most 20.3 | 19.992 V/V | ff_hot | met | model fitted to block runs, extracted apamir_front |
+| qfgsc_rout | at least 5 | 6.4143 x | sf_hot | met | schematic (bias block and the fold source's devices) |
+| qfgsc_compliance | at most 200 | 165.9 mV | sf_hot | met | schematic (bias block and the fold source's devices) |
+| break_before_make | at least 0.3 | 0.5624 ns | ff_hot | met | schematic (control and switches) |
+| model_gain_vv | at least 19.7, at most 20.3 | 19.987 V/V | ff_hot | met | model fitted to block runs, extracted apamir_front |
+| shutdown_current | at most 0.1 | 0.14987 uA | ff_hot | missed, pending | extracted apamir_front |
+| bandwidth | no limit | 65.481 kHz | tt | measured (stretch row, no limit) | extracted apamir_front |
+| psrr_dc | no limit | 86.247 dB | tt | measured (stretch row, no limit) | extracted apamir_front |
+| psrr_1k | no limit | 55.106 dB | tt | measured (stretch row, no limit) | extracted apamir_front |
+| inp_current | no limit | -0.1951 nA | tt vcm=0 vsense=0 | measured (stretch row, no limit) | extracted apamir_front |
+| inn_current | no limit | -0.19512 nA | tt vcm=0 vsense=0 | measured (stretch row, no limit) | extracted apamir_front |
+| swing_low | no limit | 4.5447 mV | tt | measured (stretch row, no limit) | extracted apamir_front |
+| swing_high | no limit | 9.7598 mV | tt | measured (stretch row, no limit) | extracted apamir_front |
+| enable_out_min | no limit | -0.0012405 V | tt | measured (stretch row, no limit) | extracted apamir_front |
+| enable_out_max | no limit | 0.78172 V | tt | measured (stretch row, no limit) | extracted apamir_front |
+| mode_normal | no limit | -1.3187 mV | tt | measured (stretch row, no limit) | extracted apamir_front |
+| mode_offset | no limit | -1.3186 mV | tt | measured (stretch row, no limit) | extracted apamir_front |
+| mode_tail | no limit | 0.99222 uA | tt | measured (stretch row, no limit) | extracted apamir_front |
+| mode_both | no limit | -1.3185 mV | tt | measured (stretch row, no limit) | extracted apamir_front |
 <!-- results: end -->
 
-That run is the clean-clone `.ci/run` of 2026-12-26 at commit 35d05bb (12.0 minutes, 67.6 minutes of
-user CPU on 8 cores). The datasheet's curves (doc/datasheet.md,
+That run is the clean-clone `.ci/run` of 2026-12-26 at commit aec9d3e (37.2 minutes on 8 cores,
+shared throughout with `make crossings`; 116.9 minutes of user CPU). The datasheet's curves (doc/datasheet.md,
 `make plots`, by `python3 -m apamir.plots`) come from the same run, except the model's, which come
 from `make linearity` (doc/linearity.rst).
 

@@ -80,7 +80,7 @@ reaches the logic starts a full window, and power-up with EN already high needs 
 
 ## Electrical characteristics
 
-Every figure comes from one whole run, the clean-clone `.ci/run` of 2026-12-26 at commit 35d05bb.
+Every figure comes from one whole run, the clean-clone `.ci/run` of 2026-12-26 at commit aec9d3e.
 Unless the source column says otherwise, the input stage and its load ran as their extracted
 layout (drawn in a klayout.db script and extracted with its wiring capacitance), every other block
 as its schematic with estimated wire loads.
@@ -90,22 +90,32 @@ From the whole run `signoff run signoff/apamir.toml` of 2026-12-26 at the corner
 
 | parameter | conditions | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
-| Closed-loop gain | VSENSE -5 to +35 mV, common mode 0, 0.15 and 0.3 V | 19.98 | 20 | 20.04 | V/V | at least 19.7, at most 20.3 | extracted apamir_front |
-| Closed-loop gain, mean -/+ 3 sigma | 30 mismatch samples, common mode 0 and 0.3 V, tt, ff_hot and sf_hot | 19.67 | - | 20.29 | V/V | at least 19.7, at most 20.3 | extracted apamir_front |
-| Output error in a transient | VSENSE -5, 0, 20, 35 mV, share of the 0.8 V span | 0.09001 | 0.1734 | 0.696 | % of span | at most 2 | extracted apamir_front |
-| Input offset, mean -/+ 3 sigma | 30 mismatch samples, common mode 0 and 0.3 V | -2.558 | - | 2.3 | mV | at least -6, at most 6 | extracted apamir_front |
-| Open-loop DC gain | VSENSE 20 mV | 98.26 | 120 | 120 | dB | at least 70 | extracted apamir_front |
-| Phase margin | gain of 20, 20 pF load, VSENSE -5, 0 and 35 mV | 69.39 | 75.06 | 84.17 | deg | at least 50 | extracted apamir_front |
-| Error 200 us after EN rises | VSENSE 20 mV, share of the final OUT - REF | 1.796e-05 | 5.287e-05 | 0.03105 | % | at most 1 | extracted apamir_front |
-| Set window after EN rises | - | 50.51 | 58.32 | 65.12 | us | at least 40, at most 90 | extracted apamir_front |
+| Closed-loop gain | VSENSE -5 to +35 mV, common mode 0, 0.15 and 0.3 V | 19.96 | 20 | 20.04 | V/V | at least 19.7, at most 20.3 | extracted apamir_front |
+| Closed-loop gain, mean -/+ 3 sigma | 30 mismatch samples, common mode 0 and 0.3 V, tt, ff_hot and sf_hot | 19.66 | - | 20.29 | V/V | at least 19.7, at most 20.3 | extracted apamir_front |
+| Output error in a transient | VSENSE -5, 0, 20, 35 mV, share of the 0.8 V span | 0.09007 | 0.1658 | 0.6819 | % of span | at most 2 | extracted apamir_front |
+| Input offset, mean -/+ 3 sigma | 30 mismatch samples, common mode 0 and 0.3 V | -2.805 | - | 2.545 | mV | at least -6, at most 6 | extracted apamir_front |
+| Open-loop DC gain | VSENSE 20 mV | 98.37 | 120.5 | 120.5 | dB | at least 70 | extracted apamir_front |
+| Phase margin | gain of 20, 20 pF load, VSENSE -5, 0 and 35 mV | 69.48 | 75.14 | 84.25 | deg | at least 50 | extracted apamir_front |
+| Closed-loop bandwidth (-3 dB) | VSENSE 20 mV, common mode 0.1 V, 20 pF load | 57.1 | 65.48 | 69.94 | kHz | no limit | extracted apamir_front |
+| Supply rejection at DC, input-referred | VSENSE 20 mV, ripple on VDD | 84.54 | 86.25 | 87.31 | dB | no limit | extracted apamir_front |
+| Supply rejection at 1 kHz, input-referred | VSENSE 20 mV, ripple on VDD | 52.14 | 55.11 | 58.88 | dB | no limit | extracted apamir_front |
+| Output swing to VSS (OUT - VSS) | input overdriven to VSENSE -80 mV, 20 pF load | 4.545 | 4.545 | 6.203 | mV | no limit | extracted apamir_front |
+| Output swing to VDD (VDD - OUT) | input overdriven to VSENSE +100 mV, 20 pF load | 5.414 | 9.76 | 19.82 | mV | no limit | extracted apamir_front |
+| INP input current, positive into the pin | normal mode, VSENSE 0 and 35 mV, common mode 0 and 0.3 V | -0.8299 | -0.1225 | -0.02451 | nA | no limit | extracted apamir_front |
+| INN input current, positive into the pin | normal mode, VSENSE 0 and 35 mV, common mode 0 and 0.3 V | -1.252 | -0.1792 | -0.04826 | nA | no limit | extracted apamir_front |
+| Error 200 us after EN rises | VSENSE 20 mV, share of the final OUT - REF | 1.332e-06 | 3.31e-05 | 3.31e-05 | % | at most 1 | extracted apamir_front |
+| Set window after EN rises | - | 52.94 | 61.06 | 69.28 | us | at least 40, at most 90 | extracted apamir_front |
+| Lowest OUT during enable | EN's rise to 200 us after it, VSENSE 20 mV | -0.001241 | -0.00124 | 0.1459 | V | no limit | extracted apamir_front |
+| Highest OUT during enable | EN's rise to 200 us after it, VSENSE 20 mV | 0.7221 | 0.7817 | 0.8235 | V | no limit | extracted apamir_front |
 | TM_OFS reading against the zero-input output | VSENSE -5 and +35 mV applied | 0 | 0 | 0.004 | mV | at most 1 | extracted apamir_front |
-| Supply current | tt, 1.2 V, 27 C, VSENSE 35 mV | 6.547 | 6.547 | 6.547 | uA | at most 12 | extracted apamir_front |
+| Supply current | tt, 1.2 V, 27 C, VSENSE 35 mV | 6.546 | 6.546 | 6.546 | uA | at most 12 | extracted apamir_front |
+| Supply current in shutdown | EN low | 0.01131 | 0.01666 | 0.1499 | uA | at most 0.1 | extracted apamir_front |
 | REF pin current | VSENSE 35 mV | 0.1543 | 0.2145 | 0.3308 | uA | at most 0.35 | extracted apamir_front |
 | ITEST against tail 1's current | TM_ITAIL high, ITEST at 0.6 V | 0.9999 | 0.9999 | 1 | A/A | no limit | extracted apamir_front |
-| Input noise density at 1 kHz | VSENSE 20 mV | 139.7 | 152.6 | 174.9 | nV/rtHz | at most 150 | extracted apamir_front |
-| DC common-mode rejection | common mode 0 to 0.3 V | 76.51 | 96.04 | 102.6 | dB | at least 80 | extracted apamir_front |
-| Model's closed-loop gain against the transistors' | same loop, sources and points | 0.05068 | 0.05887 | 0.203 | % | at most 0.5 | model against the transistors, extracted apamir_front |
-| QFG-SC source's output resistance over a plain self-cascode's | the fold source's devices, VSD 0.3 V | 6.413 | 12.97 | 15.25 | x | at least 5 | schematic (bias block and the fold source's devices) |
+| Input noise density at 1 kHz | VSENSE 20 mV | 139.3 | 152.1 | 174.2 | nV/rtHz | at most 150 | extracted apamir_front |
+| DC common-mode rejection | common mode 0 to 0.3 V | 81.66 | 89.93 | 94.68 | dB | at least 80 | extracted apamir_front |
+| Model's closed-loop gain against the transistors' | same loop, sources and points | 0.05288 | 0.06187 | 0.228 | % | at most 0.5 | model against the transistors, extracted apamir_front |
+| QFG-SC source's output resistance over a plain self-cascode's | the fold source's devices, VSD 0.3 V | 6.414 | 12.97 | 15.25 | x | at least 5 | schematic (bias block and the fold source's devices) |
 | QFG-SC source's compliance | the fold source's devices, 99 % of its current at VSD 0.6 V | 131 | 146.2 | 165.9 | mV | at most 200 | schematic (bias block and the fold source's devices) |
 <!-- characteristics: end -->
 
@@ -132,6 +142,14 @@ and the set window start, then overshoots before it settles. A comparator on OUT
 blanked for the first 200 us after EN rises, or it may read a false overcurrent.
 
 <!-- enable: begin -->
+Lowest and highest OUT from EN's rise to 200 us after it, VSENSE 20 mV (bench enable, rows enable_out_min and enable_out_max of the whole run of 2026-12-26); OUT settles at about 0.6 V. Written by `python3 -m apamir.datasheet` (make datasheet).
+
+| corner | lowest OUT | highest OUT |
+|---|---|---|
+| tt | -0.00124 V | 0.7817 V |
+| ss_cold | 0.0003937 V | 0.8235 V |
+| ff_hot | 0.01813 V | 0.7221 V |
+| sf_hot | 0.1458 V | 0.7243 V |
 <!-- enable: end -->
 
 ![quasi-floating gates](img/qfg.png)
@@ -187,9 +205,7 @@ that the run missed. A row of the specification that is not met is printed in ev
 with its best figure.
 
 <!-- pending: begin -->
-- `apamir:spec:gain_mismatch`: 19.667 V/V at tt, common mode 0.3 V (limit 19.7 to 20.3; mean - 3 sigma of gain_worst, each run's point farthest from 20 V/V, 30 samples), 3 of 12 corner and common-mode values outside, all 180 runs measured (clean-clone whole run of 2026-12-26 on the extracted front). Cause: the load's offset current along the weak-inversion pairs' tanh, most of it the lower stacks' (doc/failures.md, item 22). Attempts on the schematic: stacks of 746 um2, tt 19.738 and 20.299; of 1508 um2, tt 19.763, sf_hot 19.785, ff_hot 19.799; drawn and run whole on the extracted front, 19.795 to 20.191 V/V, met, but its transients stop at the control's edges, where a device model returns NaN and no shorter step recovers (doc/failures.md, item 23), so the stacks stay at 377 um2
-- `dc_solve`: review finding R18: the IREF pin had no hint (doc/failures.md, item 21). With it, in the clean-clone whole run of 2026-12-26, every .op of the DC benches at the four corners (gain, aol, stability, cmrr, noise, hold, testmode, enpulse, itail with its test-mode hints, headroom, headroom_ss_hot) and all 420 mismatch runs of offset and gain solve directly, with no stepping and no fallback note. Still stepping: the first point of the transients that start in shutdown (function and enable's transient by gmin stepping at the four corners, and source stepping too at sf_hot; supply; powerup's at VDD 0), since the hints are of the running state; the benches mirror and bbm, which run the bias block or the control alone without hints, by gmin stepping at the four corners; and the crossings ss_cold_high and sf_cold, whose hints are of another temperature or supply
-- `crossings`: make crossings on the redesigned front of 2026-12-25 (doc/crossings.rst, extracted front): every row with a value is met at every crossing (headroom 17.4 mV at worst, ff_hot_low; gain 19.944 to 20.064 V/V; phase margin 69.1 deg at ss_cold_fast_rc), but at ss_cold_high and sf_cold the .op of gain and enable fails or lands outside the running state (the hints are of ss at -20 C, 1.08 V and of sf at 85 C), so gain, enable and their rows have no value there; the hints pick a process, not a temperature or a supply (dc_solve)
-- `noise` (stretch row, gates nothing): missed, 174.89 nV/rtHz at sf_hot (at most 150)
-- `cmrr` (stretch row, gates nothing): missed, 76.511 dB at sf_hot (at least 80)
+- `apamir:spec:gain_mismatch`: 19.660 V/V at tt, common mode 0 (limit 19.7 to 20.3; mean - 3 sigma of gain_worst, each run's point farthest from 20 V/V, 30 samples), 4 of 12 corner and common-mode values outside, all 180 runs measured (CI run of 2026-12-26 on the extracted front, with MR6 at W 4 um). Cause: the load's offset current along the weak-inversion pairs' tanh, most of it the lower stacks' (doc/failures.md, item 22). Three attempts: stacks of 377 um2 as drawn; of 746 um2, tt 19.738 and 20.299 (schematic); of 1508 um2, drawn as two parallel chains of W=29 a side, met on the extracted front (19.795 to 20.191 V/V). The third is not the design: its 881 extracted devices cost 2.4 times as much a transient step, and with the 10 ns steps that the control's edges need (item 23) and the front's start-up snap 34 us after EN, the transient benches alone come to about 200 minutes of CPU, the whole run's budget. A fourth attempt would be a stack of fewer, longer segments of the same area and W/L, or a start-up boost for node A
+- `apamir:spec:shutdown_current`: 0.150 uA at ff_hot (limit 0.1 uA; VDD current averaged over 80 to 100 us with EN low and the IREF sink off, extracted front; met at tt 0.016, ss_cold 0.011 and sf_hot 0.043 uA). Cause: leakage, at ff_hot the control's kit cells 74 nA (the break-before-make path's two delay cells 28 nA), the timer 37 nA (the empty sensor's pull-down 30 nA), the bias block 15 nA (13 nA of it the IREF pin held at VDD into the sink's 100 Mohm) (doc/failures.md, item 34). Three attempts: GP held at VDD, 190.9 nA; single-drive cells and W 0.3 um set switches, 150.1 nA; with the empty sensor's pull-down stacked, 130.5 nA, left out as it moves the sensor's trip point toward the Schmitt trigger's lower threshold at ss_cold. Not built: a footer on EN under the sensor's pull-down and a switched supply for the test-mode cells
+- `noise` (stretch row, gates nothing): missed, 174.17 nV/rtHz at sf_hot (at most 150)
 <!-- pending: end -->
