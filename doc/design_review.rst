@@ -156,7 +156,8 @@ upper devices M6A, M6B                 0.00
      - rows enpulse_settling, enpulse_window (5 ns to 2 us, every corner); at RTL level, row
        logic_bench (EN-low pulses of 2.9 ns to 2 us, each latched; a window of 51.6 to 60 us after
        each EN rise that was held to the window's end)
-     - met (window 61.3 us or more, error 6.5e-5 % at worst)
+     - met (window 61.3 us or more, error 6.5e-5 % at worst); at every corner since R27, window
+       49.3 us or more, error 3.7e-5 % at worst (whole run at 5e00fa1)
    * - R14
      - With the IREF path open in shutdown, the bench's constant sink drove the pin to -100 V.
      - medium
@@ -216,7 +217,7 @@ upper devices M6A, M6B                 0.00
        IREF pin's missing hint was the cause (doc/failures.md, item 21): with it, in the
        clean-clone whole run of 2026-12-26, every DC bench and all 420 mismatch runs solve
        directly, itail with its test-mode hints. With R31's hints (doc/failures.md, item 35), in
-       the clean-clone whole run of 2026-12-26 at aec9d3e, no run.log or command log of any bench
+       the clean-clone whole run of 2026-12-26 at 5e00fa1, no run.log or command log of any bench
        notes stepping or a fallback, the 436 mismatch runs, the transients' first points, mirror
        and bbm among them, except the model bench's block decks at ss_cold and ff_hot (item 35):
        met
@@ -298,7 +299,11 @@ upper devices M6A, M6B                 0.00
      - every transient bench at the four corners (the whole run) and at the nine crossings (make
        crossings); rows enpulse_settling and enpulse_window, six pulses at each corner
      - met: SWSOA on the same deck after the fix, 6 lines at 1.68 V at most against 11745 lines
-       and 25.85 V; @@R27
+       and 25.85 V. The clean-clone whole run at 5e00fa1 runs every
+       transient bench to its end at the four corners, enpulse_settling 3.7e-5 % at worst and
+       enpulse_window 49.3 us at least (ff_hot) over six pulses at each; make crossings runs them
+       at all nine crossings (enpulse_window 46.1 us at least, ff_hot_low). Cost: the whole run
+       takes 144.3 minutes of user CPU and 23.8 minutes on 8 cores, against 67.6 and 12.0 before
    * - R28
      - With EN low and the IREF sink off the amplifier drew 7.9 uA at tt and 15.2 uA at ff_hot:
        nothing held GP in the level generator, so XMP1 fed XPR and XMUP passed it into VQP.
@@ -307,7 +312,8 @@ upper devices M6A, M6B                 0.00
        switches take leakage down (doc/failures.md, item 34).
      - row shutdown_current (bench shutdown, a transient from the shutdown .op, at most 0.1 uA)
        at every corner
-     - missed at ff_hot, pending (shutdown_current) after three attempts: @@R28
+     - missed at ff_hot, pending (shutdown_current) after three attempts: 17 nA at tt, 11 at ss_cold, 150 at ff_hot and 45 at sf_hot (whole run at 5e00fa1);
+       0.120 and 0.150 uA at the crossings ff_hot_low and ff_hot_slow_rc (make crossings)
    * - R29
      - At enable (tt, 20 mV) OUT falls to 0 V, then rises to 0.79 V before it settles at 0.60 V;
        a comparator on OUT would read a false overcurrent.
@@ -316,7 +322,9 @@ upper devices M6A, M6B                 0.00
        each corner beside the enable curve, and tells a user to blank a comparator until OUT
        has settled. OUT is not held nearer its final value.
      - rows enable_out_min and enable_out_max (bench enable, reported); make datasheet
-     - @@R29
+     - stated in the datasheet beside the enable curve: lowest OUT -1.2 mV (tt) to 0.146 V
+       (sf_hot), highest 0.722 V (ff_hot) to 0.824 V (ss_cold) in the whole run at 5e00fa1; -0.025
+       to 0.849 V at the crossings (make crossings)
    * - R30
      - gain_mismatch stayed at 19.667 V/V at tt, 0.3 V, while the larger stacks that met it
        (doc/failures.md, item 22, attempt 3) waited on R27.
@@ -325,7 +333,9 @@ upper devices M6A, M6B                 0.00
        that their start-up and the control's edges need put the transient benches alone at about
        200 minutes of CPU, the whole run's budget (doc/failures.md, item 22).
      - row gain_mismatch at tt, ff_hot and sf_hot
-     - missed, pending (gain_mismatch) at its three attempts: @@R30
+     - missed, pending (gain_mismatch) at its three attempts: 19.660 V/V at tt, common mode 0 (whole run at 5e00fa1);
+       phase margin 69.5 deg, headroom 19.2 mV and offset 2.80 mV (|mean| + 3 sigma) met with the
+       stacks as drawn
    * - R31
      - The start-up hints picked a process, not a temperature or a supply: at ss_cold_high and
        sf_cold gain and enable had no figure, and an .op with both test pins high failed at
@@ -337,4 +347,7 @@ upper devices M6A, M6B                 0.00
      - make crossings with every DC bench and every transient bench; bench modes (rows
        mode_normal, mode_offset, mode_tail, mode_both) at every corner; make nodeset; tests in
        test_nodeset.py
-     - met: @@R31
+     - met: make crossings of 2026-12-26 gives every row a value at all nine crossings (gain
+       19.927 to 20.059 V/V, headroom 6.2 mV at worst, ff_hot_low) with no stepping note in any
+       log; bench modes at the crossings gives OUT - REF -2.84 to 4.47 mV and ITEST 0.986 to
+       0.996 uA; the pending rows dc_solve and crossings are gone

@@ -73,8 +73,8 @@ with the extracted netlist of apamir_front (drawn and extracted, its wiring capa
 | iref_pin_low | at least -0.05 | 0.61611 V | ss_cold | met | extracted apamir_front |
 | iref_pin_high | at most 1.37 | 1.32 V | ff_hot | met | extracted apamir_front |
 | powerup_set | at most 10 | 0.050641 mV | ss_cold | met | extracted apamir_front |
-| enpulse_settling | at most 1 | 1.981e-05 % | ss_cold wpulse=5e-08 | met | extracted apamir_front |
-| enpulse_window | at least 40 | 65.588 us | ss_cold wpulse=5e-09 | met | extracted apamir_front |
+| enpulse_settling | at most 1 | 3.6983e-05 % | tt wpulse=5e-09 | met | extracted apamir_front |
+| enpulse_window | at least 40 | 49.304 us | ff_hot wpulse=5e-08 | met | extracted apamir_front |
 | tail_copy_5pct | at least 0.95, at most 1.05 | 0.9999 A/A | sf_hot | met | extracted apamir_front |
 | qfgsc_rout | at least 5 | 6.4143 x | sf_hot | met | schematic (bias block and the fold source's devices) |
 | qfgsc_compliance | at most 200 | 165.9 mV | sf_hot | met | schematic (bias block and the fold source's devices) |
@@ -96,8 +96,8 @@ with the extracted netlist of apamir_front (drawn and extracted, its wiring capa
 | mode_both | no limit | -1.3185 mV | tt | measured (stretch row, no limit) | extracted apamir_front |
 <!-- results: end -->
 
-That run is the clean-clone `.ci/run` of 2026-12-26 at commit aec9d3e (37.2 minutes on 8 cores,
-shared throughout with `make crossings`; 116.9 minutes of user CPU). The datasheet's curves (doc/datasheet.md,
+That run is the clean-clone `.ci/run` of 2026-12-26 at commit 5e00fa1 (23.8 minutes on 8 cores,
+the first few shared with the end of `make crossings`; 144.3 minutes of user CPU). The datasheet's curves (doc/datasheet.md,
 `make plots`, by `python3 -m apamir.plots`) come from the same run, except the model's, which come
 from `make linearity` (doc/linearity.rst).
 

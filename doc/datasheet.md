@@ -80,7 +80,7 @@ reaches the logic starts a full window, and power-up with EN already high needs 
 
 ## Electrical characteristics
 
-Every figure comes from one whole run, the clean-clone `.ci/run` of 2026-12-26 at commit aec9d3e.
+Every figure comes from one whole run, the clean-clone `.ci/run` of 2026-12-26 at commit 5e00fa1.
 Unless the source column says otherwise, the input stage and its load ran as their extracted
 layout (drawn in a klayout.db script and extracted with its wiring capacitance), every other block
 as its schematic with estimated wire loads.
@@ -205,7 +205,7 @@ that the run missed. A row of the specification that is not met is printed in ev
 with its best figure.
 
 <!-- pending: begin -->
-- `apamir:spec:gain_mismatch`: 19.660 V/V at tt, common mode 0 (limit 19.7 to 20.3; mean - 3 sigma of gain_worst, each run's point farthest from 20 V/V, 30 samples), 4 of 12 corner and common-mode values outside, all 180 runs measured (CI run of 2026-12-26 on the extracted front, with MR6 at W 4 um). Cause: the load's offset current along the weak-inversion pairs' tanh, most of it the lower stacks' (doc/failures.md, item 22). Three attempts: stacks of 377 um2 as drawn; of 746 um2, tt 19.738 and 20.299 (schematic); of 1508 um2, drawn as two parallel chains of W=29 a side, met on the extracted front (19.795 to 20.191 V/V). The third is not the design: its 881 extracted devices cost 2.4 times as much a transient step, and with the 10 ns steps that the control's edges need (item 23) and the front's start-up snap 34 us after EN, the transient benches alone come to about 200 minutes of CPU, the whole run's budget. A fourth attempt would be a stack of fewer, longer segments of the same area and W/L, or a start-up boost for node A
-- `apamir:spec:shutdown_current`: 0.150 uA at ff_hot (limit 0.1 uA; VDD current averaged over 80 to 100 us with EN low and the IREF sink off, extracted front; met at tt 0.016, ss_cold 0.011 and sf_hot 0.043 uA). Cause: leakage, at ff_hot the control's kit cells 74 nA (the break-before-make path's two delay cells 28 nA), the timer 37 nA (the empty sensor's pull-down 30 nA), the bias block 15 nA (13 nA of it the IREF pin held at VDD into the sink's 100 Mohm) (doc/failures.md, item 34). Three attempts: GP held at VDD, 190.9 nA; single-drive cells and W 0.3 um set switches, 150.1 nA; with the empty sensor's pull-down stacked, 130.5 nA, left out as it moves the sensor's trip point toward the Schmitt trigger's lower threshold at ss_cold. Not built: a footer on EN under the sensor's pull-down and a switched supply for the test-mode cells
+- `apamir:spec:gain_mismatch`: 19.660 V/V at tt, common mode 0 (limit 19.7 to 20.3; mean - 3 sigma of gain_worst, each run's point farthest from 20 V/V, 30 samples), 3 of 12 corner and common-mode values outside (tt at 0 and 0.3 V, 19.662; sf_hot at 0.3 V, 19.697), all 180 runs measured (clean-clone whole run of 2026-12-26 at 5e00fa1 on the extracted front). Cause: the load's offset current along the weak-inversion pairs' tanh, most of it the lower stacks' (doc/failures.md, item 22). Three attempts: stacks of 377 um2 as drawn; of 746 um2, tt 19.738 and 20.299 (schematic); of 1508 um2, drawn as two parallel chains of W=29 a side, met on the extracted front (19.795 to 20.191 V/V). The third is not the design: its 881 extracted devices cost 2.4 times as much a transient step, and with the 10 ns steps that the control's edges need (item 23) and the front's start-up snap 34 us after EN, the transient benches alone come to about 200 minutes of CPU, the whole run's budget. A fourth attempt would be a stack of fewer, longer segments of the same area and W/L, or a start-up boost for node A
+- `apamir:spec:shutdown_current`: 0.150 uA at ff_hot (limit 0.1 uA; VDD current averaged over 80 to 100 us with EN low and the IREF sink off, extracted front, clean-clone whole run of 2026-12-26 at 5e00fa1; met at tt 0.017, ss_cold 0.011 and sf_hot 0.045 uA; at the crossings 0.120 uA at ff_hot_low and 0.150 uA at ff_hot_slow_rc, doc/crossings.rst). Cause: leakage, at ff_hot the control's kit cells 74 nA (the break-before-make path's two delay cells 28 nA), the timer 37 nA (the empty sensor's pull-down 30 nA), the bias block 15 nA (13 nA of it the IREF pin held at VDD into the sink's 100 Mohm) (doc/failures.md, item 34). Three attempts: GP held at VDD, 190.9 nA; single-drive cells and W 0.3 um set switches, 150.1 nA; with the empty sensor's pull-down stacked, 130.5 nA, left out as it moves the sensor's trip point toward the Schmitt trigger's lower threshold at ss_cold. Not built: a footer on EN under the sensor's pull-down and a switched supply for the test-mode cells
 - `noise` (stretch row, gates nothing): missed, 174.17 nV/rtHz at sf_hot (at most 150)
 <!-- pending: end -->

@@ -436,6 +436,12 @@ schematic (every block on transistors, estimated wire loads), from the run named
   (the machine shared); the crossings of crossings/apamir_crossings.toml run function, supply,
   shutdown and bbm to their ends. Enable at sf_hot stopped at 29.7 us, with its first point
   from source stepping on the running state's hints; item 35's hints of shutdown closed it.
+- Shown by (2026-12-26): `make crossings` (doc/crossings.rst, 62 minutes on 8 cores, 334 minutes of
+  CPU) ran function, enable, supply, powerup, testmode, shutdown, hold, bbm and enpulse's six
+  pulses to their ends at all nine crossings, with no stepping note in any log; the clean-clone
+  whole run at 5e00fa1 ran every transient bench to its end at the four corners, enpulse's six
+  pulses at each, in 23.8 minutes on 8 cores and 144.3 minutes of user CPU for the whole run,
+  against 12.0 and 67.6 at 35d05bb, before the fix (when enpulse ran at ss_cold alone).
 
 
 ## 24. Events lost through d_cosim
@@ -690,6 +696,9 @@ schematic (every block on transistors, estimated wire loads), from the run named
   crossings/apamir_crossings.toml headroom itail mirror model modes --corner
   tt,ss_cold,ff_hot,sf_hot,ff_hot_low,sf_cold,ss_cold_high --samples 0`), headroom 6.2 mV at worst
   (ff_hot_low).
+- Shown by `make crossings` of 2026-12-26 (doc/crossings.rst): every row has a value at all nine
+  crossings, in every mode of bench modes, with no stepping note in any log; every row is met
+  there but shutdown_current at ff_hot_low and ff_hot_slow_rc (item 34).
 - Still stepping, and left: the model bench's block decks away from tt (the front alone with B
   held at A and the bias block in its hold state, which the amplifier's hints fit loosely, and
   the Verilog-A loops); the model's rows are met.
