@@ -52,8 +52,8 @@ CHARACTERISTICS = [
 ]
 
 
-def typical(values_path, names):
-    """{row: median of its values at tt} from signoff's values.csv."""
+def read_values(values_path):
+    """[(line number, {column: text})] of signoff's values.csv, whose header must name row, where and value."""
     try:
         handle = open(values_path, newline="")
     except OSError as error:
@@ -63,27 +63,27 @@ def typical(values_path, names):
         need = {"row", "where", "value"}
         if not need <= set(reader.fieldnames or ()):
             raise TableError(f"{values_path}: the header lacks {', '.join(sorted(need - set(reader.fieldnames or ())))}")
-        at_tt = {}
-        for number, line in enumerate(reader, 2):
-            if line["row"] not in names or line["where"].split()[0] != "tt":
-                continue
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise TableError(f"{values_path}, line {number}: value {line['value']!r} is not a number") from None
-            at_tt.setdefault(line["row"], []).append(value)
+        return list(enumerate(reader, 2))
+
+
+def typical(values, values_path, names):
+    """{row: median of its values at tt} from values.csv's lines (read_values)."""
+    at_tt = {}
+    for number, line in values:
+        if line["row"] not in names or line["where"].split()[0] != "tt":
+            continue
+        try:
+            value = float(line["value"])
+        except (TypeError, ValueError):
+            raise TableError(f"{values_path}, line {number}: value {line['value']!r} is not a number") from None
+        at_tt.setdefault(line["row"], []).append(value)
     return {name: statistics.median(values) for name, values in at_tt.items()}
 
 
-def enable_block(values_path, date):
-    """Beside the enable curve: the lowest and highest OUT during enable at each corner, from values.csv."""
-    try:
-        with open(values_path, newline="") as handle:
-            lines = list(csv.DictReader(handle))
-    except OSError as error:
-        raise TableError(f"{values_path}: {error}") from None
+def enable_block(values, values_path, date):
+    """Beside the enable curve: the lowest and highest OUT during enable at each corner, from values.csv's lines."""
     found = {"enable_out_min": {}, "enable_out_max": {}}
-    for number, line in enumerate(lines, 2):
+    for number, line in values:
         if line.get("row") in found:
             try:
                 found[line["row"]][line["where"]] = f"{float(line['value']):.4g} {line['unit']}"
@@ -203,7 +203,9 @@ def main(argv=None):
                         raise TableError(f"{Path(args.run) / 'spec' / 'table.md'}: {column} of {line['Row']!r} "
                                          "is not a number") from None
         rows = config_rows(args.config)
-        typ = typical(Path(args.run) / "spec" / "values.csv", {name for name, *_ in CHARACTERISTICS})
+        values_path = Path(args.run) / "spec" / "values.csv"
+        values = read_values(values_path)
+        typ = typical(values, values_path, {name for name, *_ in CHARACTERISTICS})
         text = render(table, rows, typ, date, extracted_cells(args.run))
         sheet = Path(args.datasheet)
         try:
@@ -212,7 +214,7 @@ def main(argv=None):
             raise TableError(f"{sheet}: {error}") from None
         body = replace_between(body, BEGIN, END, text, sheet)
         body = replace_between(body, ENABLE_BEGIN, ENABLE_END,
-                               enable_block(Path(args.run) / "spec" / "values.csv", date), sheet)
+                               enable_block(values, values_path, date), sheet)
         misses = "\n".join(stretch_misses(table, rows))
         block = pending_block(args.pending) + ("\n" + misses if misses else "")
         body = replace_between(body, PENDING_BEGIN, PENDING_END, block, sheet)

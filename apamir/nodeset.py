@@ -427,10 +427,10 @@ def front_nets(cells_text, origin="cells.spice"):
     return nets, devices
 
 
-def real_nodes(nodes, cells_text, origin="cells.spice"):
-    """The listing without the front's names that the run's own front lacks: the nodes that the hints'
-    1e15 ohm resistors made for the other view, or for a front drawn before."""
-    nets, devices = front_nets(cells_text, origin)
+def real_nodes(nodes, front):
+    """The listing without the front's names that the run's own front (front_nets) lacks: the nodes that
+    the hints' 1e15 ohm resistors made for the other view, or for a front drawn before."""
+    nets, devices = front
     return {name: value for name, value in nodes.items()
             if not name.startswith(FRONT) or name in nets or name.rsplit(".", 1)[0] in devices}
 
@@ -440,11 +440,11 @@ def read_run(view, folder):
     folder = Path(folder)
     try:
         conditions = read_conditions((folder / "conditions.txt").read_text(encoding="ascii"), folder / "conditions.txt")
-        cells = (folder / "cells.spice").read_text(encoding="ascii")
+        front = front_nets((folder / "cells.spice").read_text(encoding="ascii"), folder / "cells.spice")
         found = {}
         for state, name in ((RUNNING, "settle.txt"), (SHUTDOWN, "shutdown.txt"), (UNPOWERED, "unpowered.txt")):
             path = folder / name
-            nodes = real_nodes(read_listing(path.read_text(encoding="ascii"), path), cells, folder / "cells.spice")
+            nodes = real_nodes(read_listing(path.read_text(encoding="ascii"), path), front)
             check_state(nodes, state, conditions[2], path)
             found[state] = nodes
     except (OSError, UnicodeDecodeError) as error:
