@@ -699,6 +699,10 @@ schematic (every block on transistors, estimated wire loads), from the run named
 - Shown by `make crossings` of 2026-12-26 (doc/crossings.rst): every row has a value at all nine
   crossings, in every mode of bench modes, with no stepping note in any log; every row is met
   there but shutdown_current at ff_hot_low and ff_hot_slow_rc (item 34).
+- Also found in that whole run: the bias block's hints for the mirror bench kept the common-mode
+  parameter {vcm}, which that bench does not set, so ngspice stopped on a parse error at every
+  corner (rows qfgsc_rout and qfgsc_compliance had no value). The bias block's hints now take the
+  levels at common mode 0 (test in test_nodeset.py).
 - Still stepping, and left: the model bench's block decks away from tt (the front alone with B
   held at A and the bias block in its hold state, which the amplifier's hints fit loosely, and
   the Verilog-A loops); the model's rows are met.
